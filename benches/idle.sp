@@ -1,0 +1,52 @@
+* scsido idle testbench: no-load supply current, settled
+
+.include $ROOT/spice/scsido.spice
+.include $ROOT/spice/power_core.spice
+.include $ROOT/benches/harness.spice
+.include $ROOT/benches/settled.spice
+
+.param vdd=2.4 vlogic=1.2
+
+* ---------------------------------------------------------------- supplies
+VINPUT  vinsource    0 {vdd}
+VLOGIC  vlogicsource 0 {vlogic}
+VREFER  refsource    0 1.0
+XVIN    vinsource vin 0 input_rail
+XVLOG   vlogicsource vdd12 logic_rail
+XVREF   refsource vref reference_source
+
+* ---------------------------------------------------------------- clock and enable
+* EN rises 2.5 ns after the first rising clock edge, away from both edges.
+VCLOCK  clocksource  0 pulse(0 {vlogic} 0 100p 100p 4.9n 10n)
+VENABLE enablesource 0 pwl(0 0 2.5n 0 2.6n {vlogic})
+XBCLK   clk clocksource  vlogicsource 0 sg13g2_buf_2
+XBEN    en  enablesource vlogicsource 0 sg13g2_buf_2
+
+* ---------------------------------------------------------------- converter
+XDUT    vin vdd12 0 vdig vana vref clk en scsido
+XCOUT   vdig vana 0 output_capacitors
+
+* ---------------------------------------------------------------- loads
+VMETERDIG vdig loaddig 0
+VMETERANA vana loadana 0
+VSETDIG   setdig 0 0
+VSETANA   setana 0 0
+XLOADDIG  loaddig 0 setdig load_model
+XLOADANA  loadana 0 setana load_model
+
+.options method=gear reltol=1e-3
+.tran 20p 1.3u 0 200p
+
+* The arbiter's bridges make ngspice drop trtol from 7 to 1, which takes
+* four times as many time points for the same pulses. xtrtol keeps 7.
+.control
+set xtrtol=7
+save v(vdig) v(vana) i(vinput) i(vlogic) v(vdd12) v(xdut.phase) v(xdut.seld) v(xdut.sela)
+run
+linearize v(vdig) v(vana) i(vinput) i(vlogic) v(vdd12) v(xdut.phase) v(xdut.seld) v(xdut.sela)
+set wr_singlescale
+set wr_vecnames
+wrdata idle.dat v(vdig) v(vana) i(vinput) i(vlogic) v(vdd12) v(xdut.phase) v(xdut.seld) v(xdut.sela)
+.endc
+
+.end

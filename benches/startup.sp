@@ -1,0 +1,54 @@
+* scsido startup testbench: VIN first, then VDD12, then enable
+
+.include $ROOT/spice/scsido.spice
+.include $ROOT/spice/power_core.spice
+.include $ROOT/benches/harness.spice
+
+.param vdd=2.4 vlogic=1.2 load=1
+
+* VIN ramps from 0.1 to 0.3 us and VDD12 from 0.4 to 0.5 us. EN rises at
+* 0.8 us, between clock edges, and the run ends 3.5 us later. load scales
+* both loads from full (1) to none (0).
+
+* ---------------------------------------------------------------- supplies
+VINPUT  vinsource    0 pwl(0 0 0.1u 0 0.3u {vdd})
+VLOGIC  vlogicsource 0 pwl(0 0 0.4u 0 0.5u {vlogic})
+VREFER  refsource    0 1.0
+XVIN    vinsource vin 0 input_rail
+XVLOG   vlogicsource vdd12 logic_rail
+XVREF   refsource vref reference_source
+
+* ---------------------------------------------------------------- clock and enable
+VCLOCK  clocksource  0 pulse(0 {vlogic} 0 100p 100p 4.9n 10n)
+VENABLE enablesource 0 pwl(0 0 0.8025u 0 0.8035u {vlogic})
+XBCLK   clk clocksource  vlogicsource 0 sg13g2_buf_2
+XBEN    en  enablesource vlogicsource 0 sg13g2_buf_2
+
+* ---------------------------------------------------------------- converter
+XDUT    vin vdd12 0 vdig vana vref clk en scsido
+XCOUT   vdig vana 0 output_capacitors
+
+* ---------------------------------------------------------------- loads
+VMETERDIG vdig loaddig 0
+VMETERANA vana loadana 0
+VSETDIG   setdig 0 {1.2*load}
+VSETANA   setana 0 {0.8*load}
+XLOADDIG  loaddig 0 setdig load_model
+XLOADANA  loadana 0 setana load_model
+
+.options method=gear reltol=1e-3
+.tran 20p 4.3u 0 200p
+
+* The arbiter's bridges make ngspice drop trtol from 7 to 1, which takes
+* four times as many time points for the same pulses. xtrtol keeps 7.
+.control
+set xtrtol=7
+save v(vdig) v(vana) i(vinput)
+run
+linearize v(vdig) v(vana) i(vinput)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(vdig) v(vana) i(vinput)
+.endc
+
+.end

@@ -1,0 +1,54 @@
+* ============================================================================
+* power_stage.spice   Two interleaved 2:1 series-parallel cells
+* ============================================================================
+
+.subckt power_stage VIN VSS TOPA BOTA TOPB BOTB G1A G4A G1B G4B
+
+* ---------------------------------------------------------------- cell A
+* S1 at 30 ohm and S4 at 18 ohm at ss_cold keep each loop within 65 ohm.
+XS1A  TOPA G1A  VIN VIN sg13_hv_pmos w=260u l=0.45u ng=26 as=52.4p ad=49.4p ps=290.5u pd=269.9u
+XS4A  BOTA G4A  VSS VSS sg13_hv_nmos w=90u  l=0.45u ng=10 as=19.8p ad=17.1p ps=112.4u pd=93.8u
+
+* Ten separate 7 pF units make 70 pF, so cell A and cell B draw their own mismatch.
+XCA0  TOPA BOTA cap_cmim w=68.3u l=68.3u
+XCA1  TOPA BOTA cap_cmim w=68.3u l=68.3u
+XCA2  TOPA BOTA cap_cmim w=68.3u l=68.3u
+XCA3  TOPA BOTA cap_cmim w=68.3u l=68.3u
+XCA4  TOPA BOTA cap_cmim w=68.3u l=68.3u
+XCA5  TOPA BOTA cap_cmim w=68.3u l=68.3u
+XCA6  TOPA BOTA cap_cmim w=68.3u l=68.3u
+XCA7  TOPA BOTA cap_cmim w=68.3u l=68.3u
+XCA8  TOPA BOTA cap_cmim w=68.3u l=68.3u
+XCA9  TOPA BOTA cap_cmim w=68.3u l=68.3u
+
+* ---------------------------------------------------------------- cell B
+XS1B  TOPB G1B  VIN VIN sg13_hv_pmos w=260u l=0.45u ng=26 as=52.4p ad=49.4p ps=290.5u pd=269.9u
+XS4B  BOTB G4B  VSS VSS sg13_hv_nmos w=90u  l=0.45u ng=10 as=19.8p ad=17.1p ps=112.4u pd=93.8u
+
+XCB0  TOPB BOTB cap_cmim w=68.3u l=68.3u
+XCB1  TOPB BOTB cap_cmim w=68.3u l=68.3u
+XCB2  TOPB BOTB cap_cmim w=68.3u l=68.3u
+XCB3  TOPB BOTB cap_cmim w=68.3u l=68.3u
+XCB4  TOPB BOTB cap_cmim w=68.3u l=68.3u
+XCB5  TOPB BOTB cap_cmim w=68.3u l=68.3u
+XCB6  TOPB BOTB cap_cmim w=68.3u l=68.3u
+XCB7  TOPB BOTB cap_cmim w=68.3u l=68.3u
+XCB8  TOPB BOTB cap_cmim w=68.3u l=68.3u
+XCB9  TOPB BOTB cap_cmim w=68.3u l=68.3u
+
+* ---------------------------------------------------------------- VIN decoupling
+* Three units (21 pF) beside the cells carry the edge current of S1 that the
+* bond wire cannot.
+XDEC0 VIN  VSS  cap_cmim w=68.3u l=68.3u
+XDEC1 VIN  VSS  cap_cmim w=68.3u l=68.3u
+XDEC2 VIN  VSS  cap_cmim w=68.3u l=68.3u
+
+* ---------------------------------------------------------------- wire loads
+* The bottom plate (Metal5) over substrate and the straps to four switches.
+XWTA  TOPA VSS  cparasitic c=300f
+XWBA  BOTA VSS  cparasitic c=700f
+XWTB  TOPB VSS  cparasitic c=300f
+XWBB  BOTB VSS  cparasitic c=700f
+XWVIN VIN  VSS  cparasitic c=500f
+
+.ends power_stage

@@ -1,0 +1,49 @@
+* ============================================================================
+* scsido.spice   Dual-output switched-capacitor converter, top level
+* ============================================================================
+
+.subckt scsido VIN VDD12 VSS VDIG VANA VREF CLK EN
+
+* ---------------------------------------------------------------- clock and enable
+XBCLK  CLKI  CLK   VDD12 VSS sg13g2_buf_4
+XBEN   ENI   EN    VDD12 VSS sg13g2_buf_2
+
+* ---------------------------------------------------------------- comparators
+XCMPD  VDD12 VSS CLKI VDIG VREF REQD comparator
+XCMPA  VDD12 VSS CLKI VANA VREF REQA comparator
+
+XBRQD  REQDI REQD  VDD12 VSS sg13g2_buf_1
+XBRQA  REQAI REQA  VDD12 VSS sg13g2_buf_1
+
+* ---------------------------------------------------------------- arbiter
+* The bridges are the only event-driven parts. Every net they drive is
+* buffered by a kit cell, so the analog blocks see real edges.
+* d_cosim maps the first node of a vector to the most significant bit.
+AIN    [REQAI REQDI ENI CLKI] [REQAD REQDD END CLKD] bridge_in
+AARB   [REQAD REQDD END CLKD] [SELAD SELDD PHASED]  arbiter_cosim
+AOUT   [SELAD SELDD PHASED]   [SELAR SELDR PHASER]  bridge_out
+
+.model bridge_in     adc_bridge (in_low={0.5*vlogic} in_high={0.5*vlogic}
++                                rise_delay=10p fall_delay=10p)
+.model bridge_out    dac_bridge (out_low=0 out_high={vlogic} out_undef={0.5*vlogic}
++                                input_load=1f t_rise=50p t_fall=50p)
+.model arbiter_cosim d_cosim    (simulation="$ROOT/build/cosim/arbiter_cosim.so"
++                                delay=10p)
+
+XBPH   PHASE PHASER VDD12 VSS sg13g2_buf_2
+XBSD   SELD  SELDR  VDD12 VSS sg13g2_buf_2
+XBSA   SELA  SELAR  VDD12 VSS sg13g2_buf_2
+
+* ---------------------------------------------------------------- power core
+XCORE  VIN VDD12 VSS ENI PHASE SELD SELA VDIG VANA power_core
+
+* ---------------------------------------------------------------- wire loads
+XWCK   CLKI  VSS cparasitic c=60f
+XWEN   ENI   VSS cparasitic c=40f
+XWPH   PHASE VSS cparasitic c=40f
+XWSD   SELD  VSS cparasitic c=40f
+XWSA   SELA  VSS cparasitic c=40f
+XWRD   REQD  VSS cparasitic c=10f
+XWRA   REQA  VSS cparasitic c=10f
+
+.ends scsido
