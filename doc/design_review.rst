@@ -1,0 +1,112 @@
+=============================================================
+scsido design review
+=============================================================
+
+1. Scope
+========
+
+The plan of scsido was reviewed before any circuit was designed, by
+reviewers who had only the specification, the locked rows and the plan.
+They worked concrete cases through it by reading and arithmetic, and
+reported only faults that they could show with a failing case. The plan
+was then fixed. A second reading of the plan against the specification
+raised one more case, which is entered below as S1.
+
+2. Findings
+===========
+
+Each finding is listed with the case that fails, its severity, the fix
+and the testbench or run that covers it. A cover that belongs to a part
+not built yet is named as such, and the part stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_cold (2.3 V, flying capacitors 0.9 times nominal) with
+       VDIG at 1.2 mA and VANA at 0.8 mA, a cell that alternates phases
+       settles to tanh(t/2τ) and not to 1 − e^(−t/τ). With 45 pF the
+       pulse carried 20.6 pC, a capacity of 2.06 mA against 2.0 mA of
+       demand, and VDIG lost regulation.
+     - Major
+     - The budget uses tanh(t/2τ). Each cell has 70 pF and each loop
+       at most 65 Ω at ss_cold, for 27 pC and 2.7 mA at one pulse per
+       cycle.
+     - The mean testbench prints the arbiter duty at every corner and
+       the project's row arbiter_duty holds it at 80% or less at 2.0 mA.
+       The model's pulse-charge unit test is part of the model, which
+       is not built yet.
+   * - R2
+     - VIN at 2.3 V while VDD12 is below about 0.8 V, or VDD12 lost
+       while VIN stays. Every cross-coupled level shifter floats toward
+       VIN, every driver turns its switch on, and VIN shorts to ground
+       through S1, S3, S2 and S4.
+     - Critical
+     - A hold in the VIN domain, made of sg13_hv devices, senses VDD12
+       and, together with EN shifted into the VIN domain, forces every
+       level shifter to its off side and every driver off.
+     - The startup testbench ramps VIN first and VDD12 after it, and the
+       hold testbench removes VDD12 while VIN stays. Both print the VIN
+       current and the output voltages, held by the project's rows
+       startup_hold_current, startup_enable_current,
+       startup_hold_outputs, supply_loss_current and supply_loss_outputs.
+   * - R3
+     - At ss_cold with VIN at 2.4 V, the small overdrive of S2 and S3
+       (source at the 1.0 V output, bulk at VSS) was feared to need wide
+       switches and 16 to 19 pJ of gate energy a pulse, which would put
+       the efficiency at 51 to 55%.
+     - Major
+     - The switches are sized from the kit's model at ss_cold (about
+       6 kΩ·µm for S2 and S3), the gate-energy budget is 14 pJ a pulse,
+       and the arbiter's own power from the flow is to be stated beside
+       the simulated efficiency with 2 points of margin.
+     - The efficiency testbench prints the switching energy of a pulse
+       beside transistor_pct. The arbiter's power comes with the flow,
+       which is not built yet.
+   * - R4
+     - With every testbench starting from enable, 34 whole-circuit runs
+       of 3 to 3.5 µs took 39 to 62 minutes on 8 cores.
+     - Major
+     - Every steady-state testbench starts from the settled state by
+       .ic and runs its window plus 0.3 µs. Only startup ramps the
+       rails. Planted faults aim at rows with one or three runs.
+     - The README records the wall time of the whole CI run and of the
+       longest single run.
+   * - R5
+     - The locked configuration is of kind models, which simulates an
+       extracted core but runs no DRC or LVS on it.
+     - Major
+     - Once drawn, power_core gets a configuration of kind analog with
+       one row on the core alone.
+     - signoff run on that configuration, once the core is drawn. The
+       drawn core is not built yet.
+   * - R6
+     - At ss_cold the comparison at the next rising edge falls inside
+       the conduction window, so an output often receives a second
+       pulse in a row.
+     - Minor
+     - The ripple and mean budgets carry two steps a service at the
+       slow corner.
+     - The step and mean testbenches print the count of back-to-back
+       pulses.
+   * - S1
+     - At ff_hot with no load, VDIG just below 1.0 V receives a pulse
+       of about 51 mV. A comparison made inside the previous pulse can
+       start that last pulse above 1.0 V, so VDIG ends above its 5%
+       band and stays there, while the full-load start-up hides it.
+     - Major
+     - See section 3.
+     - The startup testbench runs with no load as well as full load,
+       held by the project's row startup_noload.
+
+3. Open cases
+=============
+
+S1 is checked with the startup testbench at no load. Its result and the
+state of the fix are given in the README's results table.
