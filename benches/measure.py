@@ -308,7 +308,7 @@ STARTUP_RUN_S = 3.5e-6
 
 def bench_startup(waves):
     time = column(waves, "time")
-    iin, _ = supply_currents(waves)
+    iin = -column(waves, "i(vinput)")
     vdig, vana = column(waves, "v(vdig)"), column(waves, "v(vana)")
     settle = settle_time(time, [vdig, vana], ENABLE_S)
     _, dig_early = window(time, vdig, 0.0, ENABLE_S)
@@ -328,7 +328,7 @@ def bench_startup(waves):
 # stays, and the run ends at 0.7 us.
 def bench_hold(waves):
     time = column(waves, "time")
-    iin, _ = supply_currents(waves)
+    iin = -column(waves, "i(vinput)")
     vdig, vana = column(waves, "v(vdig)"), column(waves, "v(vana)")
     _, dig = window(time, vdig, 0.35e-6, 0.7e-6)
     _, ana = window(time, vana, 0.35e-6, 0.7e-6)

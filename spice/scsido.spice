@@ -24,11 +24,13 @@ AARB   [REQAD REQDD END CLKD] [SELAD SELDD PHASED]  arbiter_cosim
 AOUT   [SELAD SELDD PHASED]   [SELAR SELDR PHASER]  bridge_out
 
 .model bridge_in     adc_bridge (in_low={0.5*vlogic} in_high={0.5*vlogic}
-+                                rise_delay=10p fall_delay=10p)
++                                rise_delay=20p fall_delay=20p)
 .model bridge_out    dac_bridge (out_low=0 out_high={vlogic} out_undef={0.5*vlogic}
 +                                input_load=1f t_rise=50p t_fall=50p)
+* The 200 ps output delay is the clock-to-output delay of the kit's
+* sg13g2_dfrbp_1 at tt.
 .model arbiter_cosim d_cosim    (simulation="$ROOT/build/cosim/arbiter_cosim.so"
-+                                delay=10p)
++                                delay=200p)
 
 XBPH   PHASE PHASER VDD12 VSS sg13g2_buf_2
 XBSD   SELD  SELDR  VDD12 VSS sg13g2_buf_2

@@ -202,3 +202,43 @@ def test_power_figures_need_input_energy():
     zeros = np.zeros_like(time)
     with pytest.raises(MeasureError):
         measure.power_figures(time, zeros, zeros, zeros, zeros, [(zeros, zeros)], 1, 0.0, 1e-6)
+
+
+# ---------------------------------------------------------------- benches
+def bench_waves(stop, dig, ana, grants=()):
+    time = timeline(stop)
+    waves = {"time": time, "v(vdig)": dig(time), "v(vana)": ana(time),
+             "v(vdd12)": 1.2 * np.ones_like(time)}
+    _, phase, select_dig, select_ana = logic_waves(list(grants) + [""] * 300)
+    waves["v(xdut.phase)"] = np.interp(time, timeline(len(phase) * STEP - STEP), phase)
+    waves["v(xdut.seld)"] = np.interp(time, timeline(len(phase) * STEP - STEP), select_dig)
+    waves["v(xdut.sela)"] = np.interp(time, timeline(len(phase) * STEP - STEP), select_ana)
+    return waves
+
+
+def flat(level, ripple=0.0):
+    return lambda t: level + ripple * np.sin(2 * math.pi * 50e6 * t)
+
+
+@pytest.mark.parametrize("dig, ana", [(1.012, 0.985), (0.985, 1.012)])
+def test_function_bench_reports_the_worse_rail(dig, ana):
+    figures = measure.bench_function(bench_waves(2.4e-6, flat(dig, 0.01), flat(ana, 0.005)))
+    assert figures["worst_error_mv"] == pytest.approx(15.0, abs=0.05)
+    assert figures["vdig_ripple_mv"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["vana_ripple_mv"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_startup_bench_of_a_known_ramp():
+    def rail(t):
+        values = approach(t, measure.ENABLE_S, 0.25e-6)
+        values[t < measure.ENABLE_S] = 0.02
+        return values
+
+    time = timeline(measure.ENABLE_S + measure.STARTUP_RUN_S)
+    waves = {"time": time, "v(vdig)": rail(time), "v(vana)": rail(time),
+             "i(vinput)": np.where(time < 0.4e-6, -3e-6, -8e-6)}
+    figures = measure.bench_startup(waves)
+    assert figures["settle_us"] == pytest.approx(0.25 * math.log(20), abs=0.001)
+    assert figures["vin_hold_ua"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["vin_before_en_ua"] == pytest.approx(8.0, rel=1e-3)
+    assert figures["vout_before_en_v"] == pytest.approx(0.02)
