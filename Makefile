@@ -2,14 +2,23 @@
 # Makefile   Build, simulate and test scsido
 # ============================================================================
 
-PYTHON  ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
-LIMITS  := $(wildcard signoff/*.limits.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM   := build/cosim/arbiter_cosim.so
+VENV    := build/venv
+
+# The testbench post-processing runs as python3 from PATH, so the venv goes
+# first on PATH for signoff too.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all cosim sim test unit signoff clean
 
 all: cosim
+
+# ---------------------------------------------------------------- python
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q numpy pytest
+	touch $@
 
 # ---------------------------------------------------------------- co-simulation
 # vlnggen names the library after its first .v argument, so the wrapper
@@ -24,17 +33,17 @@ $(COSIM): rtl/arbiter.sv rtl/arbiter_cosim.v
 	test -f $@
 
 # ---------------------------------------------------------------- main job
-sim: $(COSIM)
+sim: $(COSIM) $(VENV)/ready
 	signoff sim signoff/scsido.toml function --corner tt
 
 # ---------------------------------------------------------------- tests
 test: unit signoff
 
-unit:
-	$(PYTHON) -m pytest -q tests
+unit: $(VENV)/ready
+	python3 -m pytest -q tests
 
-signoff: $(COSIM)
-	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+signoff: $(COSIM) $(VENV)/ready
+	@set -e; for config in $(CONFIGS); do \
 	    signoff run $$config; \
 	done
 

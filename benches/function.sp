@@ -34,7 +34,7 @@ VSETANA   setana 0 0.5
 XLOADDIG  loaddig 0 setdig load_model
 XLOADANA  loadana 0 setana load_model
 
-.options method=gear reltol=3e-4 vntol=1e-5 abstol=1e-10
+.options method=gear reltol=3e-4 vntol=1e-5 abstol=1e-10 klu
 .tran 20p 2.3u 0 200p
 
 * The arbiter's bridges make ngspice drop trtol from 7 to 1, which takes

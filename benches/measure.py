@@ -192,6 +192,7 @@ def power_figures(time, vin, iin, vlogic, ilogic, outputs, pulses, start, stop):
     }
     if pulses > 0:
         figures["pulse_energy_pj"] = 1e12 * (input_energy - ideal_energy) / pulses
+        figures["pulse_charge_pc"] = 1e12 * output_charge / pulses
     return figures
 
 

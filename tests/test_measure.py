@@ -194,6 +194,7 @@ def test_power_figures_of_an_ideal_converter():
     expected = 100 * 1.5e-3 / (2.4 * 0.75e-3 + gate + 12e-6)
     assert figures["transistor_pct"] == pytest.approx(expected, rel=1e-6)
     assert figures["pulse_energy_pj"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["pulse_charge_pc"] == pytest.approx(60.0, rel=1e-6)
     assert figures["logic_uw"] == pytest.approx(12.0, rel=1e-6)
 
 

@@ -42,13 +42,19 @@ The top-level subcircuit `scsido` in spice/scsido.spice takes its pins in this o
 
 RESULTS_TABLE
 
-## 4. Use
+## 4. Run time
+
+Every steady-state testbench starts from the settled state (outputs at 1.0 V, each flying capacitor at its periodic voltage) and runs its 2 µs window plus 0.3 µs. The decks use Gear integration with reltol=3e-4 and the KLU solver, and keep ngspice's trtol at 7 although the arbiter's bridges are present. Looser settings stopped the runs with a timestep too small (doc/failures.rst, section 3).
+
+TIMING_TEXT
+
+## 5. Use
 
 Two commands do all the set-up on a fresh machine with the ihp-sg13g2 kit, ngspice, Verilator and signoff installed. `make sim` builds the arbiter's co-simulation library and runs the function testbench at the typical corner, printing both output means and ripples. `make test` runs the unit tests of the measurement code and then `signoff run` on each configuration in signoff/. `.ci/run` installs the packages that these need and calls `make test`.
 
 `signoff` is a tool that the project needs: it runs the testbenches at the corners and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, signoff/pending, which CI prints.
 
-## 5. Files
+## 6. Files
 
 | Path | Contents |
 |---|---|
