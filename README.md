@@ -53,26 +53,26 @@ Every figure below is simulated from the schematic (transistors with junction ar
 | vin_rejection | ≤ 5 mV | 2.22 mV | ss_cold | yes | schematic | corner runs of supply |
 | efficiency | ≥ 55% | 60.2% | ss_cold, VIN 2.4 V | yes, on the schematic, not yet on the extracted core | schematic | corner runs of efficiency |
 | efficiency_stretch | ≥ 70% (stretch) | 62.5% | tt, VIN 2.4 V | no | schematic | corner runs of efficiency |
-| startup | ≤ 3 µs | STARTUP_FULL | STARTUP_AT | STARTUP_MET | schematic | corner runs of startup |
+| startup | ≤ 3 µs | 2.95 µs (tt 0.27, ss_cold 0.35) | ff_hot | yes | schematic | corner runs of startup |
 | idle_current | ≤ 200 µA | 36.6 µA (VIN 2.4 µA, VDD12 34.2 µA) | tt | yes | schematic | tt run of idle |
 | model_agreement | ≤ 3 pp | not measured | | no, the model is not built | | |
 | logic_bench, logic_reset | 0 | not measured | | no, not built | | |
 | flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns | not measured | | no, not built | | |
-| startup_hold_current (own) | ≤ 50 µA | HOLD_VIN | HOLD_AT | HOLD_MET | schematic | corner runs of startup |
-| startup_enable_current (own) | ≤ 50 µA | ENABLE_VIN | ENABLE_AT | ENABLE_MET | schematic | corner runs of startup |
-| startup_hold_outputs (own) | ≤ 0.1 V | OUT_BEFORE | OUT_AT | OUT_MET | schematic | corner runs of startup |
+| startup_hold_current (own) | ≤ 50 µA | 0.105 µA | ff_hot | yes | schematic | corner runs of startup |
+| startup_enable_current (own) | ≤ 50 µA | 2.43 µA | ff_hot | yes | schematic | corner runs of startup |
+| startup_hold_outputs (own) | ≤ 0.1 V | 8 µV | ss_cold | yes | schematic | corner runs of startup |
 | supply_loss_current (own) | ≤ 50 µA | 0.0035 µA | tt | yes | schematic | tt and corner runs of hold |
 | supply_loss_outputs (own) | ≤ 1.05 V | 0.999 V | ss_cold | yes | schematic | tt and corner runs of hold |
 | arbiter_duty (own) | ≤ 80% | 86.5% | ss_cold, 0.8 mA, sample 3 | no | schematic | partial CI run (tt, 48.5 to 51%), corner runs (ss_cold). ff_hot was not run in this session |
 | startup_noload (own) | ≤ 3 µs | not settled within 3.5 µs, VDIG peaks at 1.070 V | ff_hot | no | schematic | corner run of startup at ff_hot |
 
-The plan's first-cut figures at tt are compared below with the simulated ones (efficiency testbench at VIN 2.4 V and 1.5 mA, tt run).
+The plan's first-cut figures at tt are compared below with the simulated ones. The charge, energy and efficiency come from the efficiency testbench at VIN 2.4 V and 1.5 mA, and the other figures from the testbench named beside them.
 
 | Quantity | Plan at tt | Simulated at tt |
 |---|---|---|
 | charge per pulse | 46 pC | 40.5 pC |
-| arbiter duty at 1.5 mA | 33 pulses per µs | 37% (37 pulses per µs) |
-| arbiter duty at 2.0 mA | 43% | 48.5 to 51% |
+| arbiter duty at 1.5 mA | 33 pulses per µs | 37 pulses per µs |
+| arbiter duty at 2.0 mA | 43% | 48.5 to 51% (mean testbench, 3 samples) |
 | switching energy per pulse from VIN | 14 pJ (gate drive) | 14.9 pJ (gate drive and plate parasitics) |
 | efficiency | 64% | 62.5% |
 | VANA ripple | 40 mV at most | 21.7 mV (step testbench) |
@@ -84,7 +84,7 @@ The comparator misses its offset budget: a 20-sample mismatch run of its block t
 
 Every steady-state testbench starts from the settled state (outputs at 1.0 V, each flying capacitor at its periodic voltage) and runs its 2 µs window plus 0.3 µs. The decks use Gear integration with reltol=3e-4 and the KLU solver, and keep ngspice's trtol at 7 although the arbiter's bridges are present. Looser settings stopped the runs with a timestep too small (doc/failures.rst, section 3).
 
-A whole-circuit run of 2.3 µs took 15 minutes on one thread at tt (step testbench, run alone beside four others), against a budget of 10 minutes. The longest runs are the start-up runs of 4.3 µs. The whole CI run, with about 38 whole-circuit runs on 8 cores, is estimated at 95 to 100 minutes against an aim of 30 and a budget of 45, from the partial CI run, which finished 14 runs in 36 minutes. A complete CI run was not made in this session, so its wall time is not yet recorded.
+A whole-circuit run of 2.3 µs took 15 minutes on one thread at tt (step testbench, with other runs sharing the machine), against a budget of 10 minutes. The longest runs are the start-up runs of 4.3 µs. The whole CI run, with about 38 whole-circuit runs on 8 cores, is estimated at 95 to 100 minutes against an aim of 30 and a budget of 45, from the partial CI run, which finished 14 runs in 36 minutes. A complete CI run was not made in this session, so its wall time is not yet recorded.
 
 ## 5. Use
 
