@@ -43,3 +43,5 @@ either. The step testbench ran through with Gear at reltol=3e-4
 (15 minutes at tt) and at reltol=1e-4 (21 minutes). The decks now use
 Gear with reltol=3e-4, vntol=10 µV and abstol=0.1 nA, which breaks the
 10-minute budget of a whole-circuit run.
+One run still stopped in the same way at reltol=3e-4: the mean
+testbench at ff_hot with VANA at 0.8 mA, mismatch sample 3, at 0.47 µs.

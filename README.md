@@ -48,7 +48,7 @@ Every figure below is simulated from the schematic (transistors with junction ar
 | function | ≤ 30 mV | 10.95 mV | tt (ss_cold 7.9, ff_hot 9.3) | yes | schematic | partial CI run |
 | vana_step | ≤ 20 mV | 0.27 mV | ss_cold | yes, on the schematic, not yet on the extracted core | schematic | partial CI run |
 | vana_step_stretch | ≤ 10 mV (stretch) | 0.27 mV | ss_cold | yes | schematic | partial CI run |
-| vana_mean | 0.970 to 1.030 V | 1.028 V | ff_hot, 0.2 mA, sample 3 | yes in the 12 runs made | schematic | partial CI run (tt), corner runs (ff_hot at 0.2 mA, ss_cold at 0.8 mA). ss_cold at 0.2 mA and ff_hot at 0.8 mA were not run in this session |
+| vana_mean | 0.970 to 1.030 V | 1.028 V | ff_hot, 0.2 mA, sample 3 | no, one run stopped (timestep too small at ff_hot, 0.8 mA, sample 3), the 17 others within | schematic | partial CI run (tt), corner runs (ss_cold and ff_hot at both loads) |
 | vana_ripple | ≤ 60 mV | 26.5 mV | ff_hot | yes, on the schematic, not yet on the extracted core | schematic | partial CI run |
 | vin_rejection | ≤ 5 mV | 2.22 mV | ss_cold | yes | schematic | corner runs of supply |
 | efficiency | ≥ 55% | 60.2% | ss_cold, VIN 2.4 V | yes, on the schematic, not yet on the extracted core | schematic | corner runs of efficiency |
@@ -63,7 +63,7 @@ Every figure below is simulated from the schematic (transistors with junction ar
 | startup_hold_outputs (own) | ≤ 0.1 V | 8 µV | ss_cold | yes | schematic | corner runs of startup |
 | supply_loss_current (own) | ≤ 50 µA | 0.0035 µA | tt | yes | schematic | tt and corner runs of hold |
 | supply_loss_outputs (own) | ≤ 1.05 V | 0.999 V | ss_cold | yes | schematic | tt and corner runs of hold |
-| arbiter_duty (own) | ≤ 80% | 86.5% | ss_cold, 0.8 mA, sample 3 | no | schematic | partial CI run (tt, 48.5 to 51%), corner runs (ss_cold). ff_hot was not run in this session |
+| arbiter_duty (own) | ≤ 80% | 86.5% | ss_cold, 0.8 mA, sample 3 | no | schematic | partial CI run (tt, 48.5 to 51%), corner runs (ss_cold, and ff_hot at 34.5% in two samples, the third stopped) |
 | startup_noload (own) | ≤ 3 µs | not settled within 3.5 µs, VDIG peaks at 1.070 V | ff_hot | no | schematic | corner run of startup at ff_hot |
 
 The plan's first-cut figures at tt are compared below with the simulated ones. The charge, energy and efficiency come from the efficiency testbench at VIN 2.4 V and 1.5 mA, and the other figures from the testbench named beside them.
