@@ -108,14 +108,14 @@ not built yet is named as such, and the part stands on the pending list.
 3. Open cases
 =============
 
-S1 holds. The startup testbench at ff_hot with no load, on the schematic,
-did not settle within 3.5 µs of enable: VDIG reached 1.070 V and stayed
+S1 holds. The startup testbench at ff_hot with no load, on the schematic
+(signoff sim of startup at ff_hot), did not settle within 3.5 µs of enable: VDIG reached 1.070 V and stayed
 above its 5% band, because nothing draws it down. No fix is in the
 circuit yet, and the project's row startup_noload stands on the pending
 list. A shorter VDIG conduction time at high VIN, as the case proposes,
 is the first candidate.
 
-The cover of R1 fails as well. At ss_cold with VANA at 0.8 mA the
-arbiter duty was 86.5% in one of three mismatch samples against the 80%
+The cover of R1 fails as well. At ss_cold with VANA at 0.8 mA (signoff
+sim of mean at ss_cold) the arbiter duty was 86.5% in one of three mismatch samples against the 80%
 that the project's row arbiter_duty allows, with VDIG served twice in a
 row 99 times in 2 µs (R6). The row stands on the pending list.

@@ -45,3 +45,13 @@ Gear with reltol=3e-4, vntol=10 µV and abstol=0.1 nA, which breaks the
 10-minute budget of a whole-circuit run.
 One run still stopped in the same way at reltol=3e-4: the mean
 testbench at ff_hot with VANA at 0.8 mA, mismatch sample 3, at 0.47 µs.
+
+4. Start-up and hold figures missing or judged unitless
+========================================================
+
+The first hold run printed no figure: measure.py read the VDD12 source
+current, which the hold and startup decks do not save. Both now take
+only the VIN current. The hold's VIN current then read a few
+nanoamps, which signoff took for a figure printed without its unit
+prefix. The reading is true of an open stage, so the startup and hold
+benches list those figures in as_printed.
