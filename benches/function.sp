@@ -34,13 +34,15 @@ VSETANA   setana 0 0.5
 XLOADDIG  loaddig 0 setdig load_model
 XLOADANA  loadana 0 setana load_model
 
-.options method=gear reltol=3e-4 vntol=1e-5 abstol=1e-10 klu
+.options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 klu
 .tran 20p 2.3u 0 200p
 
 * The arbiter's bridges make ngspice drop trtol from 7 to 1, which takes
-* four times as many time points for the same pulses. xtrtol keeps 7.
+* four times as many time points. At 7 the time step grew across the
+* regeneration of both comparators and runs stopped with a timestep too
+* small. xtrtol=2 holds it back at no more points than reltol=3e-4 took.
 .control
-set xtrtol=7
+set xtrtol=2
 save v(vdig) v(vana) v(vdd12) v(xdut.phase) v(xdut.seld) v(xdut.sela)
 run
 linearize v(vdig) v(vana) v(vdd12) v(xdut.phase) v(xdut.seld) v(xdut.sela)

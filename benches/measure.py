@@ -301,10 +301,12 @@ def bench_idle(waves):
     }
 
 
-# Start-up sequence: VIN ramps from 0.1 to 0.3 us, VDD12 from 0.4 to
-# 0.5 us, EN rises at 0.8 us, and the run ends 3.5 us after EN.
-ENABLE_S = 0.8e-6
-STARTUP_RUN_S = 3.5e-6
+# Start-up sequence: VIN ramps from 0.05 to 0.15 us, VDD12 from 0.25 to
+# 0.3 us, EN rises at 0.4 us, and the run ends 3.2 us after EN.
+HOLD_WINDOW_S  = (0.20e-6, 0.25e-6)
+LOGIC_WINDOW_S = (0.33e-6, 0.39e-6)
+ENABLE_S       = 0.4e-6
+STARTUP_RUN_S  = 3.2e-6
 
 
 def bench_startup(waves):
@@ -318,8 +320,8 @@ def bench_startup(waves):
     return {
         "settle_us": 1e6 * (STARTUP_RUN_S if settle is None else settle),
         "settled": 0 if settle is None else 1,
-        "vin_hold_ua": 1e6 * mean(time, iin, 0.35e-6, 0.4e-6),
-        "vin_before_en_ua": 1e6 * mean(time, iin, 0.7e-6, 0.78e-6),
+        "vin_hold_ua": 1e6 * mean(time, iin, *HOLD_WINDOW_S),
+        "vin_before_en_ua": 1e6 * mean(time, iin, *LOGIC_WINDOW_S),
         "vout_before_en_v": max(dig_early.max(), ana_early.max()),
         "vdig_peak_v": dig_late.max(),
     }

@@ -6,13 +6,13 @@
 
 .param vdd=2.4 vlogic=1.2 load=1
 
-* VIN ramps from 0.1 to 0.3 us and VDD12 from 0.4 to 0.5 us. EN rises at
-* 0.8 us, between clock edges, and the run ends 3.5 us later. load scales
-* both loads from full (1) to none (0).
+* VIN ramps from 0.05 to 0.15 us and VDD12 from 0.25 to 0.3 us. EN rises
+* at 0.4 us, between clock edges, and the run ends 3.2 us later. load
+* scales both loads from full (1) to none (0).
 
 * ---------------------------------------------------------------- supplies
-VINPUT  vinsource    0 pwl(0 0 0.1u 0 0.3u {vdd})
-VLOGIC  vlogicsource 0 pwl(0 0 0.4u 0 0.5u {vlogic})
+VINPUT  vinsource    0 pwl(0 0 0.05u 0 0.15u {vdd})
+VLOGIC  vlogicsource 0 pwl(0 0 0.25u 0 0.3u {vlogic})
 VREFER  refsource    0 1.0
 XVIN    vinsource vin 0 input_rail
 XVLOG   vlogicsource vdd12 logic_rail
@@ -20,7 +20,7 @@ XVREF   refsource vref reference_source
 
 * ---------------------------------------------------------------- clock and enable
 VCLOCK  clocksource  0 pulse(0 {vlogic} 0 100p 100p 4.9n 10n)
-VENABLE enablesource 0 pwl(0 0 0.8025u 0 0.8035u {vlogic})
+VENABLE enablesource 0 pwl(0 0 0.4025u 0 0.4035u {vlogic})
 XBCLK   clk clocksource  vlogicsource 0 sg13g2_buf_2
 XBEN    en  enablesource vlogicsource 0 sg13g2_buf_2
 
@@ -36,19 +36,21 @@ VSETANA   setana 0 {0.8*load}
 XLOADDIG  loaddig 0 setdig load_model
 XLOADANA  loadana 0 setana load_model
 
-.options method=gear reltol=3e-4 vntol=1e-5 abstol=1e-10 klu
-.tran 20p 4.3u 0 200p
+.options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 klu
+.tran 20p 3.6u 0 200p
 
 * The arbiter's bridges make ngspice drop trtol from 7 to 1, which takes
-* four times as many time points for the same pulses. xtrtol keeps 7.
+* four times as many time points. At 7 the time step grew across the
+* regeneration of both comparators and runs stopped with a timestep too
+* small. xtrtol=2 holds it back at no more points than reltol=3e-4 took.
 .control
-set xtrtol=7
-save v(vdig) v(vana) i(vinput)
+set xtrtol=2
+save v(vdig) v(vana) i(vinput) v(xdut.phase) v(xdut.seld) v(xdut.sela)
 run
-linearize v(vdig) v(vana) i(vinput)
+linearize v(vdig) v(vana) i(vinput) v(xdut.phase) v(xdut.seld) v(xdut.sela)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(vdig) v(vana) i(vinput)
+wrdata startup.dat v(vdig) v(vana) i(vinput) v(xdut.phase) v(xdut.seld) v(xdut.sela)
 .endc
 
 .end

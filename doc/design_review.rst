@@ -109,13 +109,55 @@ not built yet is named as such, and the part stands on the pending list.
 =============
 
 S1 holds. The startup testbench at ff_hot with no load, on the schematic
-(signoff sim of startup at ff_hot), did not settle within 3.5 µs of enable: VDIG reached 1.070 V and stayed
-above its 5% band, because nothing draws it down. No fix is in the
-circuit yet, and the project's row startup_noload stands on the pending
-list. A shorter VDIG conduction time at high VIN, as the case proposes,
-is the first candidate.
+(signoff sim of startup at ff_hot), did not settle within 3.5 µs of
+enable: VDIG reached 1.070 V and stayed above its 5% band, because
+nothing draws it down. The project's row startup_noload stands on the
+pending list.
+
+No fixed conduction time cures it. The charge of a pulse is
+2·C·(VIN − 2·VOUT)·tanh(t/2τ). From ss_cold to ff_hot the headroom
+VIN − 2·VOUT grows from 0.3 to 0.5 V, the flying capacitance from 0.9 to
+1.1 times nominal and the settled fraction from about 0.72 to 0.88, so a
+pulse at ff_hot carries about 2.5 times the charge of one at ss_cold.
+The row arbiter_duty needs at least 25 pC at ss_cold, which puts about
+62 pC, or 62 mV on VDIG's 1 nF, at ff_hot, while this case needs at most
+about 45 mV less the comparator's offset. The charge must therefore be
+limited by a quantity that follows VIN or the output itself.
+
+The first attempt was a conduction window that ends each select a fixed
+delay after the phase edge, timed by two current-starved inverter
+stages in the VDD12 domain (0.3 µm by 3 µm starving devices and 37 fF of
+cap_cmim a stage). A block run of that delay at the three locked corners
+gave 2.97 ns at ss_cold, 3.50 ns at tt and 4.25 ns at ff_hot for a
+rising edge. The mobility lost at 85 °C outweighs the fast process and
+the higher VDD12, so the window would be longest where it must be
+shortest, and it was not put into the circuit.
+
+The startup run at ff_hot with no load shows how the last pulse lands.
+VDIG received three pulses in a row on its way up. The comparison for
+the third was made at 0.994 V, halfway through the second pulse, and
+the third pulse took VDIG from about 1.02 V to 1.070 V. The second
+attempt therefore made the arbiter ignore a request from the output it
+is serving in that cycle, so that every grant rests on a comparison made
+after the previous pulse has landed. The same run on a copy of the
+design with that arbiter ended with VDIG at 1.057 V, still outside its
+band, because a single pulse near 1.0 V at ff_hot carries more than
+50 mV. The change also caps each output at one pulse in two cycles,
+which at ss_cold leaves VDIG about 1.15 mA at 23 pC a pulse, short of its
+1.2 mA. It was not kept.
 
 The cover of R1 fails as well. At ss_cold with VANA at 0.8 mA (signoff
 sim of mean at ss_cold) the arbiter duty was 86.5% in one of three mismatch samples against the 80%
 that the project's row arbiter_duty allows, with VDIG served twice in a
 row 99 times in 2 µs (R6). The row stands on the pending list.
+
+The first attempt made the power switches, the demultiplexing switches
+and the last stage of every driver 20% wider. On a copy of the design
+the mean testbench at ss_cold with VANA at 0.8 mA gave 71.5% and 68.5%
+duty in mismatch samples 1 and 2, and the efficiency testbench gave
+60.8% at ss_cold and 62.2% at tt, so the wider switches cost no
+efficiency. The same copy raised the VANA mean at ff_hot with VANA at
+0.2 mA to 1.0292 V, 0.8 mV inside the limit of the specification, since
+a pulse at ff_hot grows with the switches as well. It was not kept. The
+charge of a pulse at ff_hot must be limited first (case S1), and the
+wider switches can follow.

@@ -46,6 +46,31 @@ Gear with reltol=3e-4, vntol=10 µV and abstol=0.1 nA, which breaks the
 One run still stopped in the same way at reltol=3e-4: the mean
 testbench at ff_hot with VANA at 0.8 mA, mismatch sample 3, at 0.47 µs.
 
+The input bridges of the arbiter now switch with hysteresis, at 60% of
+VDD12 on a rising input and 40% on a falling one. With it, that same
+mean run ran through at reltol=3e-4 in 14.4 minutes. Looser settings
+still fail. Eight runs at reltol=1e-3 with the hysteresis were made,
+the function testbench at tt and the stopped mean run, each with Gear or
+trapezoidal integration and some with a 100 GΩ shunt on every node or
+gmin at 0.1 nS. Two of them reached 2.3 µs (trapezoidal, about
+7 minutes each), and six stopped between 0.15 and 1.87 µs. In the
+stopped runs the time step grew to about 0.1 ns while a comparator
+regenerated, and the next step then failed at every size.
+
+The hysteresis did not end the stops at reltol=3e-4 either. The next
+runs of the mean testbench at ss_cold with VANA at 0.8 mA stopped at
+0.52 µs in mismatch sample 1, and the startup testbench at ff_hot at
+3.52 µs. The cause is the step-size control. ngspice's truncation-error
+tolerance trtol of 7 let the step grow across the regeneration, and the
+point accepted there could not be continued. The comparator solver
+testbench in benches/blocks, two comparators alone with no XSPICE
+device, stops at ff_hot at 46 ns with reltol=3e-4 and trtol=7, and runs
+its 2 µs at every corner with trtol=2 and reltol=1e-3. On three input
+patterns at the three corners trtol=1 and trtol=2 never stopped, and
+trtol=3 stopped once in three. The decks now set xtrtol=2 with
+reltol=1e-3, which takes as many time points as the old setting (16459
+against 16047 in the first 0.6 µs of the function testbench at tt).
+
 4. Start-up and hold figures missing or judged unitless
 ========================================================
 

@@ -23,7 +23,10 @@ AIN    [REQAI REQDI ENI CLKI] [REQAD REQDD END CLKD] bridge_in
 AARB   [REQAD REQDD END CLKD] [SELAD SELDD PHASED]  arbiter_cosim
 AOUT   [SELAD SELDD PHASED]   [SELAR SELDR PHASER]  bridge_out
 
-.model bridge_in     adc_bridge (in_low={0.5*vlogic} in_high={0.5*vlogic}
+* The input bridges switch at 60% rising and 40% falling. With one shared
+* threshold, a request net that passes it slowly toggles the arbiter input
+* inside one time step, and ngspice stops with a timestep too small.
+.model bridge_in     adc_bridge (in_low={0.4*vlogic} in_high={0.6*vlogic}
 +                                rise_delay=20p fall_delay=20p)
 .model bridge_out    dac_bridge (out_low=0 out_high={vlogic} out_undef={0.5*vlogic}
 +                                input_load=1f t_rise=50p t_fall=50p)

@@ -237,7 +237,7 @@ def test_startup_bench_of_a_known_ramp():
 
     time = timeline(measure.ENABLE_S + measure.STARTUP_RUN_S)
     waves = {"time": time, "v(vdig)": rail(time), "v(vana)": rail(time),
-             "i(vinput)": np.where(time < 0.4e-6, -3e-6, -8e-6)}
+             "i(vinput)": np.where(time < 0.3e-6, -3e-6, -8e-6)}
     figures = measure.bench_startup(waves)
     assert figures["settle_us"] == pytest.approx(0.25 * math.log(20), abs=0.001)
     assert figures["vin_hold_ua"] == pytest.approx(3.0, rel=1e-3)
