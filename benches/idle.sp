@@ -41,8 +41,9 @@ XLOADANA  loadana 0 setana load_model
 * four times as many time points. At 7 the time step grew across the
 * regeneration of both comparators and runs stopped with a timestep too
 * small. xtrtol=2 holds it back at no more points than reltol=3e-4 took.
+* This deck takes 1, because at 2 its run at tt stopped at 41 ns.
 .control
-set xtrtol=2
+set xtrtol=1
 save v(vdig) v(vana) i(vinput) i(vlogic) v(vdd12) v(xdut.phase) v(xdut.seld) v(xdut.sela)
 run
 linearize v(vdig) v(vana) i(vinput) i(vlogic) v(vdd12) v(xdut.phase) v(xdut.seld) v(xdut.sela)

@@ -328,7 +328,9 @@ def bench_startup(waves):
 
 
 # Supply loss: settled converter, VDD12 falls from 0.3 to 0.35 us while VIN
-# stays, and the run ends at 0.7 us.
+# stays, and the run ends at 0.7 us. The VIN current is printed as a
+# magnitude, because a stage that returns charge to VIN is as wrong as one
+# that draws it.
 def bench_hold(waves):
     time = column(waves, "time")
     iin = -column(waves, "i(vinput)")
@@ -336,7 +338,7 @@ def bench_hold(waves):
     _, dig = window(time, vdig, 0.35e-6, 0.7e-6)
     _, ana = window(time, vana, 0.35e-6, 0.7e-6)
     return {
-        "vin_hold_ua": 1e6 * mean(time, iin, 0.6e-6, 0.7e-6),
+        "vin_hold_ua": 1e6 * abs(mean(time, iin, 0.6e-6, 0.7e-6)),
         "vout_max_v": max(dig.max(), ana.max()),
     }
 

@@ -153,8 +153,8 @@ row 99 times in 2 µs (R6). The row stands on the pending list.
 
 The first attempt made the power switches, the demultiplexing switches
 and the last stage of every driver 20% wider. On a copy of the design
-the mean testbench at ss_cold with VANA at 0.8 mA gave 71.5% and 68.5%
-duty in mismatch samples 1 and 2, and the efficiency testbench gave
+the mean testbench at ss_cold with VANA at 0.8 mA gave 69 to 77.5% duty
+in the three mismatch samples, and the efficiency testbench gave
 60.8% at ss_cold and 62.2% at tt, so the wider switches cost no
 efficiency. The same copy raised the VANA mean at ff_hot with VANA at
 0.2 mA to 1.0292 V, 0.8 mV inside the limit of the specification, since

@@ -69,7 +69,16 @@ its 2 µs at every corner with trtol=2 and reltol=1e-3. On three input
 patterns at the three corners trtol=1 and trtol=2 never stopped, and
 trtol=3 stopped once in three. The decks now set xtrtol=2 with
 reltol=1e-3, which takes as many time points as the old setting (16459
-against 16047 in the first 0.6 µs of the function testbench at tt).
+against 16047 in the first 0.6 µs of the function testbench at tt). The
+three runs that had stopped ran through with it.
+
+In the CI run that followed, two of the 38 whole-circuit runs still
+stopped: the idle testbench at tt at 41 ns, and the mean testbench at
+ss_cold with VANA at 0.2 mA, mismatch sample 2, at 1.41 µs. The idle deck
+now takes xtrtol=1 and ran through (36.2 µA). xtrtol=1 costs about a
+third more time points (79274 against 62637 for the mean run at ff_hot,
+sample 3), so the other decks keep 2 and the stopped mean run stands on
+the pending list.
 
 4. Start-up and hold figures missing or judged unitless
 ========================================================
@@ -80,3 +89,18 @@ only the VIN current. The hold's VIN current then read a few
 nanoamps, which signoff took for a figure printed without its unit
 prefix. The reading is true of an open stage, so the startup and hold
 benches list those figures in as_printed.
+
+After the bridges gained hysteresis, the hold run at ff_hot read
+−0.065 µA, a small return of charge to VIN while the stopped stage
+settles. signoff rejects a figure that meets a lone maximum only by being
+negative, and a stage that returns charge is as wrong as one that draws
+it, so the hold testbench now prints the magnitude of the VIN current.
+
+5. The arbiter duty row judged tt alone
+=======================================
+
+The project's row arbiter_duty gave a mismatch sample count but no
+corner list, and signoff runs such a row at the typical corner alone.
+It was met at tt (51% at most) while the mean runs at ss_cold showed
+86.5%. The row now names all three corners, so it shares the mean runs
+of vana_mean and fails at ss_cold, where it stands on the pending list.

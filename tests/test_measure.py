@@ -243,3 +243,15 @@ def test_startup_bench_of_a_known_ramp():
     assert figures["vin_hold_ua"] == pytest.approx(3.0, rel=1e-3)
     assert figures["vin_before_en_ua"] == pytest.approx(8.0, rel=1e-3)
     assert figures["vout_before_en_v"] == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("current", [4e-6, -4e-6])
+def test_hold_bench_prints_the_vin_current_as_a_magnitude(current):
+    time = timeline(0.7e-6)
+    waves = {"time": time,
+             "i(vinput)": np.where(time < 0.6e-6, -50e-6, -current),
+             "v(vdig)": np.where(time < 0.5e-6, 0.99, 1.02),
+             "v(vana)": np.full_like(time, 0.98)}
+    figures = measure.bench_hold(waves)
+    assert figures["vin_hold_ua"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["vout_max_v"] == pytest.approx(1.02)

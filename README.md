@@ -40,31 +40,31 @@ The top-level subcircuit `scsido` in spice/scsido.spice takes its pins in this o
 
 ## 3. Results
 
-Every figure below is simulated from the schematic (transistors with junction areas and estimated wire loads). Nothing is drawn or extracted yet, and the real-number model is not built. Three kinds of run made the figures. The partial CI run is `.ci/run` on a clean clone of the commit before the KLU solver was added, stopped after 36 minutes with 14 of its whole-circuit runs finished. The corner runs are `signoff sim signoff/scsido.toml BENCH --corner CORNERS` on the present decks, for the benches and conditions named. The tt runs are the same command at tt alone. A worst figure is the worst over the runs listed, and a run that was not made in this session is named as such.
+Every figure below is simulated from the schematic (transistors with junction areas and estimated wire loads). Nothing is drawn or extracted yet, and the real-number model is not built. The figures come from one complete `.ci/run` on a clean clone with an empty HOME, of the commit that gave the circuits and decks their present form ("the CI run" below), except where the table names a `signoff sim` run of a deck that changed after it. A worst figure is the worst over the runs of its row.
 
 | Row | Limit | Worst figure | At | Met | From | Run |
 |---|---|---|---|---|---|---|
-| function_tt | ≤ 30 mV | 10.95 mV (VDIG 1.011 V, VANA 1.006 V) | tt | yes | schematic | partial CI run |
-| function | ≤ 30 mV | 10.95 mV | tt (ss_cold 7.9, ff_hot 9.3) | yes | schematic | partial CI run |
-| vana_step | ≤ 20 mV | 0.27 mV | ss_cold | yes, on the schematic, not yet on the extracted core | schematic | partial CI run |
-| vana_step_stretch | ≤ 10 mV (stretch) | 0.27 mV | ss_cold | yes | schematic | partial CI run |
-| vana_mean | 0.970 to 1.030 V | 1.028 V | ff_hot, 0.2 mA, sample 3 | no, one run stopped (timestep too small at ff_hot, 0.8 mA, sample 3), the 17 others within | schematic | partial CI run (tt), corner runs (ss_cold and ff_hot at both loads) |
-| vana_ripple | ≤ 60 mV | 26.5 mV | ff_hot | yes, on the schematic, not yet on the extracted core | schematic | partial CI run |
-| vin_rejection | ≤ 5 mV | 2.22 mV | ss_cold | yes | schematic | corner runs of supply |
-| efficiency | ≥ 55% | 60.2% | ss_cold, VIN 2.4 V | yes, on the schematic, not yet on the extracted core | schematic | corner runs of efficiency |
-| efficiency_stretch | ≥ 70% (stretch) | 62.5% | tt, VIN 2.4 V | no | schematic | corner runs of efficiency |
-| startup | ≤ 3 µs | 2.95 µs (tt 0.27, ss_cold 0.35) | ff_hot | yes | schematic | corner runs of startup |
-| idle_current | ≤ 200 µA | 36.6 µA (VIN 2.4 µA, VDD12 34.2 µA) | tt | yes | schematic | tt run of idle |
+| function_tt | ≤ 30 mV | 10.31 mV (VDIG 1.010 V, VANA 1.006 V) | tt | yes | schematic | CI run |
+| function | ≤ 30 mV | 10.31 mV (ss_cold 7.93, ff_hot 9.33) | tt | yes | schematic | CI run |
+| vana_step | ≤ 20 mV | 0.30 mV (tt 0, ff_hot 0.25) | ss_cold | yes, on the schematic, not yet on the extracted core | schematic | CI run |
+| vana_step_stretch | ≤ 10 mV (stretch) | 0.30 mV | ss_cold | yes | schematic | CI run |
+| vana_mean | 0.970 to 1.030 V | 1.0281 V, lowest 1.0038 V | ff_hot, 0.2 mA, sample 3 | no, one run stopped (timestep too small at 1.41 µs, ss_cold, 0.2 mA, sample 2), the 17 others within | schematic | CI run |
+| vana_ripple | ≤ 60 mV | 26.5 mV | ff_hot | yes, on the schematic, not yet on the extracted core | schematic | CI run |
+| vin_rejection | ≤ 5 mV | 2.86 mV | ss_cold | yes | schematic | CI run |
+| efficiency | ≥ 55% | 60.2% (tt 62.3, ff_hot 61.7) | ss_cold, VIN 2.4 V | yes, on the schematic, not yet on the extracted core | schematic | CI run |
+| efficiency_stretch | ≥ 70% (stretch) | 62.3% | tt, VIN 2.4 V | no | schematic | CI run |
+| startup | ≤ 3 µs | 2.52 µs (tt 0.27, ss_cold 0.35) | ff_hot | yes | schematic | CI run |
+| idle_current | ≤ 200 µA | 36.2 µA (VIN 2.4 µA, VDD12 33.9 µA) | tt | yes | schematic | signoff sim of idle at tt, after the deck's change to xtrtol=1 (its CI run stopped at 41 ns) |
 | model_agreement | ≤ 3 pp | not measured | | no, the model is not built | | |
 | logic_bench, logic_reset | 0 | not measured | | no, not built | | |
 | flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns | not measured | | no, not built | | |
-| startup_hold_current (own) | ≤ 50 µA | 0.105 µA | ff_hot | yes | schematic | corner runs of startup |
-| startup_enable_current (own) | ≤ 50 µA | 2.43 µA | ff_hot | yes | schematic | corner runs of startup |
-| startup_hold_outputs (own) | ≤ 0.1 V | 8 µV | ss_cold | yes | schematic | corner runs of startup |
-| supply_loss_current (own) | ≤ 50 µA | 0.0035 µA | tt | yes | schematic | tt and corner runs of hold |
-| supply_loss_outputs (own) | ≤ 1.05 V | 0.999 V | ss_cold | yes | schematic | tt and corner runs of hold |
-| arbiter_duty (own) | ≤ 80% | 86.5% | ss_cold, 0.8 mA, sample 3 | no | schematic | partial CI run (tt, 48.5 to 51%), corner runs (ss_cold, and ff_hot at 34.5% in two samples, the third stopped) |
-| startup_noload (own) | ≤ 3 µs | not settled within 3.5 µs, VDIG peaks at 1.070 V | ff_hot | no | schematic | corner run of startup at ff_hot |
+| startup_hold_current (own) | ≤ 50 µA | 0.116 µA | ff_hot | yes | schematic | CI run |
+| startup_enable_current (own) | ≤ 50 µA | 2.43 µA | ff_hot | yes | schematic | CI run |
+| startup_hold_outputs (own) | ≤ 0.1 V | 9 µV | ss_cold | yes | schematic | CI run |
+| supply_loss_current (own) | ≤ 50 µA | 0.065 µA (tt 0.004, ss_cold 0.003) | ff_hot | yes | schematic | signoff sim of hold at ff_hot for the magnitude (the CI run printed −0.065 µA), CI run at tt and ss_cold |
+| supply_loss_outputs (own) | ≤ 1.05 V | 0.999 V | ss_cold | yes | schematic | CI run |
+| arbiter_duty (own) | ≤ 80% | 86.5% (samples 1 and 2 at 80.0 and 77.5%) | ss_cold, 0.8 mA, sample 3 | no | schematic | mean runs of the CI run (tt 48.5 to 51%, ff_hot 34.5 to 36.5%). The row held tt alone in that run and now names all three corners |
+| startup_noload (own) | ≤ 3 µs | not settled within 3.2 µs, VDIG stays at 1.070 V | ff_hot | no | schematic | CI run |
 
 The plan's first-cut figures at tt are compared below with the simulated ones. The charge, energy and efficiency come from the efficiency testbench at VIN 2.4 V and 1.5 mA, and the other figures from the testbench named beside them.
 
@@ -73,18 +73,18 @@ The plan's first-cut figures at tt are compared below with the simulated ones. T
 | charge per pulse | 46 pC | 40.5 pC |
 | arbiter duty at 1.5 mA | 33 pulses per µs | 37 pulses per µs |
 | arbiter duty at 2.0 mA | 43% | 48.5 to 51% (mean testbench, 3 samples) |
-| switching energy per pulse from VIN | 14 pJ (gate drive) | 14.9 pJ (gate drive and plate parasitics) |
-| efficiency | 64% | 62.5% |
+| switching energy per pulse from VIN | 14 pJ (gate drive) | 15.1 pJ (gate drive and plate parasitics) |
+| efficiency | 64% | 62.3% |
 | VANA ripple | 40 mV at most | 21.7 mV (step testbench) |
-| VANA mean | 1.0 V + up to 27 mV | 1.004 to 1.026 V (mean testbench, 3 samples) |
+| VANA mean | 1.0 V + up to 27 mV | 1.004 to 1.025 V (mean testbench, 3 samples) |
 
 The comparator misses its offset budget: a 20-sample mismatch run of its block testbench at tt gave 5.6 mV sigma against 2.5 mV. The gate drive misses its delay budget, 3.6 ns at ss_cold against 1.5 ns, while its dead time is at least 738 ps at every corner. Both come from benches/blocks and are block budgets, not rows of the specification.
 
 ## 4. Run time
 
-Every steady-state testbench starts from the settled state (outputs at 1.0 V, each flying capacitor at its periodic voltage) and runs its 2 µs window plus 0.3 µs. The decks use Gear integration with reltol=3e-4 and the KLU solver, and keep ngspice's trtol at 7 although the arbiter's bridges are present. Looser settings stopped the runs with a timestep too small (doc/failures.rst, section 3).
+Every steady-state testbench starts from the settled state (outputs at 1.0 V, each flying capacitor at its periodic voltage) and runs its 2 µs window plus 0.3 µs. The startup testbench runs 3.6 µs, in which the rails and EN come up in the first 0.4 µs and the run ends 3.2 µs after EN. The decks use Gear integration at reltol=1e-3 with the KLU solver and set ngspice's truncation-error tolerance to 2 (xtrtol), because a larger one let the time step grow across the comparators' regeneration and stopped the runs (doc/failures.rst, section 3).
 
-A whole-circuit run of 2.3 µs took 15 minutes on one thread at tt (step testbench, with other runs sharing the machine), against a budget of 10 minutes. The longest runs are the start-up runs of 4.3 µs. The whole CI run, with about 38 whole-circuit runs on 8 cores, is estimated at 95 to 100 minutes against an aim of 30 and a budget of 45, from the partial CI run, which finished 14 runs in 36 minutes. A complete CI run was not made in this session, so its wall time is not yet recorded.
+The CI run took 94 minutes on 8 cores (5653 s, of which signoff took 5597 s), against a budget of 45 minutes and an aim of 30. Its whole-circuit runs took 14 to 24 minutes each at 2.3 µs and up to 31 minutes for the startup run at ss_cold, with eight runs sharing the machine, against a budget of 10 minutes a run. The CI run on record before the present decks took 5351 s. Both budgets are missed. A Newton iteration of the whole circuit (about 350 MOSFETs) takes about 4 ms on one thread and a time point takes 3.5 iterations, about 260 time points a clock cycle.
 
 ## 5. Use
 
