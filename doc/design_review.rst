@@ -109,9 +109,9 @@ not built yet is named as such, and the part stands on the pending list.
 =============
 
 S1 holds. The startup testbench at ff_hot with no load, on the schematic
-(signoff sim of startup at ff_hot), did not settle within 3.5 µs of
-enable: VDIG reached 1.070 V and stayed above its 5% band, because
-nothing draws it down. The project's row startup_noload stands on the
+(the clean-clone CI run recorded in the README), did not settle within
+3.2 µs of enable: VDIG reached 1.070 V and stayed above its 5% band,
+because nothing draws it down. The project's row startup_noload stands on the
 pending list.
 
 No fixed conduction time cures it. The charge of a pulse is
@@ -146,10 +146,10 @@ band, because a single pulse near 1.0 V at ff_hot carries more than
 which at ss_cold leaves VDIG about 1.15 mA at 23 pC a pulse, short of its
 1.2 mA. It was not kept.
 
-The cover of R1 fails as well. At ss_cold with VANA at 0.8 mA (signoff
-sim of mean at ss_cold) the arbiter duty was 86.5% in one of three mismatch samples against the 80%
-that the project's row arbiter_duty allows, with VDIG served twice in a
-row 99 times in 2 µs (R6). The row stands on the pending list.
+The cover of R1 fails as well. At ss_cold with VANA at 0.8 mA (the
+same CI run) the arbiter duty was 86.5% in one of three mismatch samples
+against the 80% that the project's row arbiter_duty allows, with VDIG
+served twice in a row 100 times in 2 µs (R6). The row stands on the pending list.
 
 The first attempt made the power switches, the demultiplexing switches
 and the last stage of every driver 20% wider. On a copy of the design
