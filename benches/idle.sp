@@ -37,11 +37,9 @@ XLOADANA  loadana 0 setana load_model
 .options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 klu
 .tran 20p 1.3u 0 200p
 
-* The arbiter's bridges make ngspice drop trtol from 7 to 1, which takes
-* four times as many time points. At 7 the time step grew across the
-* regeneration of both comparators and runs stopped with a timestep too
-* small. xtrtol=2 holds it back at no more points than reltol=3e-4 took.
-* This deck takes 1, because at 2 its run at tt stopped at 41 ns.
+* The arbiter's bridges make ngspice drop trtol to 1. At 7 the step grew
+* across the comparators' regeneration and runs stopped. This deck keeps
+* 1, because at 2 its run at tt stopped at 41 ns.
 .control
 set xtrtol=1
 save v(vdig) v(vana) i(vinput) i(vlogic) v(vdd12) v(xdut.phase) v(xdut.seld) v(xdut.sela)

@@ -127,7 +127,8 @@ limited by a quantity that follows VIN or the output itself.
 The first attempt was a conduction window that ends each select a fixed
 delay after the phase edge, timed by two current-starved inverter
 stages in the VDD12 domain (0.3 µm by 3 µm starving devices and 37 fF of
-cap_cmim a stage). A block run of that delay at the three locked corners
+cap_cmim a stage). A block run of that delay at the three locked corners,
+from a deck made for the attempt and not kept in the project,
 gave 2.97 ns at ss_cold, 3.50 ns at tt and 4.25 ns at ff_hot for a
 rising edge. The mobility lost at 85 °C outweighs the fast process and
 the higher VDD12, so the window would be longest where it must be

@@ -95,6 +95,10 @@ After the bridges gained hysteresis, the hold run at ff_hot read
 settles. signoff rejects a figure that meets a lone maximum only by being
 negative, and a stage that returns charge is as wrong as one that draws
 it, so the hold testbench now prints the magnitude of the VIN current.
+The last CI run before these changes failed the step testbench's VANA
+excursion of 0.59 mV at ss_cold in the same way. VANA stays close to its
+pre-step band, so the reading is true and the step testbench lists it in
+as_printed.
 
 5. The arbiter duty row judged tt alone
 =======================================
@@ -104,3 +108,17 @@ corner list, and signoff runs such a row at the typical corner alone.
 It was met at tt (51% at most) while the mean runs at ss_cold showed
 86.5%. The row now names all three corners, so it shares the mean runs
 of vana_mean and fails at ss_cold, where it stands on the pending list.
+
+6. Attempts that did not close the open review cases
+====================================================
+
+Three changes were tried on copies of the design and not kept. Their
+runs are given in the design review, section 3. A conduction window
+timed by current-starved inverters was longest at ff_hot, because the
+mobility lost at 85 °C outweighs the fast process. An arbiter that
+ignores a request from the output it is serving left VDIG at 1.057 V
+after a no-load start at ff_hot, because one pulse there carries more
+than 50 mV. Switches 20% wider met the arbiter duty at ss_cold but raised
+the VANA mean at ff_hot to within 0.8 mV of its limit. All three come
+from the spread of charge per pulse between the corners, and the fix
+still to be made is a charge limit that follows VIN or the output.

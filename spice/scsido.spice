@@ -23,9 +23,9 @@ AIN    [REQAI REQDI ENI CLKI] [REQAD REQDD END CLKD] bridge_in
 AARB   [REQAD REQDD END CLKD] [SELAD SELDD PHASED]  arbiter_cosim
 AOUT   [SELAD SELDD PHASED]   [SELAR SELDR PHASER]  bridge_out
 
-* The input bridges switch at 60% rising and 40% falling. With one shared
-* threshold, a request net that passes it slowly toggles the arbiter input
-* inside one time step, and ngspice stops with a timestep too small.
+* The input bridges switch at 60% rising and 40% falling, and d_cosim keeps
+* the last value while an input is between them. With one shared threshold
+* a mean run at ff_hot stopped with a timestep too small.
 .model bridge_in     adc_bridge (in_low={0.4*vlogic} in_high={0.6*vlogic}
 +                                rise_delay=20p fall_delay=20p)
 .model bridge_out    dac_bridge (out_low=0 out_high={vlogic} out_undef={0.5*vlogic}

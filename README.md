@@ -66,7 +66,7 @@ Every figure below is simulated from the schematic (transistors with junction ar
 | arbiter_duty (own) | ≤ 80% | 86.5% (samples 1 and 2 at 80.0 and 77.5%) | ss_cold, 0.8 mA, sample 3 | no | schematic | mean runs of the CI run (tt 48.5 to 51%, ff_hot 34.5 to 36.5%). The row held tt alone in that run and now names all three corners |
 | startup_noload (own) | ≤ 3 µs | not settled within 3.2 µs, VDIG stays at 1.070 V | ff_hot | no | schematic | CI run |
 
-The plan's first-cut figures at tt are compared below with the simulated ones. The charge, energy and efficiency come from the efficiency testbench at VIN 2.4 V and 1.5 mA, and the other figures from the testbench named beside them.
+The plan's first-cut figures at tt are compared below with the simulated ones of the CI run. The charge, energy and efficiency come from its efficiency testbench at VIN 2.4 V and 1.5 mA, and the other figures from the testbench named beside them.
 
 | Quantity | Plan at tt | Simulated at tt |
 |---|---|---|
@@ -82,7 +82,7 @@ The comparator misses its offset budget: a 20-sample mismatch run of its block t
 
 ## 4. Run time
 
-Every steady-state testbench starts from the settled state (outputs at 1.0 V, each flying capacitor at its periodic voltage) and runs its 2 µs window plus 0.3 µs. The startup testbench runs 3.6 µs, in which the rails and EN come up in the first 0.4 µs and the run ends 3.2 µs after EN. The decks use Gear integration at reltol=1e-3 with the KLU solver and set ngspice's truncation-error tolerance to 2 (xtrtol), because a larger one let the time step grow across the comparators' regeneration and stopped the runs (doc/failures.rst, section 3).
+Every steady-state testbench starts from the settled state (outputs at 1.0 V, each flying capacitor at its periodic voltage) and runs its 2 µs window plus 0.3 µs. The startup testbench runs 3.6 µs, in which the rails and EN come up in the first 0.4 µs and the run ends 3.2 µs after EN. The decks use Gear integration at reltol=1e-3 with the KLU solver and set ngspice's truncation-error tolerance to 2 (xtrtol), because a larger one let the time step grow across the comparators' regeneration and stopped the runs (design failures, section 3).
 
 The CI run took 94 minutes on 8 cores (5653 s, of which signoff took 5597 s), against a budget of 45 minutes and an aim of 30. Its whole-circuit runs took 14 to 24 minutes each at 2.3 µs and up to 31 minutes for the startup run at ss_cold, with eight runs sharing the machine, against a budget of 10 minutes a run. The CI run on record before the present decks took 5351 s. Both budgets are missed. A Newton iteration of the whole circuit (about 350 MOSFETs) takes about 4 ms on one thread and a time point takes 3.5 iterations, about 260 time points a clock cycle.
 
