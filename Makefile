@@ -2,6 +2,9 @@
 # Makefile   Build, simulate and test scsido
 # ============================================================================
 
+SHELL       := /bin/bash
+.SHELLFLAGS := -o pipefail -ec
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM   := build/cosim/arbiter_cosim.so
 VENV    := build/venv
@@ -10,7 +13,7 @@ VENV    := build/venv
 # first on PATH for signoff too.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all cosim sim test unit signoff clean
+.PHONY: all cosim sim test unit arbiter signoff blocks mismatch crossed clean
 
 all: cosim
 
@@ -46,6 +49,35 @@ signoff: $(COSIM) $(VENV)/ready
 	@set -e; for config in $(CONFIGS); do \
 	    signoff run $$config; \
 	done
+
+# ---------------------------------------------------------------- sweeps
+# Longer than CI. Each keeps its printout in build/sweeps for the README.
+CORNERS := tt,ss_cold,ff_hot
+SWEEPS  := build/sweeps
+BLOCKS  := benches/blocks/blocks.toml
+
+blocks: $(VENV)/ready
+	mkdir -p $(SWEEPS)
+	signoff sim $(BLOCKS) comparator gate_drive loop --corner $(CORNERS) -j 8 \
+	    --out $(SWEEPS)/blocks | tee $(SWEEPS)/blocks.txt
+	signoff sim $(BLOCKS) comparator_offset --corner $(CORNERS) -j 8 \
+	    --samples 30 --seed 1 --out $(SWEEPS)/offset | tee $(SWEEPS)/offset.txt
+
+mismatch: $(COSIM) $(VENV)/ready
+	mkdir -p $(SWEEPS)
+	signoff sim signoff/scsido.toml mean --corner ff_hot --at iana=0.0002 -j 8 \
+	    --samples 30 --seed 101 --out $(SWEEPS)/mean_ff_hot | tee $(SWEEPS)/mean_ff_hot.txt
+	signoff sim signoff/scsido.toml mean --corner ss_cold --at iana=0.0008 -j 8 \
+	    --samples 30 --seed 102 --out $(SWEEPS)/mean_ss_cold | tee $(SWEEPS)/mean_ss_cold.txt
+	signoff sim signoff/scsido.toml startup --corner ff_hot --at load=0 -j 8 \
+	    --samples 10 --seed 103 --out $(SWEEPS)/startup_ff_hot | tee $(SWEEPS)/startup_ff_hot.txt
+
+CROSSED := sf,fs,ss_hot,ff_cold,ff_hot_low,ss_cold_high,ss_cold_cap,ff_hot_cap
+
+crossed: $(COSIM) $(VENV)/ready
+	mkdir -p $(SWEEPS)
+	signoff sim benches/crossed.toml comparator gate_drive loop function \
+	    --corner $(CROSSED) -j 8 --out $(SWEEPS)/crossed | tee $(SWEEPS)/crossed.txt
 
 clean:
 	rm -rf build

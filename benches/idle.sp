@@ -11,9 +11,9 @@
 VINPUT  vinsource    0 {vdd}
 VLOGIC  vlogicsource 0 {vlogic}
 VREFER  refsource    0 1.0
-XVIN    vinsource vin 0 input_rail
-XVLOG   vlogicsource vdd12 logic_rail
-XVREF   refsource vref reference_source
+XVIN    vinsource    vin   0 input_rail
+XVLOG   vlogicsource vdd12   logic_rail
+XVREF   refsource    vref    reference_source
 
 * ---------------------------------------------------------------- clock and enable
 * EN rises 2.5 ns after the first rising clock edge, away from both edges.
@@ -23,31 +23,33 @@ XBCLK   clk clocksource  vlogicsource 0 sg13g2_buf_2
 XBEN    en  enablesource vlogicsource 0 sg13g2_buf_2
 
 * ---------------------------------------------------------------- converter
-XDUT    vin vdd12 0 vdig vana vref clk en scsido
-XCOUT   vdig vana 0 output_capacitors
+* The meters sit between the pins and the output capacitors, so they read
+* the charge that the converter delivers.
+XDUT      vin vdd12 0 digpin anapin vref clk en scsido
+VMETERDIG digpin vdig 0
+VMETERANA anapin vana 0
+XCOUT     vdig vana 0 output_capacitors
 
 * ---------------------------------------------------------------- loads
-VMETERDIG vdig loaddig 0
-VMETERANA vana loadana 0
 VSETDIG   setdig 0 0
 VSETANA   setana 0 0
-XLOADDIG  loaddig 0 setdig load_model
-XLOADANA  loadana 0 setana load_model
+XLOADDIG  vdig   0 setdig load_model
+XLOADANA  vana   0 setana load_model
 
 .options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 klu
-.tran 20p 1.3u 0 200p
+.tran 20p 0.65u 0 200p
 
 * The arbiter's bridges make ngspice drop trtol to 1. At 7 the step grew
 * across the comparators' regeneration and runs stopped. This deck keeps
 * 1, because at 2 its run at tt stopped at 41 ns.
 .control
 set xtrtol=1
-save v(vdig) v(vana) i(vinput) i(vlogic) v(vdd12) v(xdut.phase) v(xdut.seld) v(xdut.sela)
+save v(vdig) v(vana) i(vinput) i(vlogic) v(vdd12) v(xdut.ga) v(xdut.gb) v(xdut.sel)
 run
-linearize v(vdig) v(vana) i(vinput) i(vlogic) v(vdd12) v(xdut.phase) v(xdut.seld) v(xdut.sela)
+linearize v(vdig) v(vana) i(vinput) i(vlogic) v(vdd12) v(xdut.ga) v(xdut.gb) v(xdut.sel)
 set wr_singlescale
 set wr_vecnames
-wrdata idle.dat v(vdig) v(vana) i(vinput) i(vlogic) v(vdd12) v(xdut.phase) v(xdut.seld) v(xdut.sela)
+wrdata idle.dat v(vdig) v(vana) i(vinput) i(vlogic) v(vdd12) v(xdut.ga) v(xdut.gb) v(xdut.sel)
 .endc
 
 .end

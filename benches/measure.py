@@ -122,145 +122,182 @@ def settle_time(time, signals, start, target=TARGET_V, tolerance=0.05):
 
 
 # ---------------------------------------------------------------- pulses
-def crossings(time, values, threshold, rising):
-    above = values > threshold
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    return time[index + 1]
+# The arbiter's outputs change just after each falling clock edge and hold
+# for a cycle. A window starts on a rising edge, and each cycle is read
+# 0.5 ns after its rising edge, in the middle of the pulse it carries.
+SAMPLE_OFFSET_S = 0.5e-9
 
 
-def pulse_counts(time, phase, select_dig, select_ana, threshold, start, stop,
-                 period=PERIOD_S):
-    """Pulses in the window from the phase bit, which toggles on every grant,
-    and the select that each pulse used. A pulse whose output had the
-    previous cycle's pulse too counts as back to back."""
+def grants(time, go_a, go_b, select_dig, threshold, start, stop, period=PERIOD_S):
+    """The grant of each cycle in the window as (cells, output), output
+    being "dig", "ana" or None when no cell conducts."""
     if not start < stop:
         raise MeasureError("empty pulse window")
-    window(time, phase, start, stop)
-    toggles = np.sort(np.concatenate([crossings(time, phase, threshold, True),
-                                      crossings(time, phase, threshold, False)]))
-    toggles = toggles[(toggles >= start) & (toggles <= stop)]
-
-    counts = {"pulses": 0, "dig": 0, "ana": 0, "back_to_back": 0, "both": 0}
-    previous = None
-    previous_time = None
-    for moment in toggles:
-        after = np.searchsorted(time, moment + period / 2)
-        if after >= len(time):
-            break
-        dig = select_dig[after] > threshold
-        ana = select_ana[after] > threshold
-        if dig and ana:
-            counts["both"] += 1
-        output = "dig" if dig else "ana" if ana else None
-        counts["pulses"] += 1
-        if output:
-            counts[output] += 1
-        if (output and output == previous
-                and moment - previous_time < 1.5 * period):
-            counts["back_to_back"] += 1
-        previous, previous_time = output, moment
-
+    window(time, go_a, start, stop)
     cycles = round((stop - start) / period)
-    counts["duty"] = counts["pulses"] / cycles
+    moments = start + np.arange(cycles) * period + SAMPLE_OFFSET_S
+    levels = [np.interp(moments, time, signal) > threshold
+              for signal in (go_a, go_b, select_dig)]
+    result = []
+    for cell_a, cell_b, dig in zip(*levels):
+        cells = int(cell_a) + int(cell_b)
+        result.append((cells, ("dig" if dig else "ana") if cells else None))
+    return result
+
+
+def pulse_counts(cycle_grants):
+    """Pulses, cell pulses, and for each output its pulses, its two-cell
+    pulses (gear 2) and the pulses that followed one to the same output."""
+    counts = {"pulses": 0, "cell_pulses": 0}
+    for output in ("dig", "ana"):
+        counts.update({f"{output}_pulses": 0, f"{output}_two_cell": 0,
+                       f"{output}_back_to_back": 0})
+    previous = None
+    for cells, output in cycle_grants:
+        if output:
+            counts["pulses"] += 1
+            counts["cell_pulses"] += cells
+            counts[f"{output}_pulses"] += 1
+            if cells == 2:
+                counts[f"{output}_two_cell"] += 1
+            if output == previous:
+                counts[f"{output}_back_to_back"] += 1
+        previous = output
+    if not cycle_grants:
+        raise MeasureError("no cycle in the pulse window")
+    counts["duty"] = counts["pulses"] / len(cycle_grants)
     return counts
 
 
-# ---------------------------------------------------------------- power
-def power_figures(time, vin, iin, vlogic, ilogic, outputs, pulses, start, stop):
-    """Efficiency and the switching energy of a pulse.
+def pulse_summary(counts):
+    """Printed pulse figures: duty, gear-2 share and back-to-back count of
+    each output."""
+    summary = {"duty_pct": 100 * counts["duty"]}
+    for output in ("dig", "ana"):
+        pulses = counts[f"{output}_pulses"]
+        share = counts[f"{output}_two_cell"] / pulses if pulses else 0.0
+        summary[f"{output}_gear2_pct"] = 100 * share
+        summary[f"{output}_back_to_back"] = counts[f"{output}_back_to_back"]
+    return summary
 
-    outputs holds (voltage, current) pairs of the loads. An ideal 2:1 cell
-    draws half of the output charge from VIN, so the VIN energy above
-    VIN times that half charge is what the pulses cost in gate drive and
-    plate parasitics."""
+
+# ---------------------------------------------------------------- power
+def ramp_capacitance(time, voltage, current, start, stop):
+    """Capacitance of a capacitor on a voltage ramp, as the charge it took
+    over the window divided by its rise (current into the capacitor)."""
+    t, v = window(time, voltage, start, stop)
+    rise = v[-1] - v[0]
+    if rise <= 0:
+        raise MeasureError("the capacitance probe did not rise")
+    charge = mean(time, current, start, stop) * (t[-1] - t[0])
+    return charge / rise
+
+
+def stored_energy_change(time, voltage, capacitance, start, stop):
+    """Change of 1/2 C V^2 between the window edges."""
+    _, v = window(time, voltage, start, stop)
+    return 0.5 * capacitance * (v[-1] ** 2 - v[0] ** 2)
+
+
+def power_figures(time, vin, iin, vlogic, ilogic, outputs, stored, cell_pulses,
+                  start, stop):
+    """Efficiency and the switching energy of one cell's pulse.
+
+    outputs holds (voltage, current) pairs read between the converter's pins
+    and the output capacitors, so their energy includes what the capacitors
+    stored. stored is the energy taken up by the flying capacitors over the
+    window, which the input supplied but the window did not spend. An ideal
+    2:1 cell draws half of the output charge from VIN, so the VIN energy
+    above VIN times that half charge is what the pulses cost in gate drive
+    and plate parasitics."""
     span = stop - start
     input_energy = mean(time, vin * iin, start, stop) * span
     logic_energy = mean(time, vlogic * ilogic, start, stop) * span
     output_energy = sum(mean(time, v * i, start, stop) for v, i in outputs) * span
     output_charge = sum(mean(time, i, start, stop) for _, i in outputs) * span
-    if input_energy + logic_energy <= 0:
+    spent = input_energy + logic_energy - stored
+    if input_energy + logic_energy <= 0 or spent <= 0:
         raise MeasureError("no input energy in the window")
     ideal_energy = mean(time, vin, start, stop) * output_charge / 2
     figures = {
-        "transistor_pct": 100 * output_energy / (input_energy + logic_energy),
+        "transistor_pct": 100 * output_energy / spent,
         "input_uw": 1e6 * input_energy / span,
         "logic_uw": 1e6 * logic_energy / span,
         "output_uw": 1e6 * output_energy / span,
+        "flying_stored_pj": 1e12 * stored,
     }
-    if pulses > 0:
-        figures["pulse_energy_pj"] = 1e12 * (input_energy - ideal_energy) / pulses
-        figures["pulse_charge_pc"] = 1e12 * output_charge / pulses
+    if cell_pulses > 0:
+        figures["cell_energy_pj"] = 1e12 * (input_energy - stored - ideal_energy) / cell_pulses
+        figures["cell_charge_pc"] = 1e12 * output_charge / cell_pulses
     return figures
 
 
 # ---------------------------------------------------------------- benches
-# Every steady-state bench settles for 0.3 us before its window opens.
-SETTLE_S = 0.3e-6
+# Every steady-state bench opens its window 0.15 us after its settled start,
+# once the gears have settled, on a rising clock edge.
+SETTLE_S = 0.15e-6
 
 
 def load_currents(waves):
-    """Load currents from the testbench ammeters (current into the load)."""
+    """Output voltages and the currents that the converter delivers."""
     return [(column(waves, "v(vdig)"), column(waves, "i(vmeterdig)")),
             (column(waves, "v(vana)"), column(waves, "i(vmeterana)"))]
 
 
 def pulse_figures(waves, start, stop):
     threshold = 0.5 * float(column(waves, "v(vdd12)").max())
-    return pulse_counts(column(waves, "time"), column(waves, "v(xdut.phase)"),
-                        column(waves, "v(xdut.seld)"), column(waves, "v(xdut.sela)"),
-                        threshold, start, stop)
+    return pulse_counts(grants(column(waves, "time"), column(waves, "v(xdut.ga)"),
+                               column(waves, "v(xdut.gb)"), column(waves, "v(xdut.sel)"),
+                               threshold, start, stop))
 
 
 def bench_function(waves):
     time = column(waves, "time")
-    start, stop = SETTLE_S, SETTLE_S + 2e-6
+    start, stop = SETTLE_S, SETTLE_S + 1e-6
     vdig, vana = column(waves, "v(vdig)"), column(waves, "v(vana)")
     means = [mean(time, vdig, start, stop), mean(time, vana, start, stop)]
-    pulses = pulse_figures(waves, start, stop)
-    return {
+    figures = {
         "vdig_mean_v": means[0],
         "vana_mean_v": means[1],
         "vdig_ripple_mv": 1e3 * peak_to_peak(time, vdig, start, stop),
         "vana_ripple_mv": 1e3 * peak_to_peak(time, vana, start, stop),
         "worst_error_mv": 1e3 * worst_error(means),
-        "duty_pct": 100 * pulses["duty"],
-        "back_to_back": pulses["back_to_back"],
     }
+    figures.update(pulse_summary(pulse_figures(waves, start, stop)))
+    return figures
 
 
 def bench_mean(waves):
     time = column(waves, "time")
     start, stop = SETTLE_S, SETTLE_S + 2e-6
-    pulses = pulse_figures(waves, start, stop)
-    return {
+    figures = {
         "vana_mean_v": mean(time, column(waves, "v(vana)"), start, stop),
         "vdig_mean_v": mean(time, column(waves, "v(vdig)"), start, stop),
-        "duty_pct": 100 * pulses["duty"],
-        "back_to_back": pulses["back_to_back"],
-        "double_select": pulses["both"],
     }
+    figures.update(pulse_summary(pulse_figures(waves, start, stop)))
+    return figures
 
 
-# The VDIG load steps at 1.3 us. The post-step ripple is taken once the
-# step has been answered, 0.2 us later.
-STEP_S = 1.3e-6
+# The VDIG load steps at 0.65 us, after a 0.5 us pre-step window. The
+# post-step ripple is taken once the step has been answered, 0.2 us later.
+STEP_S = 0.65e-6
+STEP_RUN_S = 0.7e-6
 
 
 def bench_step(waves):
     time = column(waves, "time")
-    vana = column(waves, "v(vana)")
-    stop = STEP_S + 1e-6
+    vana, vdig = column(waves, "v(vana)"), column(waves, "v(vdig)")
+    stop = STEP_S + STEP_RUN_S
     ripple = max(peak_to_peak(time, vana, SETTLE_S, STEP_S),
                  peak_to_peak(time, vana, STEP_S + 0.2e-6, stop))
-    pulses = pulse_figures(waves, SETTLE_S, stop)
-    return {
+    _, dig_after = window(time, vdig, STEP_S, stop)
+    figures = {
         "vana_excursion_mv": 1e3 * excursion(time, vana, SETTLE_S, STEP_S, stop),
         "vana_ripple_mv": 1e3 * ripple,
-        "back_to_back": pulses["back_to_back"],
+        "vdig_low_v": dig_after.min(),
     }
+    figures.update(pulse_summary(pulse_figures(waves, STEP_S, stop)))
+    return figures
 
 
 def bench_supply(waves):
@@ -277,21 +314,41 @@ def supply_currents(waves):
     return -column(waves, "i(vinput)"), -column(waves, "i(vlogic)")
 
 
+# The flying capacitor of each cell is this many probe-sized units.
+FLYING_UNITS = 10
+CELLS = ("a", "b")
+
+
+def flying_stored_energy(waves, start, stop):
+    """Energy taken up by both flying capacitors over the window, with the
+    unit capacitance read from the probe at the same corner."""
+    time = column(waves, "time")
+    unit = ramp_capacitance(time, column(waves, "v(probe)"),
+                            -column(waves, "i(vprobe)"), start, stop)
+    stored = 0.0
+    for cell in CELLS:
+        plates = (column(waves, f"v(xdut.xcore.top{cell})")
+                  - column(waves, f"v(xdut.xcore.bot{cell})"))
+        stored += stored_energy_change(time, plates, FLYING_UNITS * unit, start, stop)
+    return stored
+
+
 def bench_efficiency(waves):
     time = column(waves, "time")
-    start, stop = SETTLE_S, SETTLE_S + 2e-6
+    start, stop = SETTLE_S, SETTLE_S + 1e-6
     iin, ilogic = supply_currents(waves)
-    pulses = pulse_figures(waves, start, stop)
+    counts = pulse_figures(waves, start, stop)
     figures = power_figures(time, column(waves, "v(vinsource)"), iin,
                             column(waves, "v(vlogicsource)"), ilogic,
-                            load_currents(waves), pulses["pulses"], start, stop)
-    figures["duty_pct"] = 100 * pulses["duty"]
+                            load_currents(waves), flying_stored_energy(waves, start, stop),
+                            counts["cell_pulses"], start, stop)
+    figures.update(pulse_summary(counts))
     return figures
 
 
 def bench_idle(waves):
     time = column(waves, "time")
-    start, stop = SETTLE_S, SETTLE_S + 1e-6
+    start, stop = SETTLE_S, SETTLE_S + 0.5e-6
     iin, ilogic = supply_currents(waves)
     return {
         "supply_ua": 1e6 * mean(time, iin + ilogic, start, stop),
@@ -302,11 +359,11 @@ def bench_idle(waves):
 
 
 # Start-up sequence: VIN ramps from 0.05 to 0.15 us, VDD12 from 0.25 to
-# 0.3 us, EN rises at 0.4 us, and the run ends 3.2 us after EN.
+# 0.3 us, EN rises at 0.4 us, and the run ends 3.1 us after EN.
 HOLD_WINDOW_S  = (0.20e-6, 0.25e-6)
 LOGIC_WINDOW_S = (0.33e-6, 0.39e-6)
 ENABLE_S       = 0.4e-6
-STARTUP_RUN_S  = 3.2e-6
+STARTUP_RUN_S  = 3.1e-6
 
 
 def bench_startup(waves):
@@ -316,7 +373,7 @@ def bench_startup(waves):
     settle = settle_time(time, [vdig, vana], ENABLE_S)
     _, dig_early = window(time, vdig, 0.0, ENABLE_S)
     _, ana_early = window(time, vana, 0.0, ENABLE_S)
-    _, dig_late = window(time, vdig, ENABLE_S + 2e-6, time[-1])
+    _, dig_late = window(time, vdig, ENABLE_S, time[-1])
     return {
         "settle_us": 1e6 * (STARTUP_RUN_S if settle is None else settle),
         "settled": 0 if settle is None else 1,
@@ -327,18 +384,18 @@ def bench_startup(waves):
     }
 
 
-# Supply loss: settled converter, VDD12 falls from 0.3 to 0.35 us while VIN
-# stays, and the run ends at 0.7 us. The VIN current is printed as a
+# Supply loss: settled converter, VDD12 falls from 0.15 to 0.2 us while VIN
+# stays, and the run ends at 0.6 us. The VIN current is printed as a
 # magnitude, because a stage that returns charge to VIN is as wrong as one
 # that draws it.
 def bench_hold(waves):
     time = column(waves, "time")
     iin = -column(waves, "i(vinput)")
     vdig, vana = column(waves, "v(vdig)"), column(waves, "v(vana)")
-    _, dig = window(time, vdig, 0.35e-6, 0.7e-6)
-    _, ana = window(time, vana, 0.35e-6, 0.7e-6)
+    _, dig = window(time, vdig, 0.2e-6, 0.6e-6)
+    _, ana = window(time, vana, 0.2e-6, 0.6e-6)
     return {
-        "vin_hold_ua": 1e6 * abs(mean(time, iin, 0.6e-6, 0.7e-6)),
+        "vin_hold_ua": 1e6 * abs(mean(time, iin, 0.5e-6, 0.6e-6)),
         "vout_max_v": max(dig.max(), ana.max()),
     }
 

@@ -3,11 +3,13 @@
 * ============================================================================
 
 * ---------------------------------------------------------------- outputs
-.ic v(vdig)=1.0 v(vana)=1.0
+* Both outputs start 12 mV high, so the first comparisons are satisfied at
+* every corner and load, and each output enters its window in gear 1.
+.ic v(vdig)=1.012 v(vana)=1.012
 
 * ---------------------------------------------------------------- flying capacitors
-* The arbiter leaves reset with P = 0, so cell A has just finished its
-* parallel phase (low voltage) and cell B its series phase (high voltage).
-* The 0.15 V offsets are half the swing of a 23 pC cell charge on 70 pF.
+* The arbiter leaves reset with both phase bits at 0, so each cell has just
+* finished its parallel phase: bottom plate at VSS, top plate half a swing
+* below VIN/2. 0.15 V is half the swing of a 21 pC pulse on 70 pF.
 .ic v(xdut.xcore.topa)={0.5*vdd-0.15} v(xdut.xcore.bota)=0
-.ic v(xdut.xcore.topb)={vdd}          v(xdut.xcore.botb)={0.5*vdd-0.15}
+.ic v(xdut.xcore.topb)={0.5*vdd-0.15} v(xdut.xcore.botb)=0

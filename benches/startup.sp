@@ -7,7 +7,7 @@
 .param vdd=2.4 vlogic=1.2 load=1
 
 * VIN ramps from 0.05 to 0.15 us and VDD12 from 0.25 to 0.3 us. EN rises
-* at 0.4 us, between clock edges, and the run ends 3.2 us later. load
+* at 0.4 us, between clock edges, and the run ends 3.1 us later. load
 * scales both loads from full (1) to none (0).
 
 * ---------------------------------------------------------------- supplies
@@ -25,30 +25,28 @@ XBCLK   clk clocksource  vlogicsource 0 sg13g2_buf_2
 XBEN    en  enablesource vlogicsource 0 sg13g2_buf_2
 
 * ---------------------------------------------------------------- converter
-XDUT    vin vdd12 0 vdig vana vref clk en scsido
-XCOUT   vdig vana 0 output_capacitors
+XDUT      vin vdd12 0 vdig vana vref clk en scsido
+XCOUT     vdig vana 0 output_capacitors
 
 * ---------------------------------------------------------------- loads
-VMETERDIG vdig loaddig 0
-VMETERANA vana loadana 0
 VSETDIG   setdig 0 {1.2*load}
 VSETANA   setana 0 {0.8*load}
-XLOADDIG  loaddig 0 setdig load_model
-XLOADANA  loadana 0 setana load_model
+XLOADDIG  vdig   0 setdig load_model
+XLOADANA  vana   0 setana load_model
 
 .options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 klu
-.tran 20p 3.6u 0 200p
+.tran 20p 3.5u 0 200p
 
 * The arbiter's bridges make ngspice drop trtol to 1. At 7 the step grew
 * across the comparators' regeneration and runs stopped, so 2 is kept.
 .control
 set xtrtol=2
-save v(vdig) v(vana) i(vinput) v(xdut.phase) v(xdut.seld) v(xdut.sela)
+save v(vdig) v(vana) i(vinput) v(xdut.ga) v(xdut.gb) v(xdut.sel)
 run
-linearize v(vdig) v(vana) i(vinput) v(xdut.phase) v(xdut.seld) v(xdut.sela)
+linearize v(vdig) v(vana) i(vinput) v(xdut.ga) v(xdut.gb) v(xdut.sel)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(vdig) v(vana) i(vinput) v(xdut.phase) v(xdut.seld) v(xdut.sela)
+wrdata startup.dat v(vdig) v(vana) i(vinput) v(xdut.ga) v(xdut.gb) v(xdut.sel)
 .endc
 
 .end

@@ -146,74 +146,141 @@ def test_settle_time_of_a_signal_that_ends_high():
 
 
 # ---------------------------------------------------------------- pulses
-def logic_waves(grants, period=10e-9, high=1.2):
-    """Phase and selects from a list of grants per cycle ('d', 'a' or '')."""
-    time = timeline(len(grants) * period + period)
-    phase = np.zeros_like(time)
-    dig = np.zeros_like(time)
-    ana = np.zeros_like(time)
-    level = 0.0
-    for cycle, grant in enumerate(grants):
-        edge = (cycle + 0.5) * period
+def logic_waves(cycle_grants, period=10e-9, high=1.2):
+    """Conduction and select bits from one grant a cycle: "d1", "d2", "a1",
+    "a2" (output and cells) or "" for none. One-cell pulses alternate the
+    cells. The bits change 5.5 ns after each rising edge, as the arbiter's
+    do after the falling edge, so the grant of cycle k stands across the
+    start of cycle k + 1: each grant is written one cycle early."""
+    time = timeline((len(cycle_grants) + 1) * period)
+    go_a = np.zeros_like(time)
+    go_b = np.zeros_like(time)
+    select = np.zeros_like(time)
+    turn = 0
+    for cycle, grant in enumerate(cycle_grants):
+        edge = (cycle - 1) * period + 5.5e-9
         span = (time >= edge) & (time < edge + period)
-        if grant:
-            level = high - level
-            (dig if grant == "d" else ana)[span] = high
-        phase[time >= edge] = level
-    return time, phase, dig, ana
+        if not grant:
+            continue
+        if grant[1] == "2":
+            go_a[span] = go_b[span] = high
+        else:
+            (go_a if turn == 0 else go_b)[span] = high
+            turn = 1 - turn
+        if grant[0] == "d":
+            select[span] = high
+    return time, go_a, go_b, select
+
+
+def test_grants_read_each_cycle():
+    cycle_grants = ["a1", "", "d2", "d1", "a2"]
+    time, go_a, go_b, select = logic_waves(cycle_grants)
+    assert measure.grants(time, go_a, go_b, select, 0.6, 0.0, 50e-9) == [
+        (1, "ana"), (0, None), (2, "dig"), (1, "dig"), (2, "ana")]
 
 
 def test_pulse_counts_of_a_known_sequence():
-    grants = ["a", "", "d", "d", "a", "", "", "a", "a", "a"]
-    time, phase, dig, ana = logic_waves(grants)
-    counts = measure.pulse_counts(time, phase, dig, ana, 0.6, 0.0, 100e-9)
-    assert counts["pulses"] == 7
-    assert counts["dig"] == 2
-    assert counts["ana"] == 5
-    assert counts["back_to_back"] == 3
-    assert counts["both"] == 0
-    assert counts["duty"] == pytest.approx(0.7)
+    cycle_grants = ["a1", "", "d1", "d2", "a1", "", "", "a2", "a2", "a1", "d1"]
+    time, go_a, go_b, select = logic_waves(cycle_grants)
+    counts = measure.pulse_counts(measure.grants(time, go_a, go_b, select,
+                                                 0.6, 0.0, 110e-9))
+    assert counts["pulses"] == 8
+    assert counts["cell_pulses"] == 11
+    assert counts["dig_pulses"] == 3
+    assert counts["ana_pulses"] == 5
+    assert counts["dig_two_cell"] == 1
+    assert counts["ana_two_cell"] == 2
+    assert counts["dig_back_to_back"] == 1
+    assert counts["ana_back_to_back"] == 2
+    assert counts["duty"] == pytest.approx(8 / 11)
 
 
-def test_pulse_counts_see_a_double_select():
-    time, phase, dig, ana = logic_waves(["a", "a"])
-    dig[:] = ana
-    assert measure.pulse_counts(time, phase, dig, ana, 0.6, 0.0, 20e-9)["both"] == 2
+@pytest.mark.parametrize("first, second", [("d", "a"), ("a", "d")])
+def test_pulse_summary_keeps_the_outputs_apart(first, second):
+    cycle_grants = [first + "2", "", first + "2", "", second + "1", "", second + "1", ""]
+    time, go_a, go_b, select = logic_waves(cycle_grants)
+    summary = measure.pulse_summary(measure.pulse_counts(
+        measure.grants(time, go_a, go_b, select, 0.6, 0.0, 80e-9)))
+    named = {"d": "dig", "a": "ana"}
+    assert summary["duty_pct"] == pytest.approx(50.0)
+    assert summary[f"{named[first]}_gear2_pct"] == pytest.approx(100.0)
+    assert summary[f"{named[second]}_gear2_pct"] == pytest.approx(0.0)
+
+
+def test_grants_need_a_window():
+    time, go_a, go_b, select = logic_waves(["a1"])
+    with pytest.raises(MeasureError):
+        measure.grants(time, go_a, go_b, select, 0.6, 10e-9, 10e-9)
+    with pytest.raises(MeasureError):
+        measure.grants(time, go_a, go_b, select, 0.6, 0.0, 1e-6)
 
 
 # ---------------------------------------------------------------- power
-def test_power_figures_of_an_ideal_converter():
-    time = timeline(2e-6)
+def test_ramp_capacitance_of_a_known_capacitor():
+    time = timeline(1e-6)
+    voltage = 0.8 + 0.8 * time / 1e-6
+    current = 7e-12 * 0.8 / 1e-6 * np.ones_like(time)
+    assert measure.ramp_capacitance(time, voltage, current, 0.1e-6, 0.9e-6) == \
+        pytest.approx(7e-12, rel=1e-6)
+
+
+def test_ramp_capacitance_needs_a_rise():
+    time = timeline(1e-6)
+    with pytest.raises(MeasureError):
+        measure.ramp_capacitance(time, np.ones_like(time), np.ones_like(time), 0.0, 1e-6)
+
+
+@pytest.mark.parametrize("low, high, sign", [(1.0, 1.2, 1), (1.2, 1.0, -1)])
+def test_stored_energy_change_has_its_sign(low, high, sign):
+    time = timeline(1e-6)
+    voltage = low + (high - low) * time / 1e-6
+    change = measure.stored_energy_change(time, voltage, 70e-12, 0.0, 1e-6)
+    assert change == pytest.approx(sign * 0.5 * 70e-12 * (1.44 - 1.0), rel=1e-9)
+
+
+def ideal_converter(stored):
+    """A converter whose flying capacitors take up `stored` joules over the
+    window: 1.5 mA out at 1.0 V, half the charge from 2.4 V, 10 pJ a cell
+    pulse for 50 cell pulses, and 12 uW of logic."""
+    time = timeline(1e-6)
     ones = np.ones_like(time)
-    vin, vout = 2.4 * ones, 1.0 * ones
     iout = 1.5e-3 * ones
-    gate = 10e-12 * 50 / 2e-6
-    iin = iout / 2 + gate / 2.4
-    figures = measure.power_figures(time, vin, iin, 1.2 * ones, 10e-6 * ones,
-                                    [(vout, iout)], 50, 0.0, 2e-6)
-    expected = 100 * 1.5e-3 / (2.4 * 0.75e-3 + gate + 12e-6)
+    overhead = (10e-12 * 50 + stored) / 1e-6
+    iin = iout / 2 + overhead / 2.4
+    return time, ones, iin, iout
+
+
+@pytest.mark.parametrize("stored", [0.0, 60e-12, -60e-12])
+def test_power_figures_of_an_ideal_converter(stored):
+    time, ones, iin, iout = ideal_converter(stored)
+    figures = measure.power_figures(time, 2.4 * ones, iin, 1.2 * ones, 10e-6 * ones,
+                                    [(1.0 * ones, iout)], stored, 50, 0.0, 1e-6)
+    expected = 100 * 1.5e-3 / (2.4 * 0.75e-3 + 10e-12 * 50 / 1e-6 + 12e-6)
     assert figures["transistor_pct"] == pytest.approx(expected, rel=1e-6)
-    assert figures["pulse_energy_pj"] == pytest.approx(10.0, rel=1e-6)
-    assert figures["pulse_charge_pc"] == pytest.approx(60.0, rel=1e-6)
+    assert figures["cell_energy_pj"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["cell_charge_pc"] == pytest.approx(30.0, rel=1e-6)
     assert figures["logic_uw"] == pytest.approx(12.0, rel=1e-6)
+    assert figures["flying_stored_pj"] == pytest.approx(1e12 * stored, abs=1e-6)
 
 
 def test_power_figures_need_input_energy():
     time = timeline(1e-6)
     zeros = np.zeros_like(time)
     with pytest.raises(MeasureError):
-        measure.power_figures(time, zeros, zeros, zeros, zeros, [(zeros, zeros)], 1, 0.0, 1e-6)
+        measure.power_figures(time, zeros, zeros, zeros, zeros, [(zeros, zeros)],
+                              0.0, 1, 0.0, 1e-6)
 
 
 # ---------------------------------------------------------------- benches
-def bench_waves(stop, dig, ana, grants=()):
+def bench_waves(stop, dig, ana, cycle_grants=()):
     time = timeline(stop)
     waves = {"time": time, "v(vdig)": dig(time), "v(vana)": ana(time),
              "v(vdd12)": 1.2 * np.ones_like(time)}
-    _, phase, select_dig, select_ana = logic_waves(list(grants) + [""] * 300)
-    waves["v(xdut.phase)"] = np.interp(time, timeline(len(phase) * STEP - STEP), phase)
-    waves["v(xdut.seld)"] = np.interp(time, timeline(len(phase) * STEP - STEP), select_dig)
-    waves["v(xdut.sela)"] = np.interp(time, timeline(len(phase) * STEP - STEP), select_ana)
+    cycles = round(stop / 10e-9)
+    logic_time, go_a, go_b, select = logic_waves(
+        (list(cycle_grants) + [""] * cycles)[:cycles])
+    for name, signal in (("ga", go_a), ("gb", go_b), ("sel", select)):
+        waves[f"v(xdut.{name})"] = np.interp(time, logic_time, signal)
     return waves
 
 
@@ -227,6 +294,46 @@ def test_function_bench_reports_the_worse_rail(dig, ana):
     assert figures["worst_error_mv"] == pytest.approx(15.0, abs=0.05)
     assert figures["vdig_ripple_mv"] == pytest.approx(20.0, rel=1e-3)
     assert figures["vana_ripple_mv"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_function_bench_reads_the_pulses():
+    cycle_grants = ["a1", "d2", "", "d1"] * 30
+    figures = measure.bench_function(bench_waves(1.2e-6, flat(1.0), flat(1.0), cycle_grants))
+    assert figures["duty_pct"] == pytest.approx(75.0)
+    assert figures["dig_gear2_pct"] == pytest.approx(50.0)
+    assert figures["ana_gear2_pct"] == pytest.approx(0.0)
+    assert figures["dig_back_to_back"] == 0
+
+
+def test_efficiency_bench_counts_the_flying_capacitors():
+    start, stop = measure.SETTLE_S, measure.SETTLE_S + 1e-6
+    time = timeline(1.2e-6)
+    ones = np.ones_like(time)
+    ramp = np.clip((time - start) / (stop - start), 0.0, 1.0)
+    stored = 0.5 * 70e-12 * (1.2 ** 2 - 1.1 ** 2)
+    cycle_grants = ["a1", "d1"] * 60
+    waves = bench_waves(1.2e-6, flat(1.0), flat(1.0), cycle_grants)
+    pulses = 100
+    overhead = 10e-12 * pulses + stored
+    waves.update({
+        "v(vinsource)": 2.4 * ones, "i(vinput)": -(0.75e-3 + overhead / 1e-6 / 2.4) * ones,
+        "v(vlogicsource)": 1.2 * ones, "i(vlogic)": -10e-6 * ones,
+        "i(vmeterdig)": 1.0e-3 * ones, "i(vmeterana)": 0.5e-3 * ones,
+        "v(probe)": 0.8 + 0.8 * time / 1.2e-6, "i(vprobe)": -7e-12 * 0.8 / 1.2e-6 * ones,
+        "v(xdut.xcore.topa)": 1.1 + 0.1 * ramp, "v(xdut.xcore.bota)": 0 * ones,
+        "v(xdut.xcore.topb)": 2.4 * ones, "v(xdut.xcore.botb)": 1.2 * ones,
+    })
+    figures = measure.bench_efficiency(waves)
+    expected = 100 * 1.5e-3 / (2.4 * 0.75e-3 + 10e-12 * pulses / 1e-6 + 12e-6)
+    assert figures["flying_stored_pj"] == pytest.approx(1e12 * stored, rel=1e-3)
+    assert figures["transistor_pct"] == pytest.approx(expected, rel=1e-4)
+    assert figures["cell_energy_pj"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_efficiency_bench_needs_the_probe():
+    waves = bench_waves(1.2e-6, flat(1.0), flat(1.0))
+    with pytest.raises(MeasureError):
+        measure.bench_efficiency(waves)
 
 
 def test_startup_bench_of_a_known_ramp():
@@ -247,10 +354,10 @@ def test_startup_bench_of_a_known_ramp():
 
 @pytest.mark.parametrize("current", [4e-6, -4e-6])
 def test_hold_bench_prints_the_vin_current_as_a_magnitude(current):
-    time = timeline(0.7e-6)
+    time = timeline(0.6e-6)
     waves = {"time": time,
-             "i(vinput)": np.where(time < 0.6e-6, -50e-6, -current),
-             "v(vdig)": np.where(time < 0.5e-6, 0.99, 1.02),
+             "i(vinput)": np.where(time < 0.5e-6, -50e-6, -current),
+             "v(vdig)": np.where(time < 0.4e-6, 0.99, 1.02),
              "v(vana)": np.full_like(time, 0.98)}
     figures = measure.bench_hold(waves)
     assert figures["vin_hold_ua"] == pytest.approx(4.0, rel=1e-3)
