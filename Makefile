@@ -40,10 +40,20 @@ sim: $(COSIM) $(VENV)/ready
 	signoff sim signoff/scsido.toml function --corner tt
 
 # ---------------------------------------------------------------- tests
-test: unit signoff
+test: unit arbiter signoff
 
 unit: $(VENV)/ready
 	python3 -m pytest -q tests
+
+# The bench prints bench_failures = N last, and fails unless N is 0. A
+# bench stopped early has no such line and fails too.
+ARBITER := build/arbiter
+
+arbiter: rtl/arbiter.sv model/scsido_model.sv tests/arbiter/arbiter_bench.sv
+	mkdir -p $(ARBITER)
+	iverilog -g2012 -o $(ARBITER)/arbiter_bench.vvp $^
+	vvp -n -l $(ARBITER)/arbiter_bench.log $(ARBITER)/arbiter_bench.vvp > /dev/null
+	tail -n 1 $(ARBITER)/arbiter_bench.log | grep -qx 'bench_failures = 0'
 
 signoff: $(COSIM) $(VENV)/ready
 	@set -e; for config in $(CONFIGS); do \

@@ -19,9 +19,9 @@ XBRQA  REQAI REQA  VDD12 VSS sg13g2_buf_1
 * The bridges are the only event-driven parts. Every net they drive is
 * buffered by a kit cell, so the analog blocks see real edges.
 * d_cosim maps the first node of a vector to the most significant bit.
-AIN    [REQAI REQDI ENI CLKI] [REQAD REQDD END CLKD] bridge_in
-AARB   [REQAD REQDD END CLKD] [SELAD SELDD PHASED]  arbiter_cosim
-AOUT   [SELAD SELDD PHASED]   [SELAR SELDR PHASER]  bridge_out
+AIN    [REQAI REQDI ENI CLKI]           [REQAD REQDD END CLKD]           bridge_in
+AARB   [REQAD REQDD END CLKD]           [SELDD GOBD GOAD PHBD PHAD]       arbiter_cosim
+AOUT   [SELDD GOBD GOAD PHBD PHAD]      [SELDR GOBR GOAR PHBR PHAR]       bridge_out
 
 * The input bridges switch at 60% rising and 40% falling, and d_cosim keeps
 * the last value while an input is between them. With one shared threshold
@@ -35,19 +35,23 @@ AOUT   [SELAD SELDD PHASED]   [SELAR SELDR PHASER]  bridge_out
 .model arbiter_cosim d_cosim    (simulation="$ROOT/build/cosim/arbiter_cosim.so"
 +                                delay=200p)
 
-XBPH   PHASE PHASER VDD12 VSS sg13g2_buf_2
-XBSD   SELD  SELDR  VDD12 VSS sg13g2_buf_2
-XBSA   SELA  SELAR  VDD12 VSS sg13g2_buf_2
+XBPA   PA     PHAR   VDD12 VSS sg13g2_buf_2
+XBPB   PB     PHBR   VDD12 VSS sg13g2_buf_2
+XBGA   GA     GOAR   VDD12 VSS sg13g2_buf_2
+XBGB   GB     GOBR   VDD12 VSS sg13g2_buf_2
+XBSEL  SEL    SELDR  VDD12 VSS sg13g2_buf_2
 
 * ---------------------------------------------------------------- power core
-XCORE  VIN VDD12 VSS ENI PHASE SELD SELA VDIG VANA power_core
+XCORE  VIN VDD12 VSS ENI PA PB GA GB SEL VDIG VANA power_core
 
 * ---------------------------------------------------------------- wire loads
 XWCK   CLKI  VSS cparasitic c=60f
 XWEN   ENI   VSS cparasitic c=40f
-XWPH   PHASE VSS cparasitic c=40f
-XWSD   SELD  VSS cparasitic c=40f
-XWSA   SELA  VSS cparasitic c=40f
+XWPA   PA    VSS cparasitic c=40f
+XWPB   PB    VSS cparasitic c=40f
+XWGA   GA    VSS cparasitic c=40f
+XWGB   GB    VSS cparasitic c=40f
+XWSEL  SEL   VSS cparasitic c=60f
 XWRD   REQD  VSS cparasitic c=10f
 XWRA   REQA  VSS cparasitic c=10f
 

@@ -1,0 +1,231 @@
+// ============================================================================
+// scsido_model.sv   Cycle-level real-number model of the converter
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module scsido_model (
+  input  logic clk,
+  input  logic en,
+  input  logic go_a,
+  input  logic go_b,
+  input  logic sel_dig,
+  output logic req_dig,
+  output logic req_ana
+);
+
+  // --------------------------------------------------------------- constants
+  localparam int  DIG          = 0;
+  localparam int  ANA          = 1;
+
+  localparam real PERIOD       = 10e-9;
+  localparam real C_FLY        = 70e-12;
+  localparam real C_DIG        = 1e-9;
+  localparam real C_ANA        = 2e-9;
+  localparam real V_REF        = 1.0;
+  localparam real V_LOAD       = 1.0;
+  localparam real LOAD_EDGE    = 1e-9;
+  localparam real STEP         = 0.25e-9;
+  localparam real COUPLING_MAX = 3e-3;
+  localparam real SETTLE_BAND  = 0.05;
+
+  // --------------------------------------------------------------- corner
+  real   v_in;
+  real   cap_scale;
+  real   t_cond;
+  real   tau;
+  real   c_out [2];
+
+  // --------------------------------------------------------------- state
+  real v         [2];
+  real load_from [2];
+  real load_to   [2];
+  real load_edge [2];
+  real offset    [2];
+  real coupling  [2];
+  real t_now;
+
+  // pulse in flight
+  int  pulse_output;
+  real pulse_charge;
+  real pulse_start;
+  real pulse_stop;
+
+  // statistics since stats_clear
+  real t_stats;
+  real area      [2];
+  real low       [2];
+  real high      [2];
+  real t_outside [2];
+
+  // --------------------------------------------------------------- equations
+  function automatic real now();
+    return $realtime * 1e-9;
+  endfunction
+
+  function automatic real cell_charge(real v_out);
+    return C_FLY * cap_scale * (v_in - 2.0 * v_out) * $tanh(t_cond / (2.0 * tau));
+  endfunction
+
+  // share of a pulse landed after t of conduction
+  function automatic real landed(real t);
+    if (t <= 0.0)
+      return 0.0;
+    if (t >= t_cond)
+      return 1.0;
+    return (1.0 - $exp(-t / tau)) / (1.0 - $exp(-t_cond / tau));
+  endfunction
+
+  function automatic real named_load(int out, real t);
+    real ramp;
+    ramp = (t - load_edge[out]) / LOAD_EDGE;
+    ramp = ramp < 0.0 ? 0.0 : (ramp > 1.0 ? 1.0 : ramp);
+    return load_from[out] + (load_to[out] - load_from[out]) * ramp;
+  endfunction
+
+  function automatic real load_current(int out, real volts, real t);
+    if (volts >= V_LOAD)
+      return named_load(out, t);
+    return named_load(out, t) * (volts > 0.0 ? volts : 0.0) / V_LOAD;
+  endfunction
+
+  function automatic real pulse_landed(int out, real t);
+    if (out != pulse_output)
+      return 0.0;
+    return pulse_charge * landed((t < pulse_stop ? t : pulse_stop) - pulse_start);
+  endfunction
+
+  // --------------------------------------------------------------- time step
+  // The pulse charge is exact over each step, and the load is taken at the
+  // step's midpoint with the voltage at its start.
+  task automatic advance(input real t_to);
+    int  steps;
+    real dt, t, charge, v_next;
+
+    if (t_to <= t_now)
+      return;
+    steps = $rtoi((t_to - t_now) / STEP) + 1;
+    dt    = (t_to - t_now) / steps;
+
+    for (int k = 0; k < steps; k++) begin
+      t = t_now + k * dt;
+      for (int out = DIG; out <= ANA; out++) begin
+        charge = pulse_landed(out, t + dt) - pulse_landed(out, t)
+               - load_current(out, v[out], t + 0.5 * dt) * dt;
+        v_next = v[out] + charge / c_out[out];
+
+        area[out] += 0.5 * (v[out] + v_next) * dt;
+        if (v_next < low[out])  low[out]  = v_next;
+        if (v_next > high[out]) high[out] = v_next;
+        if (v_next < V_REF - SETTLE_BAND || v_next > V_REF + SETTLE_BAND)
+          t_outside[out] = t + dt;
+        v[out] = v_next;
+      end
+    end
+    t_now = t_to;
+  endtask
+
+  // --------------------------------------------------------------- comparators
+  always @(posedge clk) begin
+    advance(now());
+    req_dig <= v[DIG] < V_REF + offset[DIG] + coupling[DIG];
+    req_ana <= v[ANA] < V_REF + offset[ANA] + coupling[ANA];
+  end
+
+  // --------------------------------------------------------------- pulses
+  // Conduction is centred in the cycle after the falling edge, which leaves
+  // the drive delay and dead time at both ends.
+  always @(negedge clk) begin
+    #((PERIOD - t_cond) * 0.5e9);
+    advance(now());
+    pulse_charge = 0.0;
+    pulse_stop   = t_now;
+    if (go_a || go_b) begin
+      pulse_output = sel_dig ? DIG : ANA;
+      pulse_charge = (int'(go_a) + int'(go_b)) * cell_charge(v[pulse_output]);
+      pulse_start  = t_now;
+      pulse_stop   = t_now + t_cond;
+    end
+  end
+
+  // EN low opens every switch at once, and the unlanded charge stays behind.
+  always @(negedge en) begin
+    advance(now());
+    if (pulse_stop > t_now)
+      pulse_stop = t_now;
+  end
+
+  // --------------------------------------------------------------- setup
+  task automatic set_corner(input string name);
+    if (name == "ss_cold")
+      begin v_in = 2.3; cap_scale = 0.9; t_cond = 7.5e-9; tau = 3.5e-9; end
+    else if (name == "tt")
+      begin v_in = 2.4; cap_scale = 1.0; t_cond = 8.0e-9; tau = 3.0e-9; end
+    else if (name == "ff_hot")
+      begin v_in = 2.5; cap_scale = 1.1; t_cond = 8.3e-9; tau = 2.6e-9; end
+    else
+      $fatal(1, "scsido_model: unknown corner %s", name);
+    c_out[DIG] = C_DIG * cap_scale;
+    c_out[ANA] = C_ANA * cap_scale;
+  endtask
+
+  task automatic preset(input real v_dig, input real v_ana);
+    advance(now());
+    v[DIG]       = v_dig;
+    v[ANA]       = v_ana;
+    pulse_charge = 0.0;
+    pulse_stop   = t_now;
+  endtask
+
+  task automatic set_load(input int out, input real amps);
+    advance(now());
+    load_from[out] = named_load(out, t_now);
+    load_to[out]   = amps;
+    load_edge[out] = t_now;
+  endtask
+
+  task automatic set_comparator(input int out, input real volts, input real kick);
+    if (kick > COUPLING_MAX || kick < -COUPLING_MAX)
+      $fatal(1, "scsido_model: coupling %g V beyond %g V", kick, COUPLING_MAX);
+    offset[out]   = volts;
+    coupling[out] = kick;
+  endtask
+
+  // --------------------------------------------------------------- statistics
+  task automatic stats_clear();
+    advance(now());
+    t_stats = t_now;
+    for (int out = DIG; out <= ANA; out++) begin
+      area[out]      = 0.0;
+      low[out]       = v[out];
+      high[out]      = v[out];
+      t_outside[out] = v[out] < V_REF - SETTLE_BAND || v[out] > V_REF + SETTLE_BAND ? t_now : -1.0;
+    end
+  endtask
+
+  function automatic real mean(int out);
+    return area[out] / (t_now - t_stats);
+  endfunction
+
+  // --------------------------------------------------------------- start
+  initial begin
+    t_now = 0.0;
+    set_corner("tt");
+    pulse_output = DIG;
+    pulse_charge = 0.0;
+    pulse_start  = 0.0;
+    pulse_stop   = 0.0;
+    req_dig      = 1'b0;
+    req_ana      = 1'b0;
+    for (int out = DIG; out <= ANA; out++) begin
+      v[out]         = 0.0;
+      load_from[out] = 0.0;
+      load_to[out]   = 0.0;
+      load_edge[out] = 0.0;
+      offset[out]    = 0.0;
+      coupling[out]  = 0.0;
+    end
+    stats_clear();
+  end
+
+endmodule
