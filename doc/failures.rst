@@ -122,3 +122,22 @@ than 50 mV. Switches 20% wider met the arbiter duty at ss_cold but raised
 the VANA mean at ff_hot to within 0.8 mV of its limit. All three come
 from the spread of charge per pulse between the corners, and the fix
 still to be made is a charge limit that follows VIN or the output.
+
+7. Solver stops traced to the KLU matrix solver
+===============================================
+
+The comparator solver testbench (two comparators on nearly equal,
+alternating inputs for 2 µs, Gear at reltol=1e-3 and trtol=2) stopped
+at ff_hot with "timestep too small" at 1.2157 µs, 0.7 ns after a clock
+edge, with trouble reported at the VDD12 node. The stop came at the same
+instant with trtol=1, with 40 or 100 Newton iterations a time point, and
+with gmin at 0.1 nS, and earlier with a 1 GΩ shunt on every node. Changing
+the step control therefore did not reach it. The operating point of the
+same run warns of a singular matrix at the internal noise node of a PSP
+transistor, which carries almost no conductance. With the default sparse
+solver in place of KLU the same run reached 2 µs at ff_hot, tt and
+ss_cold, and so did a run at reltol=1e-4 with KLU. The stop therefore
+lies in the linear solve and not in the step control. A likely mechanism,
+not confirmed here, is that KLU refactors with its old pivot order, which
+fails on the nearly singular internal nodes while a latch regenerates.
+Every testbench now uses the default solver.

@@ -1,5 +1,5 @@
 * ============================================================================
-* gate_drive.spice   Non-overlap logic, level shifters and switch drivers
+* gate_drive.spice   Per-cell non-overlap, level shifters and switch drivers
 * ============================================================================
 
 * ---------------------------------------------------------------- VDD12 gates
@@ -15,57 +15,8 @@ XPA Y  A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps
 XPB Y  B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 .ends logic_nand
 
-.subckt logic_nor Y A B VDD VSS wn=0.5u wp=2u
-XNA Y  A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-XNB Y  B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-XPA MID A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-XPB Y  B MID VDD sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-.ends logic_nor
-
-.subckt logic_nor3 Y A B C VDD VSS wn=0.5u wp=3u
-XNA Y  A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-XNB Y  B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-XNC Y  C VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-XPA M1 A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-XPB M2 B M1  VDD sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-XPC Y  C M2  VDD sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-.ends logic_nor3
-
-* ---------------------------------------------------------------- level-down sensors
-* Thick-oxide gates on VDD12 read the VIN-swing switch gates. The pull-up only
-* conducts once the gate is below VDD12 - |Vtp|, so a falling gate is reported
-* late (0.4 to 0.6 V), which errs toward more dead time.
-.subckt level_down Y A VDD VSS wn=0.5u wp=4u
-XN Y A VSS VSS sg13_hv_nmos w={wn} l=0.45u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-XP Y A VDD VDD sg13_hv_pmos w={wp} l=0.4u  ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-.ends level_down
-
-.subckt level_down_nor Y A B VDD VSS wn=0.6u wp=3u
-XNA Y  A VSS VSS sg13_hv_nmos w={wn} l=0.45u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-XNB Y  B VSS VSS sg13_hv_nmos w={wn} l=0.45u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-XPA MID A VDD VDD sg13_hv_pmos w={wp} l=0.4u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-XPB Y  B MID VDD sg13_hv_pmos w={wp} l=0.4u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-.ends level_down_nor
-
-* ---------------------------------------------------------------- level shifter
-* X follows IN on VIN. HOLD pulls X low while RUN opens the IN branch, so a
-* half-powered VDD12 input can never fight the hold. Each pull-up is in series
-* with a pmos gated by its own input, which drops to about a fifth of its
-* current while that side is pulled down, because at ss_cold the thick-oxide
-* input devices see only 1.08 V of gate drive.
-.subckt level_shifter X XB IN INB HOLD RUN VIN VSS wn=12u wp=4u wh=2u
-XNI XB  IN   CUT VSS sg13_hv_nmos w={wn} l=0.45u ng=2 as={wn/2*0.68u} ad={wn*0.19u} ps={2*(wn+0.68u)} pd={wn+0.76u}
-XNR CUT RUN  VSS VSS sg13_hv_nmos w={wn} l=0.45u ng=2 as={wn/2*0.68u} ad={wn*0.19u} ps={2*(wn+0.68u)} pd={wn+0.76u}
-XNJ X   INB  VSS VSS sg13_hv_nmos w={wn} l=0.45u ng=2 as={wn/2*0.68u} ad={wn*0.19u} ps={2*(wn+0.68u)} pd={wn+0.76u}
-XPI XB  X    PI  VIN sg13_hv_pmos w={wp} l=0.4u  ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-XQI PI  IN   VIN VIN sg13_hv_pmos w={wp} l=0.4u  ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-XPJ X   XB   PJ  VIN sg13_hv_pmos w={wp} l=0.4u  ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-XQJ PJ  INB  VIN VIN sg13_hv_pmos w={wp} l=0.4u  ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-XNH X   HOLD VSS VSS sg13_hv_nmos w={wh} l=0.45u ng=1 as={wh*0.34u} ad={wh*0.34u} ps={2*(wh+0.34u)} pd={2*(wh+0.34u)}
-.ends level_shifter
-
-* ---------------------------------------------------------------- VIN inverter
-* The junction formulas hold for even finger counts only.
+* ---------------------------------------------------------------- VIN gates
+* The junction formulas of the inverter hold for even finger counts only.
 .subckt vin_inverter Y A VIN VSS wn=1u wp=2u ngn=2 ngp=2
 XN Y A VSS VSS sg13_hv_nmos w={wn} l=0.45u ng={ngn}
 + as={wn/ngn*(0.68u+(ngn-2)*0.19u)} ad={wn*0.19u} ps={2*(wn/ngn*(ngn/2+1)+0.68u+(ngn-2)*0.19u)} pd={wn+0.38u*ngn}
@@ -73,53 +24,135 @@ XP Y A VIN VIN sg13_hv_pmos w={wp} l=0.4u ng={ngp}
 + as={wp/ngp*(0.68u+(ngp-2)*0.19u)} ad={wp*0.19u} ps={2*(wp/ngp*(ngp/2+1)+0.68u+(ngp-2)*0.19u)} pd={wp+0.38u*ngp}
 .ends vin_inverter
 
+.subckt vin_nor2 Y A B VIN VSS wn=1u wp=4u
+XNA Y   A VSS VSS sg13_hv_nmos w={wn} l=0.45u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XNB Y   B VSS VSS sg13_hv_nmos w={wn} l=0.45u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XPA MID A VIN VIN sg13_hv_pmos w={wp} l=0.4u  ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XPB Y   B MID VIN sg13_hv_pmos w={wp} l=0.4u  ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends vin_nor2
+
+.subckt vin_nor3 Y A B C VIN VSS wn=1u wp=6u
+XNA Y  A VSS VSS sg13_hv_nmos w={wn} l=0.45u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XNB Y  B VSS VSS sg13_hv_nmos w={wn} l=0.45u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XNC Y  C VSS VSS sg13_hv_nmos w={wn} l=0.45u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XPA M1 A VIN VIN sg13_hv_pmos w={wp} l=0.4u  ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XPB M2 B M1  VIN sg13_hv_pmos w={wp} l=0.4u  ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XPC Y  C M2  VIN sg13_hv_pmos w={wp} l=0.4u  ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends vin_nor3
+
+
+.subckt vin_nand2 Y A B VIN VSS wn=3u wp=2u
+XNB Y  B M1  VSS sg13_hv_nmos w={wn} l=0.45u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XNA M1 A VSS VSS sg13_hv_nmos w={wn} l=0.45u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XPA Y  A VIN VIN sg13_hv_pmos w={wp} l=0.4u  ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XPB Y  B VIN VIN sg13_hv_pmos w={wp} l=0.4u  ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends vin_nand2
+
+* C, or B of vin_nand2, is the last input to arrive and sits next to the output.
+.subckt vin_nand3 Y A B C VIN VSS wn=3u wp=2u
+XNC Y  C M1  VSS sg13_hv_nmos w={wn} l=0.45u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XNB M1 B M2  VSS sg13_hv_nmos w={wn} l=0.45u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XNA M2 A VSS VSS sg13_hv_nmos w={wn} l=0.45u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XPA Y  A VIN VIN sg13_hv_pmos w={wp} l=0.4u  ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XPB Y  B VIN VIN sg13_hv_pmos w={wp} l=0.4u  ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XPC Y  C VIN VIN sg13_hv_pmos w={wp} l=0.4u  ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends vin_nand3
+
+* S reads the S1 gate. Its pmos (ws) outweighs the nmos stack, so Y stays
+* high until S reaches about VIN - |Vtp|, where S1 itself turns off. The
+* pmos on A (wa) starts the turn-off of the driven switch and is sized apart.
+.subckt vin_nand4 Y A B C S VIN VSS wn=4u wp=2u ws=8u wa=2u
+XNS Y  S M1  VSS sg13_hv_nmos w={wn} l=0.45u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XNC M1 C M2  VSS sg13_hv_nmos w={wn} l=0.45u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XNB M2 B M3  VSS sg13_hv_nmos w={wn} l=0.45u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XNA M3 A VSS VSS sg13_hv_nmos w={wn} l=0.45u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XPA Y  A VIN VIN sg13_hv_pmos w={wa} l=0.4u  ng=1 as={wa*0.34u} ad={wa*0.34u} ps={2*(wa+0.34u)} pd={2*(wa+0.34u)}
+XPB Y  B VIN VIN sg13_hv_pmos w={wp} l=0.4u  ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XPC Y  C VIN VIN sg13_hv_pmos w={wp} l=0.4u  ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XPS Y  S VIN VIN sg13_hv_pmos w={ws} l=0.4u  ng=1 as={ws*0.34u} ad={ws*0.34u} ps={2*(ws+0.34u)} pd={2*(ws+0.34u)}
+.ends vin_nand4
+
+* ---------------------------------------------------------------- level shifters
+* X follows IN on VIN. Each pull-up is in series with a pmos gated by its own
+* input, which drops to about a fifth of its current while that side is pulled
+* down, because at ss_cold the thick-oxide input devices see only 1.08 V of
+* gate drive. X falls first and XB rises one pull-up delay later. While RUN
+* is low, HOLD pulls X low, the IN branch is open and XB is pulled up, so the
+* state is defined even with VDD12 absent or half up.
+.subckt level_shifter X XB IN INB HOLD RUN VIN VSS wn=12u wp=4u wr=6u wh=2u
+XNI XB  IN   CUT VSS sg13_hv_nmos w={wn} l=0.45u ng=2 as={wn/2*0.68u} ad={wn*0.19u} ps={2*(wn+0.68u)} pd={wn+0.76u}
+XNR CUT RUN  VSS VSS sg13_hv_nmos w={wr} l=0.45u ng=2 as={wr/2*0.68u} ad={wr*0.19u} ps={2*(wr+0.68u)} pd={wr+0.76u}
+XNJ X   INB  VSS VSS sg13_hv_nmos w={wn} l=0.45u ng=2 as={wn/2*0.68u} ad={wn*0.19u} ps={2*(wn+0.68u)} pd={wn+0.76u}
+XPI XB  X    PI  VIN sg13_hv_pmos w={wp} l=0.4u  ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XQI PI  IN   VIN VIN sg13_hv_pmos w={wp} l=0.4u  ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XPJ X   XB   PJ  VIN sg13_hv_pmos w={wp} l=0.4u  ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XQJ PJ  INB  VIN VIN sg13_hv_pmos w={wp} l=0.4u  ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XNH X   HOLD VSS VSS sg13_hv_nmos w={wh} l=0.45u ng=1 as={wh*0.34u} ad={wh*0.34u} ps={2*(wh+0.34u)} pd={2*(wh+0.34u)}
+XPH XB  RUN  VIN VIN sg13_hv_pmos w={wh} l=0.4u  ng=1 as={wh*0.34u} ad={wh*0.34u} ps={2*(wh+0.34u)} pd={2*(wh+0.34u)}
+.ends level_shifter
+
+* ---------------------------------------------------------------- one cell
+* The switches of one cell form two sides, S1 with S2D or S2A (series) and S4
+* with S3D or S3A (parallel). A side turns on only once the gates of the other
+* side read off. S1 is read by the pmos of vin_nand4, S4 by the nmos of
+* OFFPARALLEL, both at the threshold of the switch itself. S2 and S3 are read
+* by nmos gates too, which wait for the gate to fall below about 0.6 V
+* although those switches are off below 1.7 V. That margin is part of the
+* dead time.
+.subckt cell_drive P PB CD CA RUN VIN VSS G1 G4 G2D G3D G2A G3A
+
+* ---------------------------------------------------------------- sensing
+XOFS  OFFSERIES   G2D G2A      VIN VSS vin_nor2 wn=1u wp=4u
+XOFP  OFFPARALLEL G4  G3D G3A  VIN VSS vin_nor3 wn=1u wp=8u
+
+* ---------------------------------------------------------------- S1
+* Three stages, because S1 with its wire is about 0.6 pF.
+XN1   N1   P   OFFPARALLEL     VIN VSS vin_nand2 wn=4u wp=6u
+XD1   D1   N1                  VIN VSS vin_inverter wn=6u  wp=12u ngn=2 ngp=2
+XG1   G1   D1                  VIN VSS vin_inverter wn=12u wp=44u ngn=2 ngp=4
+
+* ---------------------------------------------------------------- S4
+* The pull-ups of the NANDs and drivers set the turn-on edge, the nmos the
+* turn-off edge that the other side waits for. The phase pmos (wa) of N4, N3D
+* and N3A is wide because it starts the turn-off at a phase change. The other
+* pull-ups serve enable, the end of conduction and the feedback, which are
+* not on the timed path.
+XN4   N4   PB  RUN OFFSERIES G1 VIN VSS vin_nand4 wn=6u wp=3u ws=10u wa=9u
+XG4   G4   N4                  VIN VSS vin_inverter wn=8u  wp=20u ngn=2 ngp=2
+
+* ---------------------------------------------------------------- S2
+XN2D  N2D  P   CD  OFFPARALLEL VIN VSS vin_nand3 wn=5u wp=6u
+XG2D  G2D  N2D                 VIN VSS vin_inverter wn=12u wp=30u ngn=2 ngp=4
+XN2A  N2A  P   CA  OFFPARALLEL VIN VSS vin_nand3 wn=5u wp=6u
+XG2A  G2A  N2A                 VIN VSS vin_inverter wn=12u wp=30u ngn=2 ngp=4
+
+* ---------------------------------------------------------------- S3
+XN3D  N3D  PB  CD  OFFSERIES G1 VIN VSS vin_nand4 wn=6u wp=3u ws=10u wa=8u
+XG3D  G3D  N3D                 VIN VSS vin_inverter wn=12u wp=30u ngn=2 ngp=4
+XN3A  N3A  PB  CA  OFFSERIES G1 VIN VSS vin_nand4 wn=6u wp=3u ws=10u wa=8u
+XG3A  G3A  N3A                 VIN VSS vin_inverter wn=12u wp=30u ngn=2 ngp=4
+
+.ends cell_drive
+
 * ---------------------------------------------------------------- gate_drive
-.subckt gate_drive VIN VDD12 VSS EN PHASE SELD SELA
-+ G1A G4A G1B G4B G2DA G3DA G2DB G3DB G2AA G3AA G2AB G3AB
+.subckt gate_drive VIN VDD12 VSS EN PA PB GA GB SEL
++   G1A G4A G1B G4B G2DA G3DA G2DB G3DB G2AA G3AA G2AB G3AB
 
-* ---------------------------------------------------------------- requests
-XIPH  PHASEB PHASE       VDD12 VSS logic_inverter wn=1u wp=2u
+* ---------------------------------------------------------------- inputs
+XISEL SELB   SEL         VDD12 VSS logic_inverter wn=1u wp=2u
 XIEN  ENB    EN          VDD12 VSS logic_inverter
-XRQ1  REQ1B  PHASE  EN   VDD12 VSS logic_nand wn=2u wp=2u
-XRQ0  REQ0B  PHASEB EN   VDD12 VSS logic_nand wn=2u wp=2u
-XRQD  REQDB  SELD   EN   VDD12 VSS logic_nand
-XRQA  REQAB  SELA   EN   VDD12 VSS logic_nand
+XIPA  PAB    PA          VDD12 VSS logic_inverter wn=2u wp=4u
+XIPB  PBB    PB          VDD12 VSS logic_inverter wn=2u wp=4u
 
-* ---------------------------------------------------------------- switch gate sensing
-* S1 and S4 of each phase are read separately. S1 is reported as soon as its
-* gate leaves 0 V, so S4 sets the timing and S1 only covers a missing edge.
-XS4A  OFF4A  G4A         VDD12 VSS level_down wn=0.5u wp=8u
-XS4B  OFF4B  G4B         VDD12 VSS level_down wn=0.5u wp=8u
-XS1A  ON1A   G1A         VDD12 VSS level_down wn=1u wp=8u
-XS1B  ON1B   G1B         VDD12 VSS level_down wn=1u wp=8u
-XN4A  ON4A   OFF4A       VDD12 VSS logic_inverter wn=1.5u wp=3u
-XN4B  ON4B   OFF4B       VDD12 VSS logic_inverter wn=1.5u wp=3u
-XSD1  OFFD1  G2DA G3DB   VDD12 VSS level_down_nor
-XSD0  OFFD0  G3DA G2DB   VDD12 VSS level_down_nor
-XSA1  OFFA1  G2AA G3AB   VDD12 VSS level_down_nor
-XSA0  OFFA0  G3AA G2AB   VDD12 VSS level_down_nor
-XOND  OND    OFFD1 OFFD0 VDD12 VSS logic_nand
-XONA  ONA    OFFA1 OFFA0 VDD12 VSS logic_nand
-
-* ---------------------------------------------------------------- phase non-overlap
-XPH1  PH1    REQ1B ON4A ON1B VDD12 VSS logic_nor3 wn=4u wp=12u
-XPH0  PH0    REQ0B ON4B ON1A VDD12 VSS logic_nor3 wn=4u wp=12u
-XPH1B PH1B   PH1         VDD12 VSS logic_inverter wn=3u wp=6u
-XPH0B PH0B   PH0         VDD12 VSS logic_inverter wn=3u wp=6u
-
-* ---------------------------------------------------------------- select non-overlap
-XSD   SD     REQDB ONA   VDD12 VSS logic_nor
-XSA   SA     REQAB OND   VDD12 VSS logic_nor
-
-* ---------------------------------------------------------------- demux gating
-XGD1B GD1B   SD PH1      VDD12 VSS logic_nand wn=2u wp=2u
-XGD0B GD0B   SD PH0      VDD12 VSS logic_nand wn=2u wp=2u
-XGA1B GA1B   SA PH1      VDD12 VSS logic_nand wn=2u wp=2u
-XGA0B GA0B   SA PH0      VDD12 VSS logic_nand wn=2u wp=2u
-XGD1  GD1    GD1B        VDD12 VSS logic_inverter wn=2u wp=4u
-XGD0  GD0    GD0B        VDD12 VSS logic_inverter wn=2u wp=4u
-XGA1  GA1    GA1B        VDD12 VSS logic_inverter wn=2u wp=4u
-XGA0  GA0    GA0B        VDD12 VSS logic_inverter wn=2u wp=4u
+* ---------------------------------------------------------------- conduction per cell and output
+XCDAB CDAB   GA SEL      VDD12 VSS logic_nand wn=2u wp=2u
+XCAAB CAAB   GA SELB     VDD12 VSS logic_nand wn=2u wp=2u
+XCDBB CDBB   GB SEL      VDD12 VSS logic_nand wn=2u wp=2u
+XCABB CABB   GB SELB     VDD12 VSS logic_nand wn=2u wp=2u
+XCDA  CDA    CDAB        VDD12 VSS logic_inverter wn=2u wp=4u
+XCAA  CAA    CAAB        VDD12 VSS logic_inverter wn=2u wp=4u
+XCDB  CDB    CDBB        VDD12 VSS logic_inverter wn=2u wp=4u
+XCAB  CAB    CABB        VDD12 VSS logic_inverter wn=2u wp=4u
 
 * ---------------------------------------------------------------- VDD12 detector
 * The 2.4 uA pull-up is the only static current from VIN. The sense device
@@ -132,60 +165,22 @@ XDT1  VOK    DET   VIN VSS vin_inverter wn=1u wp=1u ngn=2 ngp=2
 XDT2  VLOW   VOK   VIN VSS vin_inverter wn=1u wp=1u ngn=2 ngp=2
 
 * ---------------------------------------------------------------- enable and hold
+* HOLD clears every level shifter. RUN also gates S4, because a held phase
+* shifter asks for the parallel side.
 XLEN  RUN ENVB EN ENB VLOW VOK VIN VSS level_shifter
 XHLD  HOLD   RUN   VIN VSS vin_inverter wn=4u wp=2u ngn=2 ngp=2
 
 * ---------------------------------------------------------------- level shifters
-XLP1  L1  L1B  PH1 PH1B HOLD RUN VIN VSS level_shifter
-XLP0  L0  L0B  PH0 PH0B HOLD RUN VIN VSS level_shifter
-XLD1  LD1 LD1B GD1 GD1B HOLD RUN VIN VSS level_shifter
-XLD0  LD0 LD0B GD0 GD0B HOLD RUN VIN VSS level_shifter
-XLA1  LA1 LA1B GA1 GA1B HOLD RUN VIN VSS level_shifter
-XLA0  LA0 LA0B GA0 GA0B HOLD RUN VIN VSS level_shifter
+XLPA  PAH  PAHB  PA  PAB  HOLD RUN VIN VSS level_shifter wn=18u wp=4u wr=28u
+XLPB  PBH  PBHB  PB  PBB  HOLD RUN VIN VSS level_shifter wn=18u wp=4u wr=28u
+XLDA  CDAH CDAHB CDA CDAB HOLD RUN VIN VSS level_shifter
+XLAA  CAAH CAAHB CAA CAAB HOLD RUN VIN VSS level_shifter
+XLDB  CDBH CDBHB CDB CDBB HOLD RUN VIN VSS level_shifter
+XLAB  CABH CABHB CAB CABB HOLD RUN VIN VSS level_shifter
 
-* ---------------------------------------------------------------- S1 drivers
-XD1A1 D1A1  L1       VIN VSS vin_inverter wn=1u   wp=2u   ngn=2 ngp=2
-XD1A2 D1A2  D1A1     VIN VSS vin_inverter wn=4u   wp=8u   ngn=2 ngp=4
-XD1A3 G1A   D1A2     VIN VSS vin_inverter wn=16u  wp=40u  ngn=4 ngp=10
-XD1B1 D1B1  L0       VIN VSS vin_inverter wn=1u   wp=2u   ngn=2 ngp=2
-XD1B2 D1B2  D1B1     VIN VSS vin_inverter wn=4u   wp=8u   ngn=2 ngp=4
-XD1B3 G1B   D1B2     VIN VSS vin_inverter wn=16u  wp=40u  ngn=4 ngp=10
-
-* ---------------------------------------------------------------- S4 drivers
-XD4A1 D4A1  L0B      VIN VSS vin_inverter wn=1u   wp=2u   ngn=2 ngp=2
-XD4A2 D4A2  D4A1     VIN VSS vin_inverter wn=2u   wp=4u   ngn=2 ngp=2
-XD4A3 G4A   D4A2     VIN VSS vin_inverter wn=8u   wp=16u  ngn=2 ngp=4
-XD4B1 D4B1  L1B      VIN VSS vin_inverter wn=1u   wp=2u   ngn=2 ngp=2
-XD4B2 D4B2  D4B1     VIN VSS vin_inverter wn=2u   wp=4u   ngn=2 ngp=2
-XD4B3 G4B   D4B2     VIN VSS vin_inverter wn=8u   wp=16u  ngn=2 ngp=4
-
-* ---------------------------------------------------------------- VDIG demux drivers
-XD2DA1 D2DA1 LD1B     VIN VSS vin_inverter wn=1u   wp=2u   ngn=2 ngp=2
-XD2DA2 D2DA2 D2DA1    VIN VSS vin_inverter wn=3u   wp=6u   ngn=2 ngp=2
-XD2DA3 G2DA  D2DA2    VIN VSS vin_inverter wn=10u  wp=24u  ngn=2 ngp=6
-XD3DB1 D3DB1 LD1B     VIN VSS vin_inverter wn=1u   wp=2u   ngn=2 ngp=2
-XD3DB2 D3DB2 D3DB1    VIN VSS vin_inverter wn=2u   wp=4u   ngn=2 ngp=2
-XD3DB3 G3DB  D3DB2    VIN VSS vin_inverter wn=8u   wp=16u  ngn=2 ngp=4
-XD3DA1 D3DA1 LD0B     VIN VSS vin_inverter wn=1u   wp=2u   ngn=2 ngp=2
-XD3DA2 D3DA2 D3DA1    VIN VSS vin_inverter wn=2u   wp=4u   ngn=2 ngp=2
-XD3DA3 G3DA  D3DA2    VIN VSS vin_inverter wn=8u   wp=16u  ngn=2 ngp=4
-XD2DB1 D2DB1 LD0B     VIN VSS vin_inverter wn=1u   wp=2u   ngn=2 ngp=2
-XD2DB2 D2DB2 D2DB1    VIN VSS vin_inverter wn=3u   wp=6u   ngn=2 ngp=2
-XD2DB3 G2DB  D2DB2    VIN VSS vin_inverter wn=10u  wp=24u  ngn=2 ngp=6
-
-* ---------------------------------------------------------------- VANA demux drivers
-XD2AA1 D2AA1 LA1B     VIN VSS vin_inverter wn=1u   wp=2u   ngn=2 ngp=2
-XD2AA2 D2AA2 D2AA1    VIN VSS vin_inverter wn=3u   wp=6u   ngn=2 ngp=2
-XD2AA3 G2AA  D2AA2    VIN VSS vin_inverter wn=10u  wp=24u  ngn=2 ngp=6
-XD3AB1 D3AB1 LA1B     VIN VSS vin_inverter wn=1u   wp=2u   ngn=2 ngp=2
-XD3AB2 D3AB2 D3AB1    VIN VSS vin_inverter wn=2u   wp=4u   ngn=2 ngp=2
-XD3AB3 G3AB  D3AB2    VIN VSS vin_inverter wn=8u   wp=16u  ngn=2 ngp=4
-XD3AA1 D3AA1 LA0B     VIN VSS vin_inverter wn=1u   wp=2u   ngn=2 ngp=2
-XD3AA2 D3AA2 D3AA1    VIN VSS vin_inverter wn=2u   wp=4u   ngn=2 ngp=2
-XD3AA3 G3AA  D3AA2    VIN VSS vin_inverter wn=8u   wp=16u  ngn=2 ngp=4
-XD2AB1 D2AB1 LA0B     VIN VSS vin_inverter wn=1u   wp=2u   ngn=2 ngp=2
-XD2AB2 D2AB2 D2AB1    VIN VSS vin_inverter wn=3u   wp=6u   ngn=2 ngp=2
-XD2AB3 G2AB  D2AB2    VIN VSS vin_inverter wn=10u  wp=24u  ngn=2 ngp=6
+* ---------------------------------------------------------------- cells
+XCELA PAH PAHB CDAH CAAH RUN VIN VSS G1A G4A G2DA G3DA G2AA G3AA cell_drive
+XCELB PBH PBHB CDBH CABH RUN VIN VSS G1B G4B G2DB G3DB G2AB G3AB cell_drive
 
 * ---------------------------------------------------------------- wire loads
 XWG1A G1A  VSS cparasitic c=150f
@@ -200,8 +195,7 @@ XW2AA G2AA VSS cparasitic c=100f
 XW3AA G3AA VSS cparasitic c=100f
 XW2AB G2AB VSS cparasitic c=100f
 XW3AB G3AB VSS cparasitic c=100f
-XWPH1 PH1  VSS cparasitic c=10f
-XWPH0 PH0  VSS cparasitic c=10f
+XWRUN RUN  VSS cparasitic c=20f
 XWHLD HOLD VSS cparasitic c=20f
 
 .ends gate_drive

@@ -5,9 +5,10 @@
 .subckt power_stage VIN VSS TOPA BOTA TOPB BOTB G1A G4A G1B G4B
 
 * ---------------------------------------------------------------- cell A
-* S1 at 30 ohm and S4 at 18 ohm at ss_cold keep each loop within 65 ohm.
-XS1A  TOPA G1A  VIN VIN sg13_hv_pmos w=260u l=0.45u ng=26 as=52.4p ad=49.4p ps=290.5u pd=269.9u
-XS4A  BOTA G4A  VSS VSS sg13_hv_nmos w=90u  l=0.45u ng=10 as=19.8p ad=17.1p ps=112.4u pd=93.8u
+* S1 at 27 ohm and S4 at 19 ohm at ss_cold. The rest of each loop is in
+* demux. S1 takes the shortest hv pmos length, 0.4 um.
+XS1A  TOPA G1A  VIN VIN sg13_hv_pmos w=260u l=0.4u  ng=26 as=52.4p ad=49.4p ps=290.5u pd=269.9u
+XS4A  BOTA G4A  VSS VSS sg13_hv_nmos w=84u  l=0.45u ng=8  as=19.1p ad=16.0p ps=108.6u pd=87.0u
 
 * Ten separate 7 pF units make 70 pF, so cell A and cell B draw their own mismatch.
 XCA0  TOPA BOTA cap_cmim w=68.3u l=68.3u
@@ -22,8 +23,8 @@ XCA8  TOPA BOTA cap_cmim w=68.3u l=68.3u
 XCA9  TOPA BOTA cap_cmim w=68.3u l=68.3u
 
 * ---------------------------------------------------------------- cell B
-XS1B  TOPB G1B  VIN VIN sg13_hv_pmos w=260u l=0.45u ng=26 as=52.4p ad=49.4p ps=290.5u pd=269.9u
-XS4B  BOTB G4B  VSS VSS sg13_hv_nmos w=90u  l=0.45u ng=10 as=19.8p ad=17.1p ps=112.4u pd=93.8u
+XS1B  TOPB G1B  VIN VIN sg13_hv_pmos w=260u l=0.4u  ng=26 as=52.4p ad=49.4p ps=290.5u pd=269.9u
+XS4B  BOTB G4B  VSS VSS sg13_hv_nmos w=84u  l=0.45u ng=8  as=19.1p ad=16.0p ps=108.6u pd=87.0u
 
 XCB0  TOPB BOTB cap_cmim w=68.3u l=68.3u
 XCB1  TOPB BOTB cap_cmim w=68.3u l=68.3u

@@ -3,33 +3,22 @@ comparator block testbench
 * comparator_block.sp   Block testbench for the StrongARM comparator
 * ============================================================================
 
-* ---------------------------------------------------------------- corner
-* Set for tt. Use mos_ss, res_wcs, cap_bcs, -20 C and 1.08 V for ss_cold, and
-* mos_ff, res_bcs, cap_wcs, 85 C and 1.32 V for ff_hot.
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib   res_typ
-.lib cornerCAP.lib   cap_typ
-.temp 27
-.param vdd12 = 1.2
-
-.include sg13g2_stdcell.spice
-.include ../../spice/comparator.spice
-
 .options method=gear reltol=1e-4
 
 * ---------------------------------------------------------------- supplies
 * The clock driver, the loads and the second comparator run from VAUX so that
 * VDUT carries only the current of the block under test.
-VDUT    VDD12  0  {vdd12}
-VAUX    VAUX   0  {vdd12}
+VDUT    DUTSRC 0      {vlogic}
+RDUT    DUTSRC VDD12  1
+VAUX    VAUX   0      {vlogic}
 
 * ---------------------------------------------------------------- clock
-VCK     CKSRC  0  PULSE(0 {vdd12} 5n 100p 100p 4.9n 10n)
+VCK     CKSRC  0      PULSE(0 {vlogic} 5n 100p 100p 4.9n 10n)
 XDRV    CLK    CKSRC  VAUX 0  sg13g2_buf_2
 
 * ---------------------------------------------------------------- reference
-VREFSRC REFSRC 0  1.0
-RREF    REFSRC VREF  1k
+VREFSRC REFSRC 0      1.0
+RREF    REFSRC VREF   1k
 
 * ---------------------------------------------------------------- sensed rail
 * Each new level is applied 3 ns before the CLK edge that compares it.
@@ -44,24 +33,23 @@ VSNS    SNSSRC 0  PWL(
 + 142.1n 1.003    152n 1.003  152.1n 0.997    162n 0.997
 + 162.1n 1.003    172n 1.003  172.1n 0.997    182n 0.997
 + 182.1n 1.003    192n 1.003  192.1n 0.997 )
-RSNS    SNSSRC VSENSE  0.1
-CSNS    VSENSE 0       1n
+RSNS    SNSSRC VSENSE 0.1
+XCSNS   VSENSE 0      cap_cmim w=816.5u l=816.5u
 
 * ---------------------------------------------------------------- device under test
-XDUT    VDD12  0  CLK  VSENSE  VREF  REQ  comparator
-XLOAD   REQBUF REQ  VAUX 0  sg13g2_buf_1
-CREQ    REQ    0    10f
+XDUT    VDD12  0      CLK VSENSE VREF REQ comparator
+XLOAD   REQBUF REQ    VAUX 0  sg13g2_buf_1
+XWREQ   REQ    0      cparasitic c=10f
 
 * ---------------------------------------------------------------- second comparator
-VANASRC ANASRC 0  1.0
-RANA    ANASRC VANA  0.1
-CANA    VANA   0     2n
-XCMPA   VAUX   0  CLK  VANA  VREF  REQA  comparator
-XLOADA  REQABUF REQA VAUX 0  sg13g2_buf_1
-CREQA   REQA   0    10f
+VANASRC ANASRC 0      1.0
+RANA    ANASRC VANA   0.1
+XCANA   VANA   0      cap_cmim w=1154.7u l=1154.7u
+XCMPA   VAUX   0      CLK VANA VREF REQA comparator
+XLOADA  REQABUF REQA  VAUX 0  sg13g2_buf_1
+XWREQA  REQA   0      cparasitic c=10f
 
 .control
-set num_threads=1
 save v(clk) v(req) v(vdd12) i(vdut) v(xdut.vref_filt)
 tran 5p 206n
 
