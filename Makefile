@@ -68,7 +68,7 @@ BLOCKS  := benches/blocks/blocks.toml
 
 blocks: $(VENV)/ready
 	mkdir -p $(SWEEPS)
-	signoff sim $(BLOCKS) comparator gate_drive loop --corner $(CORNERS) -j 8 \
+	signoff sim $(BLOCKS) comparator comparator_solver gate_drive loop --corner $(CORNERS) -j 8 \
 	    --out $(SWEEPS)/blocks | tee $(SWEEPS)/blocks.txt
 	signoff sim $(BLOCKS) comparator_offset --corner $(CORNERS) -j 8 \
 	    --samples 30 --seed 1 --out $(SWEEPS)/offset | tee $(SWEEPS)/offset.txt
