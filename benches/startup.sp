@@ -34,9 +34,9 @@ VSETANA   setana 0 {0.8*load}
 XLOADDIG  vdig   0 setdig load_model
 XLOADANA  vana   0 setana load_model
 
-* The default sparse solver is kept, because KLU stopped runs while both
-* comparators regenerated.
-.options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10
+* Trapezoidal integration, because a mean run at ss_cold stopped under Gear
+* while a comparator sat metastable, and ran through with it.
+.options method=trap reltol=1e-3 vntol=1e-5 abstol=1e-10
 .tran 20p 3.5u 0 200p
 
 * The arbiter's bridges make ngspice drop trtol to 1. At 7 the step grew

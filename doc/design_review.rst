@@ -12,6 +12,15 @@ reported only faults that they could show with a failing case. The plan
 was then fixed. A second reading of the plan against the specification
 raised one more case, which is entered below as S1.
 
+The first cut was then read as netlists and waveforms and measured at
+the three corners, and the revised plan, with a gear for each output, a
+phase and a conduction bit for each cell, block budgets and shorter
+testbench windows, was reviewed once more by a reviewer who had only the
+specification, the locked rows, the plan and the first-cut figures.
+Findings R7 to R11 are that reviewer's, and R12 to R16 come from reading
+the first cut. R17 came from a cycle-level calculation of the revised
+gear rules.
+
 2. Findings
 ===========
 
@@ -104,6 +113,107 @@ not built yet is named as such, and the part stands on the pending list.
      - See section 3.
      - The startup testbench runs with no load as well as full load,
        held by the project's row startup_noload.
+   * - R7
+     - At ss_cold in the step testbench (VANA 0.5 mA, VDIG 0.2 to
+       1.2 mA), a gear shared by both outputs and raised at 7 pulses in
+       8 cycles never rises under the landing rule, because the pattern
+       becomes VANA, VDIG, idle. VDIG would settle near 0.85 V.
+     - Critical
+     - Each output has its own gear.
+     - The arbiter testbench (the step case at each corner) and the
+       function and step rows at ss_cold.
+   * - R8
+     - At ss_cold with VANA at 0.2 mA and VDIG at 1.2 mA, a gear that
+       falls at 2 pulses in 8 cycles drops out, and gear 1 then carries
+       VDIG with no margin.
+     - Major
+     - An output falls to gear 1 only after 5 comparisons in a row
+       without a request (see R17).
+     - The arbiter testbench (VDIG keeps gear 2 for the whole window)
+       and the vana_mean row at ss_cold and 0.2 mA.
+   * - R9
+     - At ss_cold, a shared gear raised by VDIG's load doubles VANA's
+       pulse, and a mid-pulse comparison at the change can add a second
+       pulse, about 12 mV above the pre-step band.
+     - Major
+     - A gear for each output, and the landing rule held across a
+       change of gear until the first pulse of the new gear is served.
+     - The rows vana_step and vana_step_stretch at ss_cold, and the
+       arbiter testbench's step case.
+   * - R10
+     - The comparator's offset sigma of 5.6 mV puts the VANA mean at
+       ff_hot and 0.2 mA at 1.029 V with a 3σ offset, against 1.030 V.
+     - Major
+     - Larger latch and input devices were planned. Two redesigns
+       missed the 2.5 mV budget (design failures, section 10), and the
+       first cut stays, with a measured sigma of 7.0 to 8.7 mV. Gear 1
+       halves the pulse at ff_hot, which restores the margin of the VANA
+       mean (README, section 3).
+     - make blocks (30 offset samples at each corner), make mismatch
+       (30 samples of the VANA mean at ff_hot), the vana_mean samples
+       in CI. The open budget stands on the pending list.
+   * - R11
+     - The revised windows give about 73 µs of simulation, 61 minutes of
+       8 cores at full packing, and the revised testbench table had
+       dropped the supply-loss testbench.
+     - Major
+     - The hold testbench is kept. A measured profile names what sets
+       the cost, and the CI run is held to 90 minutes.
+     - The README's run-time section and the clean-clone CI run.
+   * - R12
+     - The efficiency figure ignored the energy that moves into or out
+       of the output and flying capacitors over the window, up to 2
+       points in a 1 µs window.
+     - Major
+     - The output meters sit between the pins and the output
+       capacitors, so the delivered energy includes what those store,
+       and the change of ½·C·V² of both flying capacitors, with C read
+       from a probe unit at the same corner, is taken from the input
+       energy.
+     - Unit tests with known answers (tests/test_measure.py) and the
+       efficiency row.
+   * - R13
+     - The first cut's drive took 3.6 ns from phase edge to switch at
+       ss_cold, and the arbiter duty reached 86.5% at 2.0 mA.
+     - Major
+     - A drive for each cell with its non-overlap gates in the VIN
+       domain. It takes 2.46 ns at ss_cold, still above the 1.5 ns
+       budget, which stays on the pending list. The duty at ss_cold and
+       2.0 mA is within 80% with it.
+     - make blocks (the gate-drive testbench at each corner) and the
+       arbiter_duty row.
+   * - R14
+     - The mean testbench at ss_cold, 0.2 mA, mismatch sample 2 stopped
+       with "timestep too small" at 1.41 µs in two CI runs.
+     - Major
+     - A comparator-only testbench reproduced such stops at ff_hot, and
+       they came from the KLU solver, not the step control (design
+       failures, section 7). Every testbench uses the default solver.
+     - The vana_mean row with all 18 runs complete, and the comparator
+       solver testbench in make blocks.
+   * - R15
+     - At tt, VDIG was served twice in a row and swung 63 mV.
+     - Minor
+     - Gear 1 with the landing rule halves the step.
+     - The function testbench prints vdig_ripple_mv.
+   * - R16
+     - Block budgets came from decks whose corner was set by hand.
+     - Minor
+     - The block testbenches run through signoff sim at the locked
+       corners.
+     - make blocks, with its results in the README.
+   * - R17
+     - With gear rules that count pulses, the landing rule and VANA's
+       pulses leave VDIG one cycle in three at ss_cold, so a rise at 4
+       pulses in 8 never comes, and at ff_hot a fall at 1 pulse in 16
+       keeps gear 2 on.
+     - Major
+     - An output rises when, twice within 8 cycles, a landed pulse left
+       it still requesting, and falls after 5 comparisons in a row
+       without a request.
+     - The arbiter testbench (every rule checked in every cycle against
+       a second reading of the rules), the function and mean rows at
+       ss_cold and ff_hot.
 
 3. Open cases
 =============

@@ -123,21 +123,120 @@ the VANA mean at ff_hot to within 0.8 mV of its limit. All three come
 from the spread of charge per pulse between the corners, and the fix
 still to be made is a charge limit that follows VIN or the output.
 
-7. Solver stops traced to the KLU matrix solver
-===============================================
+7. Solver stops in comparator metastability
+===========================================
 
 The comparator solver testbench (two comparators on nearly equal,
-alternating inputs for 2 µs, Gear at reltol=1e-3 and trtol=2) stopped
-at ff_hot with "timestep too small" at 1.2157 µs, 0.7 ns after a clock
-edge, with trouble reported at the VDD12 node. The stop came at the same
-instant with trtol=1, with 40 or 100 Newton iterations a time point, and
-with gmin at 0.1 nS, and earlier with a 1 GΩ shunt on every node. Changing
-the step control therefore did not reach it. The operating point of the
-same run warns of a singular matrix at the internal noise node of a PSP
-transistor, which carries almost no conductance. With the default sparse
-solver in place of KLU the same run reached 2 µs at ff_hot, tt and
-ss_cold, and so did a run at reltol=1e-4 with KLU. The stop therefore
-lies in the linear solve and not in the step control. A likely mechanism,
-not confirmed here, is that KLU refactors with its old pivot order, which
-fails on the nearly singular internal nodes while a latch regenerates.
-Every testbench now uses the default solver.
+alternating inputs for 2 µs, Gear at reltol=1e-3 and trtol=2, KLU)
+stopped at ff_hot with "timestep too small" at 1.2157 µs, 0.7 ns after a
+clock edge, with trouble reported at the VDD12 node. The stop came at the
+same instant with trtol=1, with 40 or 100 Newton iterations a time point
+and with gmin at 0.1 nS, and earlier with a 1 GΩ shunt on every node. With
+the default sparse solver in place of KLU the same run reached 2 µs at
+ff_hot, tt and ss_cold, and so did a run at reltol=1e-4 with KLU. The
+testbenches then dropped KLU.
+
+The next CI run, of commit 006ef73, still stopped once in its first 12
+whole-circuit runs: the mean testbench at ss_cold with VANA at 0.8 mA,
+mismatch sample 1, at 0.2217 µs, with the cause unrecorded. The run
+repeats exactly. At the stop the VANA comparator was regenerating from
+VANA within 0.4 mV of its trip point, with both StrongARM outputs near
+0.5 V and both inputs of its SR latch rising together. The same run
+stopped at the same instant with 50 Newton iterations a time point. It
+passed that instant with trtol=1 and with reltol=3e-4 (both runs were
+ended before their end), and ran through its 2.15 µs with KLU and with
+trapezoidal integration. A regenerating latch is a mode that grows, which Gear damps
+at steps long against its time constant while trapezoidal integration
+never does, and the stops of the first cut also came after the step had
+grown across a regeneration (section 3). The testbenches now use
+trapezoidal integration with trtol=2 and the default solver. On the
+stopped run it took 158552 Newton iterations against 210801 for Gear with
+KLU, and gave a VANA mean 0.05 mV from Gear's. The comparator solver
+testbench reached 2 µs at the three corners with it.
+
+8. Gate drive failures on the way to one drive a cell
+=====================================================
+
+With VDD12 absent, a phase level shifter without a hold had no defined
+state, and the operating point of the gate-drive block testbench failed at
+ss_cold with "timestep too small". The phase shifters are now held like
+the conduction shifters.
+
+After EN fell, S1 stayed on for about 8 ns, because in a held shifter with
+its input high XB rose only through the current-limited pull-up (about
+7 ns). A pmos gated by RUN now pulls XB up directly.
+
+A stronger pmos reading the S1 gate inside the S4 and S3 NAND gates (16 µm
+in place of 10 µm) moved their trip point so high that the dead time grew
+to 615 ps at ff_hot and 907 ps at ss_cold. Driving the S1 pull-up from the
+other phase put five gates (about 120 fF) on the slow edge of the level
+shifter, which then took 1.1 ns at ss_cold and raised the delay to 2.9 ns.
+Both changes were taken back.
+
+Wider pmos stacks in the two feedback gates (14 µm and 8 µm) made the
+two-sided feedback loop converge badly at DC, and the operating point of
+the loop testbench failed at tt. A larger phase level shifter (28 µm input
+devices) loaded the kit buffer that drives it and delayed its fast edge.
+Both were taken back, and the drive keeps the sizes that converge at every
+corner. The delay of 2.46 ns at ss_cold against 1.5 ns stays open
+(signoff/pending). Seven gates of 250 to 500 ps each lie between a phase
+edge and the switch that turns on, so at least two must leave the path.
+
+9. Block testbench failures
+===========================
+
+The gate-drive testbench first printed nonsense thresholds, because the
+results of its DC sweep were gone once the transient had run. The
+thresholds are now carried across in control-language variables. Each
+event's window ran 8 ns and caught the EN edge that followed, which read as
+a 6.4 ns delay. Each window now closes 0.3 ns before the next event. The
+loop testbench failed its operating point in one of ten mismatch samples at
+ss_cold, and nodesets at the settled gate levels cured it.
+
+The comparator solver testbench first stopped at tt and ss_cold as well,
+because xtrtol acts only where XSPICE devices are present and trtol stayed
+at 7. It now sets trtol=2 itself. The first comparison after the operating
+point was not representative, because TAIL starts at 1.0 V there and at
+about 0.77 V in steady precharge, so each offset trial decides on its
+second comparison.
+
+10. Comparator offset three times its budget
+============================================
+
+The comparator offset testbench measured a sigma of 7.51 mV at tt,
+8.71 mV at ss_cold and 6.96 mV at ff_hot, against 2.5 mV. The first cut's
+5.6 mV came from an earlier testbench and was not reproduced. Runs with a
+threshold or current-factor shift on one device at a time, made in plain
+ngspice at tt, put 6.6 mV of the 7.2 mV predicted on the latch nmos pair,
+about 0.66 of whose threshold mismatch reaches the input, because the
+P nodes fall to near 0 V before the outputs move and the input pair gives
+a gain of only about 1.5 first. An input pair of the same area reshaped to
+16 by 0.375 µm with a weaker tail gave 6.19 mV at tt, but made the solver
+testbench stop, with KLU still in use. Larger input devices raised the
+power to 24 to 28 µW at ff_hot and a larger latch nmos slowed the decision
+to 2.45 ns at ss_cold. A double-tail comparator was tried in hand runs at
+tt. Its sampled input gates followed TAIL down by 0.5 V, and once held
+firmly its input pair stored about 100 fC a side that each precharge took
+again from VDD12, for 28 to 32 µW. Cutting its tail after the decision
+left a static current, and a weaker latch tail decided too late (2.3 ns
+at 1 mV). The circuit stays the first cut and the budget stays open
+(signoff/pending).
+
+11. Arbiter cases found by its testbench
+========================================
+
+With the landing rule taken only in the cycle after a change of gear, the
+step case at ss_cold gave VDIG its first gear-2 pulse in cycle 74 while
+VANA had taken the cycle of the change, and VDIG was served again in
+cycle 75 on a comparison made in the middle of that pulse. The arbiter now
+holds the landing rule until the first pulse of a new gear has been served.
+
+Four cases of the arbiter testbench miss and stay listed in it. A no-load
+start at ss_cold leaves gear 2 free after 64 cycles while VANA is still at
+0.96 V, because VANA gets one cycle in two and needs about 37 gear-1
+pulses. A full-load start at ss_cold reaches gear 2 in cycle 66 instead
+of cycle 65. The step at ss_cold takes VDIG to 0.944 V against the testbench's own
+bound of 0.950 V, because the first edge after the step reads a comparison
+made before it. At tt with VDIG at 1.0 mA, a gear-2 pulse of 48.7 pC
+carries the load for 4.9 cycles, so five quiet comparisons drop VDIG to
+gear 1 every few tens of cycles and the gears are not stable.

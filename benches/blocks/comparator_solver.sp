@@ -6,9 +6,9 @@ comparator solver testbench
 * ---------------------------------------------------------------- solver
 * Same settings as the whole-circuit testbenches, so that a stop here
 * predicts a stop there. ngspice applies xtrtol only where XSPICE devices are
-* present, so trtol=2 is set as well. With KLU in place of the default
-* solver this run stopped at ff_hot at 1.2157 us.
-.options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 trtol=2
+* present, so trtol=2 is set as well. With Gear and KLU this run stopped at
+* ff_hot at 1.2157 us.
+.options method=trap reltol=1e-3 vntol=1e-5 abstol=1e-10 trtol=2
 
 * ---------------------------------------------------------------- supplies and clock
 VLOGIC  LOGICSRC 0        {vlogic}
