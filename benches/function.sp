@@ -36,15 +36,14 @@ VSETANA   setana 0 0.5
 XLOADDIG  vdig   0 setdig load_model
 XLOADANA  vana   0 setana load_model
 
-* Trapezoidal integration, because a mean run at ss_cold stopped under Gear
-* while a comparator sat metastable, and ran through with it.
+* Trapezoidal integration, and trtol 1 through xtrtol, which ngspice uses
+* with the arbiter's XSPICE bridges. Runs stopped with Gear or with trtol 2
+* while both comparators regenerated.
 .options method=trap reltol=1e-3 vntol=1e-5 abstol=1e-10
 .tran 20p 1.15u 0 200p
 
-* The arbiter's bridges make ngspice drop trtol to 1. At 7 the step grew
-* across the comparators' regeneration and runs stopped, so 2 is kept.
 .control
-set xtrtol=2
+set xtrtol=1
 save v(vdig) v(vana) v(vdd12) v(xdut.ga) v(xdut.gb) v(xdut.sel)
 run
 linearize v(vdig) v(vana) v(vdd12) v(xdut.ga) v(xdut.gb) v(xdut.sel)

@@ -359,11 +359,12 @@ def bench_idle(waves):
 
 
 # Start-up sequence: VIN ramps from 0.05 to 0.15 us, VDD12 from 0.25 to
-# 0.3 us, EN rises at 0.4 us, and the run ends 3.1 us after EN.
+# 0.3 us, EN rises at 0.4 us, and the run ends 1.6 us after EN. A run whose
+# outputs end outside the band gives no settling time, so its row fails.
 HOLD_WINDOW_S  = (0.20e-6, 0.25e-6)
 LOGIC_WINDOW_S = (0.33e-6, 0.39e-6)
 ENABLE_S       = 0.4e-6
-STARTUP_RUN_S  = 3.1e-6
+STARTUP_RUN_S  = 1.6e-6
 
 
 def bench_startup(waves):
@@ -371,12 +372,13 @@ def bench_startup(waves):
     iin = -column(waves, "i(vinput)")
     vdig, vana = column(waves, "v(vdig)"), column(waves, "v(vana)")
     settle = settle_time(time, [vdig, vana], ENABLE_S)
+    if settle is None:
+        raise MeasureError("an output ends the run outside 5% of 1.0 V")
     _, dig_early = window(time, vdig, 0.0, ENABLE_S)
     _, ana_early = window(time, vana, 0.0, ENABLE_S)
     _, dig_late = window(time, vdig, ENABLE_S, time[-1])
     return {
-        "settle_us": 1e6 * (STARTUP_RUN_S if settle is None else settle),
-        "settled": 0 if settle is None else 1,
+        "settle_us": 1e6 * settle,
         "vin_hold_ua": 1e6 * mean(time, iin, *HOLD_WINDOW_S),
         "vin_before_en_ua": 1e6 * mean(time, iin, *LOGIC_WINDOW_S),
         "vout_before_en_v": max(dig_early.max(), ana_early.max()),

@@ -7,7 +7,7 @@
 .param vdd=2.4 vlogic=1.2 load=1
 
 * VIN ramps from 0.05 to 0.15 us and VDD12 from 0.25 to 0.3 us. EN rises
-* at 0.4 us, between clock edges, and the run ends 3.1 us later. load
+* at 0.4 us, between clock edges, and the run ends 1.6 us later. load
 * scales both loads from full (1) to none (0).
 
 * ---------------------------------------------------------------- supplies
@@ -34,15 +34,14 @@ VSETANA   setana 0 {0.8*load}
 XLOADDIG  vdig   0 setdig load_model
 XLOADANA  vana   0 setana load_model
 
-* Trapezoidal integration, because a mean run at ss_cold stopped under Gear
-* while a comparator sat metastable, and ran through with it.
+* Trapezoidal integration, and trtol 1 through xtrtol, which ngspice uses
+* with the arbiter's XSPICE bridges. Runs stopped with Gear or with trtol 2
+* while both comparators regenerated.
 .options method=trap reltol=1e-3 vntol=1e-5 abstol=1e-10
-.tran 20p 3.5u 0 200p
+.tran 20p 2.0u 0 200p
 
-* The arbiter's bridges make ngspice drop trtol to 1. At 7 the step grew
-* across the comparators' regeneration and runs stopped, so 2 is kept.
 .control
-set xtrtol=2
+set xtrtol=1
 save v(vdig) v(vana) i(vinput) v(xdut.ga) v(xdut.gb) v(xdut.sel)
 run
 linearize v(vdig) v(vana) i(vinput) v(xdut.ga) v(xdut.gb) v(xdut.sel)

@@ -123,8 +123,8 @@ the VANA mean at ff_hot to within 0.8 mV of its limit. All three come
 from the spread of charge per pulse between the corners, and the fix
 still to be made is a charge limit that follows VIN or the output.
 
-7. Solver stops in comparator metastability
-===========================================
+7. Solver stops while both comparators regenerate
+=================================================
 
 The comparator solver testbench (two comparators on nearly equal,
 alternating inputs for 2 µs, Gear at reltol=1e-3 and trtol=2, KLU)
@@ -133,26 +133,35 @@ clock edge, with trouble reported at the VDD12 node. The stop came at the
 same instant with trtol=1, with 40 or 100 Newton iterations a time point
 and with gmin at 0.1 nS, and earlier with a 1 GΩ shunt on every node. With
 the default sparse solver in place of KLU the same run reached 2 µs at
-ff_hot, tt and ss_cold, and so did a run at reltol=1e-4 with KLU. The
-testbenches then dropped KLU.
+ff_hot, tt and ss_cold, and so did a run at reltol=1e-4 with KLU, so the
+testbenches dropped KLU.
 
-The next CI run, of commit 006ef73, still stopped once in its first 12
-whole-circuit runs: the mean testbench at ss_cold with VANA at 0.8 mA,
-mismatch sample 1, at 0.2217 µs, with the cause unrecorded. The run
-repeats exactly. At the stop the VANA comparator was regenerating from
-VANA within 0.4 mV of its trip point, with both StrongARM outputs near
-0.5 V and both inputs of its SR latch rising together. The same run
-stopped at the same instant with 50 Newton iterations a time point. It
-passed that instant with trtol=1 and with reltol=3e-4 (both runs were
-ended before their end), and ran through its 2.15 µs with KLU and with
-trapezoidal integration. A regenerating latch is a mode that grows, which Gear damps
-at steps long against its time constant while trapezoidal integration
-never does, and the stops of the first cut also came after the step had
-grown across a regeneration (section 3). The testbenches now use
-trapezoidal integration with trtol=2 and the default solver. On the
-stopped run it took 158552 Newton iterations against 210801 for Gear with
-KLU, and gave a VANA mean 0.05 mV from Gear's. The comparator solver
-testbench reached 2 µs at the three corners with it.
+Whole-circuit runs still stopped, each at an instant that repeats exactly,
+0.7 to 1.7 ns after a rising clock edge while both comparators were
+regenerating, with the cause unrecorded. The CI run of commit 006ef73
+(Gear, trtol 2, sparse solver) stopped in the mean testbench at ss_cold,
+VANA 0.8 mA, mismatch sample 1, at 0.2217 µs, where the VANA comparator
+regenerated from within 0.4 mV of its trip point. That run stopped at the
+same instant with 50 Newton iterations a time point, passed it with
+trtol=1, with reltol=3e-4, with KLU and with trapezoidal integration, and
+with the last two ran its whole 2.15 µs. The CI run of commit bce2109
+(trapezoidal, trtol 2) then stopped twice in its first 9 runs: the mean
+testbench at tt, VANA 0.2 mA, sample 1, at 0.1608 µs, and the step
+testbench at ff_hot at 1.0909 µs. In the first of these the outputs stood
+8 and 32 mV above VREF, so neither comparator was near metastability.
+That run stopped at the same instant with KLU, and passed 0.4 µs with
+Gear, with trtol=1, with reltol=3e-4, and with longer delays in the
+bridges around the arbiter (100 ps in, 200 ps edges out, or 500 ps in the
+co-simulation). Every change of step control moved the run off the
+stopping instant, and no change of the linear solve did, so the stops come
+from the step sequence and the iteration at a regenerating latch, and the
+root cause inside ngspice was not found.
+
+Only trtol=1 passed every stopped run that was tried, with Gear or
+trapezoidal integration, as it had passed the first cut's idle run
+(section 3). The testbenches now use trapezoidal integration with trtol 1.
+On the 0.4 µs run above it took 31347 Newton iterations against 32955
+for Gear with trtol 2, so it costs no more than the first setting.
 
 8. Gate drive failures on the way to one drive a cell
 =====================================================

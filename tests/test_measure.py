@@ -352,6 +352,15 @@ def test_startup_bench_of_a_known_ramp():
     assert figures["vout_before_en_v"] == pytest.approx(0.02)
 
 
+def test_startup_bench_fails_without_settling():
+    time = timeline(measure.ENABLE_S + measure.STARTUP_RUN_S)
+    rail = approach(time, measure.ENABLE_S, 0.25e-6, final=1.06)
+    waves = {"time": time, "v(vdig)": rail, "v(vana)": approach(time, measure.ENABLE_S, 0.25e-6),
+             "i(vinput)": np.full_like(time, -3e-6)}
+    with pytest.raises(MeasureError):
+        measure.bench_startup(waves)
+
+
 @pytest.mark.parametrize("current", [4e-6, -4e-6])
 def test_hold_bench_prints_the_vin_current_as_a_magnitude(current):
     time = timeline(0.6e-6)
