@@ -42,14 +42,13 @@ XLOADANA  vana   0 setana load_model
 VPROBE    probe  0 pwl(0 0.8 1.15u 1.6)
 XPROBE    probe  0 cap_cmim w=68.3u l=68.3u
 
-* Trapezoidal integration, and trtol 1 through xtrtol, which ngspice uses
-* with the arbiter's XSPICE bridges. Runs stopped with Gear or with trtol 2
-* while both comparators regenerated.
-.options method=trap reltol=1e-3 vntol=1e-5 abstol=1e-10
+* abstol is 10 nA. At 0.1 nA runs stopped in a device convergence test
+* while both comparators regenerated, with any integration method.
+.options method=trap reltol=1e-3 vntol=1e-5 abstol=1e-8
 .tran 20p 1.15u 0 200p
 
 .control
-set xtrtol=1
+set xtrtol=2
 save v(vdig) v(vana) i(vmeterdig) i(vmeterana) v(vinsource) i(vinput) v(vlogicsource) i(vlogic) v(probe) i(vprobe) v(xdut.xcore.topa) v(xdut.xcore.bota) v(xdut.xcore.topb) v(xdut.xcore.botb) v(vdd12) v(xdut.ga) v(xdut.gb) v(xdut.sel)
 run
 linearize v(vdig) v(vana) i(vmeterdig) i(vmeterana) v(vinsource) i(vinput) v(vlogicsource) i(vlogic) v(probe) i(vprobe) v(xdut.xcore.topa) v(xdut.xcore.bota) v(xdut.xcore.topb) v(xdut.xcore.botb) v(vdd12) v(xdut.ga) v(xdut.gb) v(xdut.sel)

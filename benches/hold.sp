@@ -39,14 +39,13 @@ VSETANA   setana 0 0.5
 XLOADDIG  vdig   0 setdig load_model
 XLOADANA  vana   0 setana load_model
 
-* Trapezoidal integration, and trtol 1 through xtrtol, which ngspice uses
-* with the arbiter's XSPICE bridges. Runs stopped with Gear or with trtol 2
-* while both comparators regenerated.
-.options method=trap reltol=1e-3 vntol=1e-5 abstol=1e-10
+* abstol is 10 nA. At 0.1 nA runs stopped in a device convergence test
+* while both comparators regenerated, with any integration method.
+.options method=trap reltol=1e-3 vntol=1e-5 abstol=1e-8
 .tran 20p 0.6u 0 200p
 
 .control
-set xtrtol=1
+set xtrtol=2
 save v(vdig) v(vana) i(vinput)
 run
 linearize v(vdig) v(vana) i(vinput)

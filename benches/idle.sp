@@ -36,12 +36,12 @@ VSETANA   setana 0 0
 XLOADDIG  vdig   0 setdig load_model
 XLOADANA  vana   0 setana load_model
 
-* Trapezoidal integration, and trtol 1 through xtrtol, which ngspice uses
-* with the arbiter's XSPICE bridges. Runs stopped with Gear or with trtol 2
-* while both comparators regenerated.
-.options method=trap reltol=1e-3 vntol=1e-5 abstol=1e-10
+* abstol is 10 nA. At 0.1 nA runs stopped in a device convergence test
+* while both comparators regenerated, with any integration method.
+.options method=trap reltol=1e-3 vntol=1e-5 abstol=1e-8
 .tran 20p 0.65u 0 200p
 
+* trtol 1 here, because at 2 the first cut's run at tt stopped at 41 ns.
 .control
 set xtrtol=1
 save v(vdig) v(vana) i(vinput) i(vlogic) v(vdd12) v(xdut.ga) v(xdut.gb) v(xdut.sel)

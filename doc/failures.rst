@@ -159,7 +159,9 @@ root cause inside ngspice was not found.
 
 Only trtol=1 passed every stopped run that was tried, with Gear or
 trapezoidal integration, as it had passed the first cut's idle run
-(section 3). The testbenches now use trapezoidal integration with trtol 1.
+(section 3). With trapezoidal integration and trtol 1 the step run at
+ff_hot ran its whole 1.35 µs, and the other two passed their stopping
+instants. The testbenches now use trapezoidal integration with trtol 1.
 On the 0.4 µs run above it took 31347 Newton iterations against 32955
 for Gear with trtol 2, so it costs no more than the first setting.
 

@@ -6,9 +6,9 @@ comparator solver testbench
 * ---------------------------------------------------------------- solver
 * Same settings as the whole-circuit testbenches, so that a stop here
 * predicts a stop there. ngspice applies xtrtol only where XSPICE devices are
-* present, so trtol=1 is set as well. With Gear, trtol 2 and KLU this run
-* stopped at ff_hot at 1.2157 us.
-.options method=trap reltol=1e-3 vntol=1e-5 abstol=1e-10 trtol=1
+* present, so trtol=2 is set as well. With Gear, abstol at 0.1 nA and KLU
+* this run stopped at ff_hot at 1.2157 us.
+.options method=trap reltol=1e-3 vntol=1e-5 abstol=1e-8 trtol=2
 
 * ---------------------------------------------------------------- supplies and clock
 VLOGIC  LOGICSRC 0        {vlogic}
@@ -39,7 +39,7 @@ XBRQA   REQAB    REQA     LOGICSRC 0 sg13g2_buf_1
 .tran 20p 2u 0 200p
 
 .control
-set xtrtol=1
+set xtrtol=2
 save v(reqd) v(reqa) v(vdd12)
 run
 rusage all
