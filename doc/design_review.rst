@@ -186,11 +186,15 @@ not built yet is named as such, and the part stands on the pending list.
      - The mean testbench at ss_cold, 0.2 mA, mismatch sample 2 stopped
        with "timestep too small" at 1.41 µs in two CI runs.
      - Major
-     - A comparator-only testbench reproduced such stops at ff_hot, and
-       they came from the KLU solver, not the step control (design
-       failures, section 7). Every testbench uses the default solver.
-     - The vana_mean row with all 18 runs complete, and the comparator
-       solver testbench in make blocks.
+     - Not cured. Stops of the same kind came in every CI run of this
+       step, under Gear and trapezoidal integration, trtol 1 and 2,
+       abstol 0.1 and 10 nA, with and without KLU, each while both
+       comparators regenerated, and each repeats exactly (design
+       failures, section 7). Every change of setting moved the stops to
+       other runs. The run that stops in the present CI run stands on the
+       pending list with its reason.
+     - The vana_mean row, and the comparator solver testbench in make
+       blocks.
    * - R15
      - At tt, VDIG was served twice in a row and swung 63 mV.
      - Minor
@@ -215,60 +219,46 @@ not built yet is named as such, and the part stands on the pending list.
        a second reading of the rules), the function and mean rows at
        ss_cold and ff_hot.
 
-3. Open cases
-=============
+3. Cases closed by the gears
+============================
 
-S1 holds. The startup testbench at ff_hot with no load, on the schematic
-(the clean-clone CI run recorded in the README), did not settle within
-3.2 µs of enable: VDIG reached 1.070 V and stayed above its 5% band,
-because nothing draws it down. The project's row startup_noload stands on the
-pending list.
-
-No fixed conduction time cures it. The charge of a pulse is
-2·C·(VIN − 2·VOUT)·tanh(t/2τ). From ss_cold to ff_hot the headroom
-VIN − 2·VOUT grows from 0.3 to 0.5 V, the flying capacitance from 0.9 to
-1.1 times nominal and the settled fraction from about 0.72 to 0.88, so a
-pulse at ff_hot carries about 2.5 times the charge of one at ss_cold.
-The row arbiter_duty needs at least 25 pC at ss_cold, which puts about
-62 pC, or 62 mV on VDIG's 1 nF, at ff_hot, while this case needs at most
-about 45 mV less the comparator's offset. The charge must therefore be
-limited by a quantity that follows VIN or the output itself.
+S1 and the cover of R1 stood open after the first cut. At ff_hot with no
+load VDIG did not settle within 3.2 µs of enable and stayed at 1.070 V,
+and at ss_cold with VANA at 0.8 mA the arbiter duty reached 86.5%
+against the 80% of the project's row arbiter_duty. No fixed pulse serves
+both, because the charge of a pulse at ff_hot is about 2.5 times that at
+ss_cold. Three attempts were made, and the third is the design.
 
 The first attempt was a conduction window that ends each select a fixed
-delay after the phase edge, timed by two current-starved inverter
-stages in the VDD12 domain (0.3 µm by 3 µm starving devices and 37 fF of
-cap_cmim a stage). A block run of that delay at the three locked corners,
-from a deck made for the attempt and not kept in the project,
-gave 2.97 ns at ss_cold, 3.50 ns at tt and 4.25 ns at ff_hot for a
-rising edge. The mobility lost at 85 °C outweighs the fast process and
-the higher VDD12, so the window would be longest where it must be
-shortest, and it was not put into the circuit.
+delay after the phase edge, timed by two current-starved inverter stages
+in the VDD12 domain. A block run of that delay, from a deck made for the
+attempt and not kept, gave 2.97 ns at ss_cold, 3.50 ns at tt and 4.25 ns
+at ff_hot, longest where it must be shortest, and it was not put into
+the circuit. The second attempt made the arbiter ignore a request from
+the output it serves in that cycle. The no-load start at ff_hot then
+ended with VDIG at 1.057 V, because a single two-cell pulse near 1.0 V
+carries more than 50 mV there, and each output was held to one pulse in
+two cycles. It was not kept. Switches 20% wider met the duty at ss_cold
+but raised the VANA mean at ff_hot and 0.2 mA to 1.0292 V, and were not
+kept either.
 
-The startup run at ff_hot with no load shows how the last pulse lands.
-VDIG received three pulses in a row on its way up. The comparison for
-the third was made at 0.994 V, halfway through the second pulse, and
-the third pulse took VDIG from about 1.02 V to 1.070 V. The second
-attempt therefore made the arbiter ignore a request from the output it
-is serving in that cycle, so that every grant rests on a comparison made
-after the previous pulse has landed. The same run on a copy of the
-design with that arbiter ended with VDIG at 1.057 V, still outside its
-band, because a single pulse near 1.0 V at ff_hot carries more than
-50 mV. The change also caps each output at one pulse in two cycles,
-which at ss_cold leaves VDIG about 1.15 mA at 23 pC a pulse, short of its
-1.2 mA. It was not kept.
+The third attempt gives each cell its own phase and conduction bit and
+each output its own gear (R7 to R9 and R17). A pulse in gear 1 uses one
+cell, half the charge of the first cut's pulse, and an output reaches
+gear 2 only when its landed pulses fall short twice within 8 cycles.
+In the CI run of commit 36ea0df the no-load start at ff_hot settled
+0.448 µs after enable with VDIG at most 1.0046 V, and the duty at ss_cold
+with VANA at 0.8 mA was 71.5, 71.0 and 78.0% in the three mismatch
+samples, so the rows startup_noload and arbiter_duty are met. The VANA
+mean at ff_hot and 0.2 mA stayed at or below 1.0122 V in the two samples
+that ran through.
 
-The cover of R1 fails as well. At ss_cold with VANA at 0.8 mA (the
-same CI run) the arbiter duty was 86.5% in one of three mismatch samples
-against the 80% that the project's row arbiter_duty allows, with VDIG
-served twice in a row 100 times in 2 µs (R6). The row stands on the pending list.
+4. Crossed corners
+==================
 
-The first attempt made the power switches, the demultiplexing switches
-and the last stage of every driver 20% wider. On a copy of the design
-the mean testbench at ss_cold with VANA at 0.8 mA gave 69 to 77.5% duty
-in the three mismatch samples, and the efficiency testbench gave
-60.8% at ss_cold and 62.2% at tt, so the wider switches cost no
-efficiency. The same copy raised the VANA mean at ff_hot with VANA at
-0.2 mA to 1.0292 V, 0.8 mV inside the limit of the specification, since
-a pulse at ff_hot grows with the switches as well. It was not kept. The
-charge of a pulse at ff_hot must be limited first (case S1), and the
-wider switches can follow.
+The crossings of the specification's ranges are listed in
+benches/crossed.toml: sf and fs at tt conditions, ss at 85 °C, ff at
+−20 °C, ff at VIN 2.3 V, ss at VIN 2.5 V, and ss and ff with the flying
+capacitance crossed. make crossed runs each block testbench and the
+function testbench there. It has not completed a run yet, so no crossed
+case has a result, and the locked corners stay as they are.

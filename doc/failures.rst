@@ -133,37 +133,53 @@ clock edge, with trouble reported at the VDD12 node. The stop came at the
 same instant with trtol=1, with 40 or 100 Newton iterations a time point
 and with gmin at 0.1 nS, and earlier with a 1 GΩ shunt on every node. With
 the default sparse solver in place of KLU the same run reached 2 µs at
-ff_hot, tt and ss_cold, and so did a run at reltol=1e-4 with KLU, so the
-testbenches dropped KLU.
+ff_hot, tt and ss_cold, so the testbenches dropped KLU.
 
 Whole-circuit runs still stopped, each at an instant that repeats exactly,
 0.7 to 1.7 ns after a rising clock edge while both comparators were
-regenerating, with the cause unrecorded. The CI run of commit 006ef73
-(Gear, trtol 2, sparse solver) stopped in the mean testbench at ss_cold,
-VANA 0.8 mA, mismatch sample 1, at 0.2217 µs, where the VANA comparator
-regenerated from within 0.4 mV of its trip point. That run stopped at the
-same instant with 50 Newton iterations a time point, passed it with
-trtol=1, with reltol=3e-4, with KLU and with trapezoidal integration, and
-with the last two ran its whole 2.15 µs. The CI run of commit bce2109
-(trapezoidal, trtol 2) then stopped twice in its first 9 runs: the mean
-testbench at tt, VANA 0.2 mA, sample 1, at 0.1608 µs, and the step
-testbench at ff_hot at 1.0909 µs. In the first of these the outputs stood
-8 and 32 mV above VREF, so neither comparator was near metastability.
-That run stopped at the same instant with KLU, and passed 0.4 µs with
-Gear, with trtol=1, with reltol=3e-4, and with longer delays in the
-bridges around the arbiter (100 ps in, 200 ps edges out, or 500 ps in the
-co-simulation). Every change of step control moved the run off the
-stopping instant, and no change of the linear solve did, so the stops come
-from the step sequence and the iteration at a regenerating latch, and the
-root cause inside ngspice was not found.
+regenerating, and always with the cause unrecorded. ngspice names a node
+when a node fails its convergence test, so these stops come from the
+convergence test of a device. The CI runs of three commits stopped in this
+way: 006ef73 (Gear, trtol 2) in the mean testbench at ss_cold, VANA
+0.8 mA, sample 1, at 0.2217 µs; bce2109 (trapezoidal, trtol 2) in the mean
+testbench at tt, VANA 0.2 mA, sample 1, at 0.1608 µs and in the step
+testbench at ff_hot at 1.0909 µs; f8c3054 (trapezoidal, trtol 1) in the
+mean testbench at tt, VANA 0.2 mA, sample 2, at 0.6810 µs. The three mean
+runs, taken from their CI folders, stopped again at the same instants. Changes
+of the step control, of the solver or of the bridge delays moved some
+runs off their stopping instant and not others, and 50 Newton iterations
+a time point changed nothing. A rppd thermal node 10^6 times better
+conditioned left the first run's trajectory and its stop unchanged.
 
-Only trtol=1 passed every stopped run that was tried, with Gear or
-trapezoidal integration, as it had passed the first cut's idle run
-(section 3). With trapezoidal integration and trtol 1 the step run at
-ff_hot ran its whole 1.35 µs, and the other two passed their stopping
-instants. The testbenches now use trapezoidal integration with trtol 1.
-On the 0.4 µs run above it took 31347 Newton iterations against 32955
-for Gear with trtol 2, so it costs no more than the first setting.
+With abstol at 10 nA in place of 0.1 nA, all four runs passed their
+stopping instants: the step run at ff_hot ran its whole 1.2 µs, and the
+three mean runs were run to 0.4 or 0.8 µs. abstol bounds every current
+that a convergence test compares. A likely source of the failing test,
+not confirmed here, is the noise node of the PSP transistor model, whose
+conductance is clipped at 10^40 S in some regions, so that round-off
+alone gives it currents far above 0.1 nA. The testbenches now use
+trapezoidal integration at trtol 2 with abstol at 10 nA. On the step run
+that setting took 19% fewer Newton iterations a simulated microsecond than
+trtol 1 with abstol at 0.1 nA. The currents that the testbenches report are tens of
+microamps and more, except the hold's VIN current, which reads a few
+nanoamps (section 4) and is judged against 50 µA.
+
+The setting did not cure the stops. The CI run of commit 36ea0df stopped
+twice in the same way, in the mean testbench with VANA at 0.2 mA at tt,
+sample 1, at 0.4611 µs, and at ff_hot, sample 3, at 0.0609 µs. Every
+setting tried moves the stops from some runs to others, at a rate of
+roughly one run in ten, so the cause lies in the circuit's regeneration
+and not in one solver option. Four of the six stops came in the mean
+testbench with VANA at 0.2 mA, where VANA droops about 1 mV a cycle and
+its comparator decides near its trip point in most cycles. A comparator
+with more gain ahead of its latch, so that it leaves its balance point
+sooner, or an SR latch that cannot be driven from both sides at once, is
+the next thing to try. The row vana_mean stands on the pending list with
+both stopped runs. With the present settings the comparator solver
+testbench of make blocks stopped at all three corners, with trouble
+reported at VDD12, where with abstol at 0.1 nA and trapezoidal
+integration it had run through, so its row stands on the pending list as
+well.
 
 8. Gate drive failures on the way to one drive a cell
 =====================================================
