@@ -146,7 +146,7 @@ A 0.25 µs slice of the function testbench at tt, taken from the CI run's own de
 | share of device evaluation | 85% (78.9 s of 92.8 s) | 88% |
 | one iteration | 4.9 ms, nine runs on eight cores | about 4 ms |
 
-The CI run of commit 36ea0df spent 3063 s in the testbenches of signoff and @WALL@ in all, on 8 cores, against an aim of 45 minutes and a limit of 90. A `make blocks` and a `make crossed` run shared the machine at the lowest priority. The completed whole-circuit runs took 373 core-minutes for 62.3 simulated µs, 6.0 core-minutes a simulated µs with eight runs sharing the machine, and the longest, the mean testbench at ss_cold with VANA at 0.8 mA, took 18.5 minutes. The extracted core does not exist yet, so its cost is not known.
+The CI run of commit 36ea0df spent 3063 s in the testbenches of signoff and 3505 s (58 minutes) in all, on 8 cores, against an aim of 45 minutes and a limit of 90. A `make blocks` and a `make crossed` run shared the machine at the lowest priority. The completed whole-circuit runs took 373 core-minutes for 62.3 simulated µs, 6.0 core-minutes a simulated µs with eight runs sharing the machine, and the longest, the mean testbench at ss_cold with VANA at 0.8 mA, took 18.5 minutes. The extracted core does not exist yet, so its cost is not known. The run ended SIGNOFF FAIL, because its two stopped mean runs and the planted fault, whose patched run stopped too, were not yet on the pending list. They are now, with no change to any circuit or testbench, and the stops repeat exactly.
 
 ## 8. Sweeps outside CI
 
