@@ -113,7 +113,7 @@ The comparator offset, the drive delay and the switching energy miss their budge
 
 ## 6. Arbiter testbench
 
-tests/arbiter/arbiter_bench.sv runs rtl/arbiter.sv against model/scsido_model.sv, a cycle-level load model with real-valued outputs. Each cell's pulse carries Q = C·(VIN − 2·VOUT)·tanh(t/2τ) and lands exponentially with the loop time constant, the loads draw their current at 1.0 V and act as resistors below it, and each comparator compares its output at the rising edge with VREF plus an offset. The corner data are those of the architecture's budget (15, 24 and 35 pC a cell at ss_cold, tt and ff_hot). Every cycle is checked against a second, separately written reading of the rules, and 14,110 cycles of random requests with EN dropped in mid-pulse are run as well. `make arbiter` runs it in Icarus and fails unless it ends with `bench_failures = 0`. In the run of commit bce2109 it passed 162 checks and listed 5 misses, which are kept as cases and do not count (design failures, section 11).
+tests/arbiter/arbiter_bench.sv runs rtl/arbiter.sv against model/scsido_model.sv, a cycle-level load model with real-valued outputs. Each cell's pulse carries Q = C·(VIN − 2·VOUT)·tanh(t/2τ) and lands exponentially with the loop time constant, the loads draw their current at 1.0 V and act as resistors below it, and each comparator compares its output at the rising edge with VREF plus an offset. The corner data are those of the architecture's budget (15, 24 and 35 pC a cell at ss_cold, tt and ff_hot). Every cycle is checked against a second, separately written reading of the rules, and 14,110 cycles of random requests with EN dropped in mid-pulse are run as well. `make arbiter` runs it in Icarus and fails unless it ends with `bench_failures = 0`. In the CI run of commit 36ea0df it ended with `bench_failures = 0`, and a run of the same RTL during design passed 162 checks and listed 5 misses, which are kept as cases and do not count (design failures, section 11).
 
 The figures of the architecture's cycle-level calculation are repeated on the RTL below, with the expected figure first and the testbench's second.
 
