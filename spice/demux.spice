@@ -19,8 +19,4 @@ XS3AA TOPA G3AA VANA VSS sg13_hv_nmos w=200u l=0.45u ng=20 as=41.0p ad=38.0p ps=
 XS2AB BOTB G2AB VANA VSS sg13_hv_nmos w=250u l=0.45u ng=26 as=50.4p ad=47.5p ps=279.7u pd=259.9u
 XS3AB TOPB G3AB VANA VSS sg13_hv_nmos w=200u l=0.45u ng=20 as=41.0p ad=38.0p ps=228.2u pd=207.6u
 
-* ---------------------------------------------------------------- wire loads
-XWD   VDIG VSS  cparasitic c=400f
-XWA   VANA VSS  cparasitic c=400f
-
 .ends demux

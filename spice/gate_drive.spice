@@ -182,20 +182,4 @@ XLAB  CABH CABHB CAB CABB HOLD RUN VIN VSS level_shifter
 XCELA PAH PAHB CDAH CAAH RUN VIN VSS G1A G4A G2DA G3DA G2AA G3AA cell_drive
 XCELB PBH PBHB CDBH CABH RUN VIN VSS G1B G4B G2DB G3DB G2AB G3AB cell_drive
 
-* ---------------------------------------------------------------- wire loads
-XWG1A G1A  VSS cparasitic c=150f
-XWG1B G1B  VSS cparasitic c=150f
-XWG4A G4A  VSS cparasitic c=100f
-XWG4B G4B  VSS cparasitic c=100f
-XW2DA G2DA VSS cparasitic c=100f
-XW3DA G3DA VSS cparasitic c=100f
-XW2DB G2DB VSS cparasitic c=100f
-XW3DB G3DB VSS cparasitic c=100f
-XW2AA G2AA VSS cparasitic c=100f
-XW3AA G3AA VSS cparasitic c=100f
-XW2AB G2AB VSS cparasitic c=100f
-XW3AB G3AB VSS cparasitic c=100f
-XWRUN RUN  VSS cparasitic c=20f
-XWHLD HOLD VSS cparasitic c=20f
-
 .ends gate_drive

@@ -44,12 +44,4 @@ XDEC0 VIN  VSS  cap_cmim w=68.3u l=68.3u
 XDEC1 VIN  VSS  cap_cmim w=68.3u l=68.3u
 XDEC2 VIN  VSS  cap_cmim w=68.3u l=68.3u
 
-* ---------------------------------------------------------------- wire loads
-* The bottom plate (Metal5) over substrate and the straps to four switches.
-XWTA  TOPA VSS  cparasitic c=300f
-XWBA  BOTA VSS  cparasitic c=700f
-XWTB  TOPB VSS  cparasitic c=300f
-XWBB  BOTB VSS  cparasitic c=700f
-XWVIN VIN  VSS  cparasitic c=500f
-
 .ends power_stage
