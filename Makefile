@@ -7,15 +7,16 @@ SHELL       := /bin/bash
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM   := build/cosim/arbiter_cosim.so
+GDS     := build/layout/power_core.gds
 VENV    := build/venv
 
 # The testbench post-processing runs as python3 from PATH, so the venv goes
 # first on PATH for signoff too.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all cosim sim test unit arbiter signoff blocks mismatch crossed clean
+.PHONY: all cosim layout sim test unit arbiter signoff blocks mismatch crossed clean
 
-all: cosim
+all: cosim layout
 
 # ---------------------------------------------------------------- python
 $(VENV)/ready:
@@ -35,8 +36,22 @@ $(COSIM): rtl/arbiter.sv rtl/arbiter_cosim.v
 	    $(abspath rtl/arbiter.sv) $(abspath rtl/arbiter_cosim.v)
 	test -f $@
 
+# ---------------------------------------------------------------- layout
+# The script reads gate_drive's netlist, so a schematic change redraws it.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: $(GDS)
+
+$(GDS): layout/power_core.py spice/gate_drive.spice
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/power_core.py
+	test -f $@
+
+doc/power_core.png: $(GDS) layout/plot.py
+	$(KLAYOUT) -r layout/plot.py
+
 # ---------------------------------------------------------------- main job
-sim: $(COSIM) $(VENV)/ready
+sim: $(COSIM) $(GDS) $(VENV)/ready
 	signoff sim signoff/scsido.toml function --corner tt
 
 # ---------------------------------------------------------------- tests
@@ -55,7 +70,7 @@ arbiter: rtl/arbiter.sv model/scsido_model.sv tests/arbiter/arbiter_bench.sv
 	vvp -n -l $(ARBITER)/arbiter_bench.log $(ARBITER)/arbiter_bench.vvp > /dev/null
 	tail -n 1 $(ARBITER)/arbiter_bench.log | grep -qx 'bench_failures = 0'
 
-signoff: $(COSIM) $(VENV)/ready
+signoff: $(COSIM) $(GDS) $(VENV)/ready
 	@set -e; for config in $(CONFIGS); do \
 	    signoff run $$config; \
 	done
@@ -73,7 +88,7 @@ blocks: $(VENV)/ready
 	signoff sim $(BLOCKS) comparator_offset --corner $(CORNERS) -j 8 \
 	    --samples 30 --seed 1 --out $(SWEEPS)/offset | tee $(SWEEPS)/offset.txt
 
-mismatch: $(COSIM) $(VENV)/ready
+mismatch: $(COSIM) $(GDS) $(VENV)/ready
 	mkdir -p $(SWEEPS)
 	signoff sim signoff/scsido.toml mean --corner ff_hot --at iana=0.0002 -j 8 \
 	    --samples 30 --seed 101 --out $(SWEEPS)/mean_ff_hot | tee $(SWEEPS)/mean_ff_hot.txt
@@ -84,7 +99,7 @@ mismatch: $(COSIM) $(VENV)/ready
 
 CROSSED := sf,fs,ss_hot,ff_cold,ff_hot_low,ss_cold_high,ss_cold_cap,ff_hot_cap
 
-crossed: $(COSIM) $(VENV)/ready
+crossed: $(COSIM) $(GDS) $(VENV)/ready
 	mkdir -p $(SWEEPS)
 	signoff sim benches/crossed.toml comparator gate_drive loop function \
 	    --corner $(CROSSED) -j 8 --out $(SWEEPS)/crossed | tee $(SWEEPS)/crossed.txt

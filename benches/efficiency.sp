@@ -1,7 +1,6 @@
 * scsido efficiency testbench: efficiency at 1.5 mA total load
 
 .include $ROOT/spice/scsido.spice
-.include $ROOT/spice/power_core.spice
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/settled.spice
 

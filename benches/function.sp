@@ -1,7 +1,6 @@
 * scsido function testbench: both outputs at nominal load
 
 .include $ROOT/spice/scsido.spice
-.include $ROOT/spice/power_core.spice
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/settled.spice
 

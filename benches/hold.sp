@@ -1,7 +1,6 @@
 * scsido hold testbench: VDD12 lost while VIN stays
 
 .include $ROOT/spice/scsido.spice
-.include $ROOT/spice/power_core.spice
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/settled.spice
 

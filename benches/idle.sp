@@ -1,7 +1,6 @@
 * scsido idle testbench: no-load supply current, settled
 
 .include $ROOT/spice/scsido.spice
-.include $ROOT/spice/power_core.spice
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/settled.spice
 

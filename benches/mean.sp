@@ -1,7 +1,6 @@
 * scsido mean testbench: VANA mean at light and full load, VDIG at 1.2 mA
 
 .include $ROOT/spice/scsido.spice
-.include $ROOT/spice/power_core.spice
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/settled.spice
 

@@ -1,7 +1,6 @@
 * scsido startup testbench: VIN first, then VDD12, then enable
 
 .include $ROOT/spice/scsido.spice
-.include $ROOT/spice/power_core.spice
 .include $ROOT/benches/harness.spice
 
 .param vdd=2.4 vlogic=1.2 load=1

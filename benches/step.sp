@@ -1,7 +1,6 @@
 * scsido step testbench: VDIG load step from 0.2 to 1.2 mA, VANA at 0.5 mA
 
 .include $ROOT/spice/scsido.spice
-.include $ROOT/spice/power_core.spice
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/settled.spice
 
