@@ -8,6 +8,7 @@ SHELL       := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM   := build/cosim/arbiter_cosim.so
 GDS     := build/layout/power_core.gds
+MERGED  := build/merged/power_core.spice
 VENV    := build/venv
 
 # The testbench post-processing runs as python3 from PATH, so the venv goes
@@ -40,18 +41,28 @@ $(COSIM): rtl/arbiter.sv rtl/arbiter_cosim.v
 # The script reads gate_drive's netlist, so a schematic change redraws it.
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-layout: $(GDS)
+layout: $(GDS) $(MERGED)
 
 $(GDS): layout/power_core.py spice/gate_drive.spice
 	mkdir -p build/layout
 	$(KLAYOUT) -r layout/power_core.py
 	test -f $@
 
+# Magic's netlist holds every finger apart. The whole-circuit testbenches
+# simulate it with the fingers merged, which halves the transistor count.
+EXTRACTED := build/extracted/power_core.spice
+CORE      := spice/power_core.spice spice/power_stage.spice spice/gate_drive.spice spice/demux.spice
+
+$(MERGED): $(GDS) $(CORE) layout/merge_fingers.py
+	signoff extract signoff/power_core.toml power_core
+	mkdir -p build/merged
+	python3 layout/merge_fingers.py $(EXTRACTED) $@
+
 doc/power_core.png: $(GDS) layout/plot.py
 	$(KLAYOUT) -r layout/plot.py
 
 # ---------------------------------------------------------------- main job
-sim: $(COSIM) $(GDS) $(VENV)/ready
+sim: $(COSIM) $(MERGED) $(VENV)/ready
 	signoff sim signoff/scsido.toml function --corner tt
 
 # ---------------------------------------------------------------- tests
@@ -70,7 +81,7 @@ arbiter: rtl/arbiter.sv model/scsido_model.sv tests/arbiter/arbiter_bench.sv
 	vvp -n -l $(ARBITER)/arbiter_bench.log $(ARBITER)/arbiter_bench.vvp > /dev/null
 	tail -n 1 $(ARBITER)/arbiter_bench.log | grep -qx 'bench_failures = 0'
 
-signoff: $(COSIM) $(GDS) $(VENV)/ready
+signoff: $(COSIM) $(MERGED) $(VENV)/ready
 	@set -e; for config in $(CONFIGS); do \
 	    signoff run $$config; \
 	done
@@ -88,7 +99,7 @@ blocks: $(VENV)/ready
 	signoff sim $(BLOCKS) comparator_offset --corner $(CORNERS) -j 8 \
 	    --samples 30 --seed 1 --out $(SWEEPS)/offset | tee $(SWEEPS)/offset.txt
 
-mismatch: $(COSIM) $(GDS) $(VENV)/ready
+mismatch: $(COSIM) $(MERGED) $(VENV)/ready
 	mkdir -p $(SWEEPS)
 	signoff sim signoff/scsido.toml mean --corner ff_hot --at iana=0.0002 -j 8 \
 	    --samples 30 --seed 101 --out $(SWEEPS)/mean_ff_hot | tee $(SWEEPS)/mean_ff_hot.txt
@@ -99,7 +110,7 @@ mismatch: $(COSIM) $(GDS) $(VENV)/ready
 
 CROSSED := sf,fs,ss_hot,ff_cold,ff_hot_low,ss_cold_high,ss_cold_cap,ff_hot_cap
 
-crossed: $(COSIM) $(GDS) $(VENV)/ready
+crossed: $(COSIM) $(MERGED) $(VENV)/ready
 	mkdir -p $(SWEEPS)
 	signoff sim benches/crossed.toml comparator gate_drive loop function \
 	    --corner $(CROSSED) -j 8 --out $(SWEEPS)/crossed | tee $(SWEEPS)/crossed.txt

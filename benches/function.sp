@@ -35,10 +35,11 @@ VSETANA   setana 0 0.5
 XLOADDIG  vdig   0 setdig load_model
 XLOADANA  vana   0 setana load_model
 
-* abstol is 10 nA. At 0.1 nA runs stopped in a device convergence test
-* while both comparators regenerated, with any integration method.
+* The step is held to 100 ps. With 200 ps it grew to 150 ps inside a
+* comparator regeneration, and about one run in ten then stopped with
+* "timestep too small" (design failures, section 7).
 .options method=trap reltol=1e-3 vntol=1e-5 abstol=1e-8
-.tran 20p 1.15u 0 200p
+.tran 20p 1.15u 0 100p
 
 .control
 set xtrtol=2

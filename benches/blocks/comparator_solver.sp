@@ -6,8 +6,8 @@ comparator solver testbench
 * ---------------------------------------------------------------- solver
 * Same settings as the whole-circuit testbenches, so that a stop here
 * predicts a stop there. ngspice applies xtrtol only where XSPICE devices are
-* present, so trtol=2 is set as well. With Gear, abstol at 0.1 nA and KLU
-* this run stopped at ff_hot at 1.2157 us.
+* present, so trtol=2 is set as well. With the step up to 200 ps this run
+* stopped at all three corners.
 .options method=trap reltol=1e-3 vntol=1e-5 abstol=1e-8 trtol=2
 
 * ---------------------------------------------------------------- supplies and clock
@@ -36,7 +36,7 @@ XCMPA   VDD12    0  CLK   VSANA  VREF  REQA  comparator
 XBRQD   REQDB    REQD     LOGICSRC 0 sg13g2_buf_1
 XBRQA   REQAB    REQA     LOGICSRC 0 sg13g2_buf_1
 
-.tran 20p 2u 0 200p
+.tran 20p 2u 0 100p
 
 .control
 set xtrtol=2
