@@ -19,7 +19,7 @@ testbench windows, was reviewed once more by a reviewer who had only the
 specification, the locked rows, the plan and the first-cut figures.
 Findings R7 to R11 are that reviewer's, and R12 to R16 come from reading
 the first cut. R17 came from a cycle-level calculation of the revised
-gear rules.
+gear rules, and R18 from the waveforms of a stopped run.
 
 2. Findings
 ===========
@@ -93,8 +93,9 @@ not built yet is named as such, and the part stands on the pending list.
      - Major
      - Once drawn, power_core gets a configuration of kind analog with
        one row on the core alone.
-     - signoff run on that configuration, once the core is drawn. The
-       drawn core is not built yet.
+     - signoff run on signoff/power_core.toml (DRC, LVS and the row
+       cell_charge at each corner), and the planted layout fault
+       cell_b_gates_unmirrored, which LVS must catch.
    * - R6
      - At ss_cold the comparison at the next rising edge falls inside
        the conduction window, so an output often receives a second
@@ -144,9 +145,10 @@ not built yet is named as such, and the part stands on the pending list.
      - The comparator's offset sigma of 5.6 mV puts the VANA mean at
        ff_hot and 0.2 mA at 1.029 V with a 3σ offset, against 1.030 V.
      - Major
-     - Larger latch and input devices were planned. Two redesigns
-       missed the 2.5 mV budget (design failures, section 10), and the
-       first cut stays, with a measured sigma of 7.0 to 8.7 mV. Gear 1
+     - Larger latch and input devices were planned. Three redesigns
+       missed the 2.5 mV budget within the power and decision budgets
+       (design failures, section 10), and the first cut stays, with a
+       measured sigma of 7.0 to 8.7 mV. Gear 1
        halves the pulse at ff_hot, which restores the margin of the VANA
        mean (README, section 3).
      - make blocks (30 offset samples at each corner), make mismatch
@@ -186,15 +188,15 @@ not built yet is named as such, and the part stands on the pending list.
      - The mean testbench at ss_cold, 0.2 mA, mismatch sample 2 stopped
        with "timestep too small" at 1.41 µs in two CI runs.
      - Major
-     - Not cured. Stops of the same kind came in every CI run of this
-       step, under Gear and trapezoidal integration, trtol 1 and 2,
-       abstol 0.1 and 10 nA, with and without KLU, each while both
-       comparators regenerated, and each repeats exactly (design
-       failures, section 7). Every change of setting moved the stops to
-       other runs. The run that stops in the present CI run stands on the
-       pending list with its reason.
-     - The vana_mean row, and the comparator solver testbench in make
-       blocks.
+     - The time step is held to 100 ps. In the runs that stopped, the
+       step had grown to about 150 ps inside a comparator regeneration,
+       and no step after it converged. Settings of integration, trtol,
+       abstol and solver only moved the stops to other runs (design
+       failures, section 7).
+     - The comparator solver testbench at the three corners in make
+       blocks, 25 runs of it with other input wander rates, and every
+       whole-circuit run in CI, where a stopped run gives no figure and
+       fails its row.
    * - R15
      - At tt, VDIG was served twice in a row and swung 63 mV.
      - Minor
@@ -218,6 +220,15 @@ not built yet is named as such, and the part stands on the pending list.
      - The arbiter testbench (every rule checked in every cycle against
        a second reading of the rules), the function and mean rows at
        ss_cold and ff_hot.
+   * - R18
+     - About 0.3 ns after the clock edge at tt, the P nodes of the
+       comparator rise to 1.63 V, 0.43 V above VDD12, as the channels of
+       the input pair form, and forward bias the drain junctions of the
+       precharge pmos. Found in the waveforms of a stopped solver run.
+     - Minor
+     - Not fixed. Capacitance on the P nodes lowers the peak and the
+       latch's share of the offset, at a cost in power.
+     - Open. No testbench holds the peak yet.
 
 3. Cases closed by the gears
 ============================

@@ -181,6 +181,21 @@ reported at VDD12, where with abstol at 0.1 nA and trapezoidal
 integration it had run through, so its row stands on the pending list as
 well.
 
+A test on the comparator solver testbench then found the lever. Its
+deck was run at tt with the wander rate of one input moved between 2.55
+and 4.05 MHz, so that every run met other crossings. With the step
+limited to 200 ps as before, the testbench's own run stopped at 15.8 ns
+and 1 of 8 runs with other rates stopped at 0.1458 µs. A 1 TΩ shunt on
+every node did not help (2 of 9 runs stopped). In the run stopped at
+15.8 ns, the step had grown from 32 ps to 145 ps across the regeneration,
+both StrongARM outputs had fallen from 0.87 V to about 0.55 V within that
+one step, and no step after it converged down to 2.5·10^-22 s. With the
+step held to 100 ps, 16 of 16 runs with other rates ran their 2 µs, and
+with 50 ps 12 of 12 did. On a 0.3 µs slice of the function testbench at
+tt, 100 ps took 9% more Newton iterations than 200 ps and 50 ps 27% more.
+Every testbench with the converter or the comparator solver testbench
+now holds the step to 100 ps.
+
 8. Gate drive failures on the way to one drive a cell
 =====================================================
 
@@ -249,6 +264,30 @@ left a static current, and a weaker latch tail decided too late (2.3 ns
 at 1 mV). The circuit stays the first cut and the budget stays open
 (signoff/pending).
 
+A third attempt measured the share of each pair with a 10 mV source in
+series with one gate at a time, bisected by the offset testbench at tt.
+The input pair passes 0.99 of its threshold mismatch to the input, the
+latch nmos 0.64 and the latch pmos 0.08, which with the kit's mismatch
+coefficients gives 2.2, 6.4 and 0.4 mV, or 6.8 mV in all. The input pair
+alone takes most of the 2.5 mV budget. A weaker tail, larger hold
+capacitors, a reshaped input pair and a longer latch nmos each lowered the
+latch share only to 0.54 to 0.60, and 10 fF on the P nodes to 0.45. Two
+sized candidates that combined them, with latch nmos of 2 by 0.5 µm and
+4 by 0.5 µm, were estimated from those shares at 3.0 and 2.4 mV, and drew
+30.5 and 34.2 µW and decided in 2.16 and 2.34 ns at ff_hot. An output
+latch built from two AND-OR-invert gates, which cannot be set and reset
+at once, met the decision and power budgets with 0.22 µW to spare at
+ff_hot but gave 7.67, 8.92 and 7.09 mV, and did not stop the solver stops
+of section 7, so it was not kept. The offset budget is out of reach
+within 20 µW and 2 ns with a StrongARM first stage, and stays on the
+pending list with its best figures.
+
+The same runs showed the P nodes of the first cut rising to 1.63 V, 0.43 V
+above VDD12, about 0.3 ns after the clock edge at tt, as the channels of
+the input pair form. The drain junctions of the precharge pmos are then
+forward biased. This is not cured and stands as an open finding of the
+design review.
+
 11. Arbiter cases found by its testbench
 ========================================
 
@@ -267,3 +306,36 @@ bound of 0.950 V, because the first edge after the step reads a comparison
 made before it. At tt with VDIG at 1.0 mA, a gear-2 pulse of 48.7 pC
 carries the load for 4.9 cycles, so five quiet comparisons drop VDIG to
 gear 1 every few tens of cycles and the gears are not stable.
+
+12. Drawn core failures
+=======================
+
+The first placement of the gate drive's 231 transistors gave a row
+1,188 µm long, because every subcircuit had its own well, its own tie
+strip and device margins. Neighbouring subcircuits of the same polarity
+now share wells and tie strips, which brought the row to 746 µm.
+
+LVS found the top plate of the VDD12 detector's capacitor off VIN,
+because the capacitor sat beyond the last transistor run, where the
+supply rails of the channel stopped. The rails now span the whole row.
+
+DRC found 10 errors of rule M3.f. The wide Metal3 drain plate of each
+power switch was 0.35 µm from its source bar, where wide lines need
+0.6 µm. The source bar of a power switch now sits 0.7 µm below the
+fingers, and the body ties moved down with it.
+
+The extracted core made a whole-circuit run 2.4 times slower than the
+schematic. Magic writes every finger as a transistor of its own, so the
+core held 558 transistors against 243 in the schematic. On a 0.3 µs slice
+of the mean testbench at tt with VANA at 0.8 mA, the schematic took 64 s,
+the extracted core 152 s, and the extracted core with its fingers merged
+77 s, each with about 22,000 Newton iterations. The output means of that
+slice from 0.15 µs on were 1.00817 V and 0.99847 V with the fingers apart
+and 1.00839 V and 0.99850 V with them merged. layout/merge_fingers.py
+now merges the fingers that share model, gate, body, length and
+diffusion nets, and the whole-circuit testbenches simulate that netlist.
+
+The charge of one cell at ss_cold came out at 14.85 pC on the extracted
+core, against 16.10 pC on the schematic and a budget of 15 pC. The
+extracted bottom-plate wiring of each cell (582 fF) and the drive delay
+of 2.46 ns at ss_cold both shorten the charge.
