@@ -224,6 +224,28 @@ corner. The delay of 2.46 ns at ss_cold against 1.5 ns stays open
 (signoff/pending). Seven gates of 250 to 500 ps each lie between a phase
 edge and the switch that turns on, so at least two must leave the path.
 
+A third attempt measured the path at ss_cold from the GA edge: 0.68 ns
+through the phase input and the fast edge of its shifter, 0.58 ns through
+the NAND of S4 against its pull-ups, 0.43 ns until the sense node rose
+after S4 turned off, and 0.61 ns through the NAND and driver of S2 to
+1.88 V, 82% of VIN, where S2 conducts. Buffered phase inputs, 80 µm phase
+shifters, a 1 µm pmos on the sensed input of each turn-on NAND, wider
+sense gates and larger drivers cut the delay to 1.80 ns, read from the
+testbench's own deck with the switch thresholds taken from a separate run
+of its reference devices, because its threshold sweep found no operating
+point at ss_cold with these sizes. With VDD12 at 0 V in that sweep the
+flying-capacitor plates float between open switches, and ngspice's
+fallback converges or not with small changes of size. On the way, the
+hold came too late at tt, because the wider shifter pull-ups outweighed
+the 2 µm hold devices, and at ss_cold, because 96 µm RUN devices slowed
+RUN to 3.3 ns after EN; wider hold devices and 40 µm RUN devices mended
+both. DRC rule LU.a failed for single-finger pmos of 20 and 24 µm, which
+now have two fingers. The switching energy rose to 11.8, 9.9 and 14.2 pJ
+at tt, ss_cold and ff_hot, and the efficiency testbench at ff_hot on the
+extracted core gave 49.97% against its 55% limit, so the attempt was not
+kept. A faster shifter of another kind, rather than more width, is left
+to try.
+
 9. Block testbench failures
 ===========================
 
