@@ -268,8 +268,67 @@ that ran through.
 ==================
 
 The crossings of the specification's ranges are listed in
-benches/crossed.toml: sf and fs at tt conditions, ss at 85 °C, ff at
-−20 °C, ff at VIN 2.3 V, ss at VIN 2.5 V, and ss and ff with the flying
-capacitance crossed. make crossed runs each block testbench and the
-function testbench there. It has not completed a run yet, so no crossed
-case has a result, and the locked corners stay as they are.
+benches/crossed.toml: sf and fs at tt conditions, ss at 85 °C (ss_hot),
+ff at −20 °C (ff_cold), ff at VIN 2.3 V (ff_hot_low), ss at VIN 2.5 V
+(ss_cold_high), and ss and ff with the flying capacitance crossed
+(ss_cold_cap, ff_hot_cap). The block testbenches ran there in make
+crossed on commit 7ad1e14, and the function testbench on the extracted
+core in `signoff sim benches/crossed.toml function` on the same commit,
+because the make crossed run gave its function runs no processor time
+while the CI run went on and they ran out of their 60 minutes. The
+locked corners stay as they are. The table gives the worst figure of
+each testbench over the eight crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 22 26
+
+   * - Figure
+     - Limit or budget
+     - Worst
+     - Crossing
+   * - function, worst output error
+     - ≤ 30 mV
+     - 9.47 mV
+     - ss_cold_high
+   * - VANA ripple in the function testbench
+     - ≤ 60 mV
+     - 23.2 mV, with VANA in gear 2 half the time
+     - ss_hot
+   * - comparator decision at 1 mV
+     - ≤ 2 ns
+     - 1.90 ns
+     - ss_hot
+   * - comparator power
+     - ≤ 20 µW
+     - 19.3 µW
+     - ff_hot_low
+   * - gate drive, phase edge to switch on
+     - ≤ 1.5 ns
+     - 2.65 ns
+     - ss_hot
+   * - gate drive, least dead time
+     - ≥ 150 ps
+     - 278 ps
+     - ff_cold
+   * - switching energy per cell and pulse
+     - ≤ 7 pJ
+     - 8.93 pJ
+     - ff_hot_cap
+   * - loop resistance
+     - ≤ 55 Ω, stated at ss_cold
+     - 71.4 Ω
+     - ss_hot
+   * - loop testbench
+     - runs
+     - no operating point
+     - sf and fs
+
+The function testbench met its row at every crossing. Three cases fail
+at a crossing and are listed on the pending list under crossed_corners,
+not mended. The loop resistance reaches 71.4 Ω at ss_hot, where the
+function testbench still regulates with VANA in gear 2 half the time.
+The drive delay reaches 2.65 ns at ss_hot, beyond its open budget. The
+loop testbench found no operating point at sf and fs. Its cause was not
+examined. The gate drive testbench fails in a similar way at ss_cold
+with some sizes (design failures, section 8).

@@ -194,7 +194,9 @@ step held to 100 ps, 16 of 16 runs with other rates ran their 2 µs, and
 with 50 ps 12 of 12 did. On a 0.3 µs slice of the function testbench at
 tt, 100 ps took 9% more Newton iterations than 200 ps and 50 ps 27% more.
 Every testbench with the converter or the comparator solver testbench
-now holds the step to 100 ps.
+now holds the step to 100 ps. None of the 39 whole-circuit runs of the CI
+run of commit 46ae458 stopped, nor any of the 30 mean runs at ff_hot of
+make mismatch.
 
 8. Gate drive failures on the way to one drive a cell
 =====================================================
@@ -360,4 +362,16 @@ diffusion nets, and the whole-circuit testbenches simulate that netlist.
 The charge of one cell at ss_cold came out at 14.85 pC on the extracted
 core, against 16.10 pC on the schematic and a budget of 15 pC. The
 extracted bottom-plate wiring of each cell (582 fF) and the drive delay
-of 2.46 ns at ss_cold both shorten the charge.
+of 2.46 ns at ss_cold both reduce the charge. The third drive attempt
+(section 8) raised it to 15.97 pC and was not kept.
+
+On the extracted core the CI run of commit 46ae458 gave an efficiency of
+54.31% at ss_cold against 55%, and an arbiter duty of 84.5% at ss_cold
+with VANA at 0.8 mA in one mismatch sample against 80%, where the
+schematic had given 59.3 to 60.1% and 78.0%. The switching energy of a
+cell's pulse rose from 9.4 to 12.4 pJ at ss_cold with the extracted gate
+and plate wiring, and the smaller charge of a cell raises the duty. Both
+rows stand on the pending list. The gate drive runs as one row 746 µm
+long under the switches, so the tracks of its channel are long, and a
+more compact drive and S3's gate-low level (architecture, section 4)
+are the levers not yet tried.
