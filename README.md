@@ -40,7 +40,7 @@ The top-level subcircuit `scsido` in spice/scsido.spice takes its pins in this o
 
 ## 3. Operation
 
-Both comparators evaluate on the rising edge of CLK and hold their decision in an SR latch. The arbiter registers the requests on the falling edge and, on the same edge, sets the select bit SEL, the conduction bits GA and GB of the cells that conduct, and toggles the phase bit PA or PB of each conducting cell. A cell whose conduction bit is low keeps its phase and its output switches open. The pulse conducts until the next falling edge. The arbiter keeps the rules below, each checked in every cycle by its testbench (section 6).
+Both comparators evaluate on the rising edge of CLK and hold their decision in an SR latch. The arbiter registers the requests on the falling edge and, on the same edge, sets the select bit SEL, the conduction bits GA and GB of the cells that conduct, and toggles the phase bit PA or PB of each conducting cell. A cell whose conduction bit is low keeps its phase and its output switches open. The pulse conducts until the next falling edge. The arbiter keeps the rules below, each checked in every cycle by its testbench (section 7).
 
 | Rule | Content |
 |---|---|
@@ -53,67 +53,90 @@ The power switches are held open by the VIN domain itself. A detector of sg13_hv
 
 ## 4. Results
 
-Every figure below is simulated from the schematic (transistors with junction areas and estimated wire loads). Nothing is drawn or extracted yet, so the rows that name the extracted core (vana_step, vana_ripple, efficiency) are met on the schematic only, and the real-number model is not built. The figures come from one complete `.ci/run` of commit 36ea0df on a clean clone with an empty HOME ("the CI run"), read from its testbench outputs. A worst figure is the worst over the runs of its row, and the margin is its distance to the nearer limit.
+The whole-circuit testbenches simulate the comparators and kit buffers from their schematics and power_core as extracted from its drawn layout (capacitance only, fingers merged, section 6). The figures come from one complete `.ci/run` of commit 46ae458 on a clean clone with an empty HOME ("the CI run"), read from its testbench outputs. signoff's own table labels every figure of signoff/scsido.toml "on the schematic", although the netlist of every run begins "power_core, extracted by the project". Why signoff labels the project's merged extraction that way was not resolved. A worst figure is the worst over the runs of its row, and the margin is its distance to the nearer limit.
 
 | Row | Limit | Worst figure | Corner | Margin | From | Run |
 |---|---|---|---|---|---|---|
-| function_tt | ≤ 30 mV | 3.65 mV (VDIG 1.0037 V, VANA 1.0024 V) | tt | 26.4 mV | schematic | CI run |
-| function | ≤ 30 mV | 4.41 mV (ss_cold 2.68, tt 3.65) | ff_hot | 25.6 mV | schematic | CI run |
-| vana_step | ≤ 20 mV | 0.21 mV (tt and ff_hot 0) | ss_cold | 19.8 mV | schematic, not yet the extracted core | CI run |
-| vana_step_stretch | ≤ 10 mV (stretch) | 0.21 mV | ss_cold | 9.8 mV | schematic | CI run |
-| vana_mean | 0.970 to 1.030 V | 1.0212 V, lowest 0.9999 V | tt, 0.2 mA, sample 3 | 8.8 mV | schematic | CI run, 16 of 18 runs. Two runs stopped (design failures, section 7) and the row is on the pending list |
-| vana_ripple | ≤ 60 mV | 15.9 mV | ff_hot | 44.1 mV | schematic, not yet the extracted core | CI run |
-| vin_rejection | ≤ 5 mV | 0.99 mV | ss_cold | 4.0 mV | schematic | CI run |
-| efficiency | ≥ 55% | 59.3% (ss_cold 60.0, tt 60.1) | ff_hot, VIN 2.4 V | 4.3 points | schematic, not yet the extracted core | CI run |
-| efficiency_stretch | ≥ 70% (stretch) | 60.1% | tt, VIN 2.4 V | missed by 9.9 points | schematic | CI run |
-| startup | ≤ 3 µs | 0.749 µs (tt 0.608, ff_hot 0.548) | ss_cold | 2.25 µs | schematic | CI run |
-| idle_current | ≤ 200 µA | 36.6 µA (VIN 2.4 µA, VDD12 34.3 µA) | tt | 163 µA | schematic | CI run |
+| function_tt | ≤ 30 mV | 6.39 mV (VDIG 1.0064 V, VANA 1.0017 V) | tt | 23.6 mV | extracted core | CI run |
+| function | ≤ 30 mV | 6.39 mV (ss_cold 1.72, ff_hot 3.85) | tt | 23.6 mV | extracted core | CI run |
+| vana_step | ≤ 20 mV | 0.33 mV (tt and ff_hot 0) | ss_cold | 19.7 mV | extracted core | CI run |
+| vana_step_stretch | ≤ 10 mV (stretch) | 0.33 mV | ss_cold | 9.7 mV | extracted core | CI run |
+| vana_mean | 0.970 to 1.030 V | 1.0223 V, lowest 0.9994 V | ff_hot, 0.2 mA, sample 3 | 7.7 mV | extracted core | CI run, 18 of 18 runs |
+| vana_ripple | ≤ 60 mV | 14.8 mV | ff_hot | 45.2 mV | extracted core | CI run |
+| vin_rejection | ≤ 5 mV | 1.19 mV | ss_cold | 3.8 mV | extracted core | CI run |
+| efficiency | ≥ 55% | 54.31% (tt 55.70, ff_hot 55.50) | ss_cold, VIN 2.4 V | missed by 0.69 points | extracted core | CI run, on the pending list |
+| efficiency_stretch | ≥ 70% (stretch) | 55.70% | tt, VIN 2.4 V | missed by 14.3 points | extracted core | CI run |
+| startup | ≤ 3 µs | 0.731 µs (tt 0.630, ff_hot 0.568) | ss_cold | 2.27 µs | extracted core | CI run |
+| idle_current | ≤ 200 µA | 36.7 µA (VIN 2.4 µA, VDD12 34.3 µA) | tt | 163 µA | extracted core | CI run |
 | model_agreement | ≤ 3 pp | not measured | | | | the model is not built |
 | logic_bench, logic_reset | 0 | not measured | | | | not built |
 | flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns | not measured | | | | not built |
-| arbiter_duty (own) | ≤ 80% | 78.0% (samples 1 and 2 at 71.5 and 71.0%) | ss_cold, 0.8 mA, sample 3 | 2.0 points | schematic | CI run |
-| startup_noload (own) | ≤ 3 µs | 0.448 µs, VDIG peak 1.0046 V | ff_hot | 2.55 µs | schematic | CI run |
-| startup_hold_current (own) | ≤ 50 µA | 0.141 µA (tt 0.113, ss_cold 0.088) | ff_hot | 49.9 µA | schematic | CI run |
-| startup_enable_current (own) | ≤ 50 µA | 2.44 µA (tt 2.38, ss_cold 2.24) | ff_hot | 47.6 µA | schematic | CI run |
-| startup_hold_outputs (own) | ≤ 0.1 V | 17 µV | ss_cold | 0.1 V | schematic | CI run |
-| supply_loss_current (own) | ≤ 50 µA | 0.037 µA (tt 0.015, ss_cold 0.010) | ff_hot | 50 µA | schematic | CI run |
-| supply_loss_outputs (own) | ≤ 1.05 V | 1.0000 V (tt 0.996, ff_hot 0.989) | ss_cold | 50 mV | schematic | CI run |
+| arbiter_duty (own) | ≤ 80% | 84.5% (samples 1 and 2 at 77.0 and 75.0%) | ss_cold, 0.8 mA, sample 3 | missed by 4.5 points | extracted core | CI run, on the pending list |
+| startup_noload (own) | ≤ 3 µs | 0.450 µs, VDIG peak 1.0012 V | ff_hot | 2.55 µs | extracted core | CI run |
+| startup_hold_current (own) | ≤ 50 µA | 0.316 µA (tt 0.269, ss_cold 0.235) | ff_hot | 49.7 µA | extracted core | CI run |
+| startup_enable_current (own) | ≤ 50 µA | 2.45 µA (tt 2.38, ss_cold 2.25) | ff_hot | 47.6 µA | extracted core | CI run |
+| startup_hold_outputs (own) | ≤ 0.1 V | 65 µV | ss_cold | 0.1 V | extracted core | CI run |
+| supply_loss_current (own) | ≤ 50 µA | 0.039 µA | tt | 50 µA | extracted core | CI run |
+| supply_loss_outputs (own) | ≤ 1.05 V | 0.9959 V | tt | 54 mV | extracted core | CI run |
+| cell_charge (own, signoff/power_core.toml) | ≥ 15 pC | 14.85 pC (tt 23.87, ff_hot 32.78) | ss_cold | missed by 0.15 pC | extracted core | CI run, on the pending list |
+
+The efficiency, the arbiter duty and the cell charge were met on the schematic (59.3%, 78.0% and 16.1 pC) and are missed on the extracted core at ss_cold. The drawn core's gate and plate wiring raised the switching energy of a cell's pulse from 9.4 to 12.4 pJ at ss_cold, and with the drive's 2.46 ns at ss_cold a cell's pulse carries less than the 15 pC of the budget. The three stand on the pending list. The architecture's first lever for the efficiency, a gate-low level of S3 at the output rail, has not been tried.
 
 The figures that the plan aims at are gathered below from the same CI run.
 
 | Figure | Aim | Worst | Corner |
 |---|---|---|---|
-| VANA mean | 1.000 ± 0.020 V | 1.0212 V, missed by 1.2 mV | tt, 0.2 mA, sample 3 |
-| efficiency | ≥ 58% on the extracted core | 59.3% on the schematic | ff_hot |
-| VANA ripple | ≤ 45 mV | 15.9 mV | ff_hot |
-| VANA excursion under the VDIG step | ≤ 10 mV | 0.21 mV | ss_cold |
-| arbiter duty at 2.0 mA | ≤ 80% | 78.0% | ss_cold, sample 3 |
-| VDIG peak after a no-load start | ≤ 1.045 V | 1.0046 V | ff_hot |
-| VDIG ripple at nominal load | recorded | 71.9 mV (ss_cold 51.9, ff_hot 31.5) | tt |
-| VDIG low after the 0.2 to 1.2 mA step | recorded | 0.954 V (tt 0.969, ff_hot 0.974) | ss_cold |
-| charge of one cell at 1.5 mA | recorded | 21.3 pC (tt 23.2, ff_hot 23.7) | ss_cold |
-| switching energy of one cell's pulse | recorded | 10.3 pJ (tt 9.8, ss_cold 9.4) | ff_hot |
+| VANA mean | 1.000 ± 0.020 V | 1.0223 V, missed by 2.3 mV | ff_hot, 0.2 mA, sample 3 |
+| efficiency | ≥ 58% on the extracted core | 54.31% | ss_cold |
+| VANA ripple | ≤ 45 mV | 14.8 mV | ff_hot |
+| VANA excursion under the VDIG step | ≤ 10 mV | 0.33 mV | ss_cold |
+| arbiter duty at 2.0 mA | ≤ 80% | 84.5% | ss_cold, sample 3 |
+| VDIG peak after a no-load start | ≤ 1.045 V | 1.0012 V | ff_hot |
+| VDIG peak after a full-load start | recorded | 1.0460 V (ss_cold 1.0333, ff_hot 1.0419) | tt |
+| VDIG ripple at nominal load | recorded | 67.6 mV (ss_cold 63.8, ff_hot 30.0) | tt |
+| VDIG low after the 0.2 to 1.2 mA step | recorded | 0.944 V (tt 0.962, ff_hot 0.973) | ss_cold |
+| charge of one cell at 1.5 mA | recorded | 21.1 pC (tt 22.6, ff_hot 23.9) | ss_cold |
+| switching energy of one cell's pulse | recorded | 12.4 pJ (tt 12.0, ff_hot 12.3) | ss_cold |
 
 ## 5. Blocks
 
-Each block budget of the architecture is held by a row of benches/blocks/blocks.toml, which `make blocks` runs through `signoff sim` at the three locked corners, 30 mismatch samples for the comparator offset. The figures below come from one `make blocks` run of commit 36ea0df, made at the lowest priority while the CI run used the machine. In that run the comparator testbench at ss_cold ran out of its 30-minute limit for lack of processor time, so its figures at ss_cold are from a `signoff sim` run of the same testbench on the same circuit made while the comparator was designed, and the 30-sample offset runs, which `make blocks` runs last, did not start. The offset figures are from `signoff sim benches/blocks/blocks.toml comparator_offset --corner C --samples 30 --seed 1` on the same circuit. The comparator solver testbench stopped at all three corners (design failures, section 7). The table gives the figures at tt, ss_cold and ff_hot.
+Each block budget of the architecture is held by a row of benches/blocks/blocks.toml, which `make blocks` runs through `signoff sim` at the three locked corners, 30 mismatch samples for the comparator offset. The block testbenches run the schematics. `make blocks` ran on commit 7ad1e14, whose blocks are those of the CI run. Its gate drive testbench found no operating point at ss_cold in the threshold sweep that precedes its transient (design failures, section 8), and make stopped there, so the offset runs were started by hand with the same command on the same commit (`signoff sim benches/blocks/blocks.toml comparator_offset --corner tt,ss_cold,ff_hot --samples 30 --seed 1`). The gate drive figures at ss_cold come from the make blocks run of commit 36ea0df, on the same gate drive with the estimated wire loads. The table gives the figures at tt, ss_cold and ff_hot.
 
 | Budget | Limit | tt | ss_cold | ff_hot | Met |
 |---|---|---|---|---|---|
 | comparator offset sigma, 30 samples | ≤ 2.5 mV | 7.51 mV | 8.71 mV | 6.96 mV | no |
 | comparator decision at 1 mV | ≤ 2 ns | 1.18 ns | 1.74 ns | 1.02 ns | yes |
-| comparator solver testbench, 200 cycles | runs through | stopped at 0.016 µs | stopped at 0.67 µs | stopped at 0.37 µs | no |
 | comparator power at 100 MHz | ≤ 20 µW | 14.5 µW | 10.9 µW | 19.3 µW | yes |
-| gate drive, phase edge to switch on | ≤ 1.5 ns at ss_cold | 1.89 ns | 2.46 ns | 1.67 ns | no |
-| gate drive, least dead time | ≥ 150 ps | 388 ps | 499 ps | 309 ps | yes |
-| switching energy per cell and pulse | ≤ 7 pJ | 8.79 pJ | 7.42 pJ | 10.46 pJ | no |
+| comparator solver testbench, 200 cycles | runs through | 74 flips | 72 flips | 72 flips | yes |
+| gate drive, phase edge to switch on | ≤ 1.5 ns at ss_cold | 1.75 ns | 2.46 ns (36ea0df) | 1.53 ns | no |
+| gate drive, least dead time | ≥ 150 ps | 399 ps | 499 ps (36ea0df) | 327 ps | yes |
+| switching energy per cell and pulse | ≤ 7 pJ | 7.49 pJ | 7.42 pJ (36ea0df) | 8.93 pJ | no |
 | loop resistance (S1 + S2 or S4 + S3) | ≤ 55 Ω at ss_cold | 44.2 Ω | 52.8 Ω | 43.7 Ω | yes |
 
-The comparator offset, the drive delay and the switching energy miss their budgets and stand on the pending list with their attempts (design failures, sections 8 and 10). None of them makes a row of section 4 fail: the VANA mean keeps its margin because a gear-1 pulse is half the first cut's, and the duty at ss_cold stays within 80% with the slower drive.
+The comparator offset and the drive delay miss their budgets after three attempts each, and the switching energy misses its budget too. The three stand on the pending list (design failures, sections 8 and 10). The third drive attempt reached 1.80 ns at ss_cold but raised the switching energy so far that the efficiency at ff_hot on the extracted core fell to 49.97%, and it was not kept. The switching energy of the block testbench leaves out the extracted wiring, which in the whole circuit brings a cell's pulse to about 12 pJ (section 4).
 
-## 6. Arbiter testbench
+## 6. Drawn core
 
-tests/arbiter/arbiter_bench.sv runs rtl/arbiter.sv against model/scsido_model.sv, a cycle-level load model with real-valued outputs. Each cell's pulse carries Q = C·(VIN − 2·VOUT)·tanh(t/2τ) and lands exponentially with the loop time constant, the loads draw their current at 1.0 V and act as resistors below it, and each comparator compares its output at the rising edge with VREF plus an offset. The corner data are those of the architecture's budget (15, 24 and 35 pC a cell at ss_cold, tt and ff_hot). Every cycle is checked against a second, separately written reading of the rules, and 14,110 cycles of random requests with EN dropped in mid-pulse are run as well. `make arbiter` runs it in Icarus and fails unless it ends with `bench_failures = 0`. In the CI run of commit 36ea0df it ended with `bench_failures = 0`, and a run of the same RTL during design passed 162 checks and listed 5 misses, which are kept as cases and do not count (design failures, section 11).
+power_core is drawn by layout/power_core.py, one KLayout script that places the kit's PCells and draws every wire as a rectangle, and `make layout` writes build/layout/power_core.gds. Cells A and B mirror each other about the core's vertical axis. Each cell's ten 7 pF units form a block of five by two with merged Metal5 bottom plates, and TopMetal2 straps join the top plates. The two cells are mirrored, not interleaved, so the flying capacitors are not common-centroid. Below each block, the switches of its cell sit in one row (S4, S2D, S2A, S3D, S3A and S1 from the axis outwards), with their sources dropped to four TopMetal2 rails (VIN, VSS, VDIG and VANA) that carry the port labels, and the three VIN decoupling units sit beside the switch rows. The gate drive lies in one row under the switches. The script reads the gate_drive subcircuit, places its transistors subcircuit by subcircuit, with the final drivers under the switches they drive, and runs each net on a Metal4 track of a channel above the row. Nets whose spans do not overlap share a track.
+
+signoff/power_core.toml holds the core to zero DRC errors in the kit's deck and an LVS match between Magic's extraction and the schematics, and has one row of its own, the charge of one cell's pulse into VDIG held at 1.0 V (benches/core_charge.sp). Magic writes each finger as a transistor, 558 in all, so layout/merge_fingers.py merges the fingers of each transistor before the whole-circuit testbenches simulate the extracted core (design failures, section 12). The planted layout fault cell_b_gates_unmirrored draws cell B's gate lines over cell A's and must fail LVS, which it did in the CI run. The figures below come from the CI run.
+
+| Figure | Value |
+|---|---|
+| size | 745.6 µm by 254.3 µm |
+| area | 189,631 µm² |
+| DRC errors | 0 |
+| LVS | match |
+| extracted wiring capacitance | 5,627 fF |
+| transistors, extracted and merged | 558 fingers, 243 transistors |
+| cell charge at tt, ss_cold and ff_hot (row cell_charge, at least 15 pC) | 23.87, 14.85 and 32.78 pC |
+| planted layout fault | caught by LVS |
+
+![power_core layout](doc/power_core.png)
+
+## 7. Arbiter testbench
+
+tests/arbiter/arbiter_bench.sv runs rtl/arbiter.sv against model/scsido_model.sv, a cycle-level load model with real-valued outputs. Each cell's pulse carries Q = C·(VIN − 2·VOUT)·tanh(t/2τ) and lands exponentially with the loop time constant, the loads draw their current at 1.0 V and act as resistors below it, and each comparator compares its output at the rising edge with VREF plus an offset. The corner data are those of the architecture's budget (15, 24 and 35 pC a cell at ss_cold, tt and ff_hot). Every cycle is checked against a second, separately written reading of the rules, and 14,110 cycles of random requests with EN dropped in mid-pulse are run as well. `make arbiter` runs it in Icarus and fails unless it ends with `bench_failures = 0`. In the CI run of commit 46ae458 it ended with `bench_failures = 0`, and a run of the same RTL during design passed 162 checks and listed 5 misses, which are kept as cases and do not count (design failures, section 11).
 
 The figures of the architecture's cycle-level calculation are repeated on the RTL below, with the expected figure first and the testbench's second.
 
@@ -130,13 +153,13 @@ The figures of the architecture's cycle-level calculation are repeated on the RT
 
 With the worst offsets held constant (±10.5 mV, the 3σ budget and 3 mV of coupling), the no-load start at ff_hot ended in gear 1 with VDIG at most 1.0115 V, and at ff_hot with VANA at 0.2 mA both outputs stayed in gear 1 with a VANA mean of 1.0171 V. At ss_cold with VANA at 0.8 mA both outputs ran in gear 2 at 60.0% duty with a VANA mean of 0.9928 V. In the step case at ss_cold VANA never left gear 1 and moved 0.01 mV beyond its band, while VDIG reached gear 2 seven cycles after the step.
 
-## 7. Run time
+## 8. Run time
 
-Every steady-state testbench starts from the settled state, with both outputs 12 mV above 1.0 V and each flying capacitor half a swing below VIN/2 with its bottom plate at VSS, so the first comparisons are satisfied and both outputs enter their window in gear 1. It opens its window 0.15 µs later. The windows are 1 µs for function and efficiency, 2 µs for mean and supply, 0.5 µs before and 0.7 µs after the load step, 0.5 µs for idle and 0.4 µs after VDD12 is lost for hold. The startup testbench raises the rails and EN in its first 0.4 µs and ends 1.6 µs after EN, which leaves at least 0.8 µs after the slowest settling of the CI run. A startup run whose outputs end outside the 5% band prints no settling time, so its row fails. The decks use trapezoidal integration at reltol=1e-3 and trtol 2, abstol at 10 nA and the default sparse solver, because runs stopped with abstol at 0.1 nA under every integration setting and with KLU (design failures, section 7).
+Every steady-state testbench starts from the settled state, with both outputs 12 mV above 1.0 V and each flying capacitor half a swing below VIN/2 with its bottom plate at VSS, so the first comparisons are satisfied and both outputs enter their window in gear 1. It opens its window 0.15 µs later. The windows are 1 µs for function and efficiency, 2 µs for mean and supply, 0.5 µs before and 0.7 µs after the load step, 0.5 µs for idle and 0.4 µs after VDD12 is lost for hold. The startup testbench raises the rails and EN in its first 0.4 µs and ends 1.6 µs after EN. The decks use trapezoidal integration at reltol=1e-3 and trtol 2, abstol at 10 nA, the default sparse solver and a time step of at most 100 ps, which ended the solver stops of earlier CI runs (design failures, section 7). No run of the CI run stopped.
 
-A 0.25 µs slice of the function testbench at tt, taken from the CI run's own deck, was profiled with `rusage all` while that run was going. The table gives its figures beside those of the first cut from the architecture's profile.
+A 0.25 µs slice of the function testbench at tt of commit 36ea0df was profiled with `rusage all`. The table gives its figures beside those of the first cut from the architecture's profile.
 
-| Quantity | Present | First cut |
+| Quantity | Profile of 36ea0df | First cut |
 |---|---|---|
 | MOSFETs of the whole circuit | 349, of which gate_drive holds 231 and the comparators 62 | about 370 |
 | circuit equations | 2149 | |
@@ -144,33 +167,51 @@ A 0.25 µs slice of the function testbench at tt, taken from the CI run's own de
 | rejected time points a clock cycle | 39 | 67 |
 | Newton iterations a time point | 3.54 | 3.4 |
 | share of device evaluation | 85% (78.9 s of 92.8 s) | 88% |
-| one iteration | 4.9 ms, nine runs on eight cores | about 4 ms |
 
-The CI run of commit 36ea0df spent 3063 s in the testbenches of signoff and 3505 s (58 minutes) in all, on 8 cores, against an aim of 45 minutes and a limit of 90. A `make blocks` and a `make crossed` run shared the machine at the lowest priority. The completed whole-circuit runs took 373 core-minutes for 62.3 simulated µs, 6.0 core-minutes a simulated µs with eight runs sharing the machine, and the longest, the mean testbench at ss_cold with VANA at 0.8 mA, took 18.5 minutes. The extracted core does not exist yet, so its cost is not known. The run ended SIGNOFF FAIL, because its two stopped mean runs and the planted fault, whose patched run stopped too, were not yet on the pending list. They are now, with no change to any circuit or testbench, and the stops repeat exactly.
+The extracted core was measured on a 0.3 µs slice of the mean testbench at tt with VANA at 0.8 mA, mismatch sample 1, and a 0.3 µs slice of the function testbench at tt, taken from the CI run of commit 36ea0df on the schematic, gave the cost of the step limit. Each deck ran in plain ngspice on one thread while other work shared the machine, so the iteration counts are firmer than the times. The table gives the figures.
 
-## 8. Sweeps outside CI
+| Slice | Newton iterations | Time |
+|---|---|---|
+| mean, schematic core | 22,328 | 64 s |
+| mean, extracted core, 558 fingers | 21,174 | 152 s |
+| mean, extracted core, fingers merged to 243 transistors | 22,542 | 77 s |
+| function, step up to 200 ps | 19,092 | 58 s |
+| function, step up to 100 ps | 20,791 | 64 s |
+| function, step up to 50 ps | 24,182 | 73 s |
+
+The CI run of commit 46ae458 took 4551 s (75.9 minutes) on 8 cores, of which 3867 s were the testbenches of signoff/scsido.toml, 503 s its planted fault and about 3 minutes signoff/power_core.toml with its DRC, LVS and layout fault. The sweeps of section 9 ran alongside at nice 15. The whole-circuit runs took 478 core-minutes for 66.6 simulated µs, 7.2 core-minutes a simulated µs, against 6.0 for the schematic in the CI run of commit 36ea0df, and the longest, the mean testbench at ss_cold with VANA at 0.8 mA, sample 3, took 24.7 minutes. The run ended SIGNOFF FAIL for signoff/scsido.toml, because the efficiency and the arbiter duty at ss_cold, missed on the extracted core, were not yet on the pending list, and SIGNOFF OPEN for signoff/power_core.toml. Both rows are on the pending list now, with no change to any circuit or testbench.
+
+## 9. Sweeps outside CI
 
 Three make targets run the sweeps that are too long for CI and keep their printouts in build/sweeps. `make blocks` runs the block testbenches (section 5). `make mismatch` runs 30 mismatch samples of the mean testbench at ff_hot with VANA at 0.2 mA and at ss_cold with VANA at 0.8 mA, and 10 samples of a no-load start at ff_hot. `make crossed` runs each block testbench and the function testbench at the crossings of the specification's ranges in benches/crossed.toml: sf and fs at tt conditions, ss at 85 °C, ff at −20 °C, ff at VIN 2.3 V, ss at VIN 2.5 V, and ss and ff with the flying capacitance crossed (cap wcs at ss, bcs at ff).
 
-`make blocks` ran once, with the gaps given in section 5. `make mismatch` has not been run on the present testbenches, so the 30-sample figures of the VANA mean and the 10-sample no-load start are not known yet. `make crossed` was started after the CI run at the lowest priority and had not finished when this was written, so the crossed corners have no results yet, and no crossed case is held by a row.
+`make mismatch` ran on commit 7ad1e14, whose circuits and testbenches are those of the CI run. The 30 samples at ff_hot with VANA at 0.2 mA gave the figures below. make was stopped during the 30 samples at ss_cold, before any of them had finished, to free the machine, so that half has no result. SSCOLD8 The 10 samples of a no-load start at ff_hot were then run by hand with the command of the make target. They all settled within 0.450 to 0.451 µs, with a VDIG peak of 1.0128 V on average, a sigma of 15.2 mV and at most 1.0311 V. The peaks fall in two groups, six from 0.9999 to 1.0016 V and four from 1.0299 to 1.0311 V, so mean + 3σ (1.0585 V) describes no sample. The cause of the two groups was not examined.
 
-## 9. Use
+| Figure | Mean | Sigma | Range | Mean ± 3σ |
+|---|---|---|---|---|
+| VANA mean, ff_hot, 0.2 mA, 30 samples | 1.0037 V | 7.3 mV | 0.9916 to 1.0211 V | 0.9819 to 1.0256 V |
+| arbiter duty, ff_hot, 0.2 mA, 30 samples | 34.2% | 5.0 points | 27 to 42% | up to 49.2% |
 
-Two commands do all the set-up on a fresh machine with the ihp-sg13g2 kit, ngspice, Verilator, Icarus and signoff installed. `make sim` builds the arbiter's co-simulation library and runs the function testbench at the typical corner, printing both output means and ripples. `make test` runs the unit tests of the measurement code, the arbiter testbench and then `signoff run` on each configuration in signoff/. `.ci/run` installs the packages that these need and calls `make test`. `make blocks`, `make mismatch` and `make crossed` run the sweeps of section 8 and keep their printouts in build/sweeps.
+`make crossed` ran on commit 7ad1e14. Its block testbenches finished at all eight crossings, and its function runs, which got no processor time beside the CI run, were stopped by their time limit and rerun alone with `signoff sim benches/crossed.toml function --corner sf,fs,ss_hot,ff_cold,ff_hot_low,ss_cold_high,ss_cold_cap,ff_hot_cap` on the same commit. The function testbench met its row at every crossing, with a worst output error of 9.47 mV at ss_cold_high. The loop resistance reaches 71.4 Ω at ss_hot, the drive delay 2.65 ns at ss_hot and the switching energy 8.93 pJ at ff_hot_cap, and the loop testbench found no operating point at sf and fs. These cases are listed on the pending list under crossed_corners, and the design review's section 4 gives the worst figure of every testbench at the crossings.
+
+## 10. Use
+
+Two commands do all the set-up on a fresh machine with the ihp-sg13g2 kit, ngspice, Verilator, Icarus and signoff installed. `make sim` builds the arbiter's co-simulation library, draws and extracts the power core, and runs the function testbench at the typical corner, printing both output means and ripples. `make layout` draws the core alone and writes its merged extraction. `make test` runs the unit tests of the measurement code and the finger merge, the arbiter testbench and then `signoff run` on each configuration in signoff/ (power_core.toml, then scsido.toml). `.ci/run` installs the packages that these need and calls `make test`. KLayout and Magic come with the machine, as signoff does. `make blocks`, `make mismatch` and `make crossed` run the sweeps of section 8 and keep their printouts in build/sweeps.
 
 `signoff` is a tool that the project needs: it runs the testbenches at the corners and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, signoff/pending, which CI prints.
 
-## 10. Files
+## 11. Files
 
 The repository holds the directories below.
 
 | Path | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, power_core and the top level |
+| layout/ | the KLayout script that draws power_core, its plot script and the finger merge of its extraction |
 | rtl/ | the arbiter and its d_cosim wrapper |
 | model/ | the cycle-level load model used by the arbiter testbench |
 | benches/ | the ngspice testbenches, their harness, measure.py, which turns waveforms into figures, and the crossed-corner configuration |
 | benches/blocks/ | block testbenches and their configuration for signoff sim |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations of the converter and of the drawn core, the locked limits and the pending list |
 | tests/ | unit tests of the measurement code, the arbiter testbench, planted faults and test cases |
-| doc/ | the design review and the design failures |
+| doc/ | the design review, the design failures and the layout plot |
