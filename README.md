@@ -185,12 +185,14 @@ The CI run of commit 46ae458 took 4551 s (75.9 minutes) on 8 cores, of which 386
 
 Three make targets run the sweeps that are too long for CI and keep their printouts in build/sweeps. `make blocks` runs the block testbenches (section 5). `make mismatch` runs 30 mismatch samples of the mean testbench at ff_hot with VANA at 0.2 mA and at ss_cold with VANA at 0.8 mA, and 10 samples of a no-load start at ff_hot. `make crossed` runs each block testbench and the function testbench at the crossings of the specification's ranges in benches/crossed.toml: sf and fs at tt conditions, ss at 85 °C, ff at −20 °C, ff at VIN 2.3 V, ss at VIN 2.5 V, and ss and ff with the flying capacitance crossed (cap wcs at ss, bcs at ff).
 
-`make mismatch` ran on commit 7ad1e14, whose circuits and testbenches are those of the CI run. The 30 samples at ff_hot with VANA at 0.2 mA gave the figures below. make was stopped during the 30 samples at ss_cold, before any of them had finished, to free the machine, so that half has no result. SSCOLD8 The 10 samples of a no-load start at ff_hot were then run by hand with the command of the make target. They all settled within 0.450 to 0.451 µs, with a VDIG peak of 1.0128 V on average, a sigma of 15.2 mV and at most 1.0311 V. The peaks fall in two groups, six from 0.9999 to 1.0016 V and four from 1.0299 to 1.0311 V, so mean + 3σ (1.0585 V) describes no sample. The cause of the two groups was not examined.
+`make mismatch` ran on commit 7ad1e14, whose circuits and testbenches are those of the CI run. The 30 samples at ff_hot with VANA at 0.2 mA gave the figures below. make was stopped during the 30 samples at ss_cold, before any of them had finished, to free the machine, so that half has no result. Eight samples with the same seed were then run by hand (`signoff sim signoff/scsido.toml mean --corner ss_cold --at iana=0.0008 --samples 8 --seed 102`) on the same commit. They gave a VANA mean of 1.0022 V on average, with a sigma of 4.7 mV and a range of 0.9960 to 1.0086 V, and an arbiter duty of 75.5 to 81.0%, which misses the project's 80% in one sample. None of the 8 runs stopped. The 10 samples of a no-load start at ff_hot were then run by hand with the command of the make target. They all settled within 0.450 to 0.451 µs, with a VDIG peak of 1.0128 V on average, a sigma of 15.2 mV and at most 1.0311 V. The peaks fall in two groups, six from 0.9999 to 1.0016 V and four from 1.0299 to 1.0311 V, so mean + 3σ (1.0585 V) describes no sample. The cause of the two groups was not examined.
 
 | Figure | Mean | Sigma | Range | Mean ± 3σ |
 |---|---|---|---|---|
 | VANA mean, ff_hot, 0.2 mA, 30 samples | 1.0037 V | 7.3 mV | 0.9916 to 1.0211 V | 0.9819 to 1.0256 V |
 | arbiter duty, ff_hot, 0.2 mA, 30 samples | 34.2% | 5.0 points | 27 to 42% | up to 49.2% |
+| VANA mean, ss_cold, 0.8 mA, 8 samples | 1.0022 V | 4.7 mV | 0.9960 to 1.0086 V | 0.9881 to 1.0163 V |
+| arbiter duty, ss_cold, 0.8 mA, 8 samples | 78.6% | 1.8 points | 75.5 to 81.0% | up to 84.0% |
 
 `make crossed` ran on commit 7ad1e14. Its block testbenches finished at all eight crossings, and its function runs, which got no processor time beside the CI run, were stopped by their time limit and rerun alone with `signoff sim benches/crossed.toml function --corner sf,fs,ss_hot,ff_cold,ff_hot_low,ss_cold_high,ss_cold_cap,ff_hot_cap` on the same commit. The function testbench met its row at every crossing, with a worst output error of 9.47 mV at ss_cold_high. The loop resistance reaches 71.4 Ω at ss_hot, the drive delay 2.65 ns at ss_hot and the switching energy 8.93 pJ at ff_hot_cap, and the loop testbench found no operating point at sf and fs. These cases are listed on the pending list under crossed_corners, and the design review's section 4 gives the worst figure of every testbench at the crossings.
 
