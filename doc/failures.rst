@@ -182,7 +182,7 @@ integration it had run through, so its row stands on the pending list as
 well.
 
 A test on the comparator solver testbench then found the lever. Its
-deck was run at tt with the wander rate of one input moved between 2.55
+deck, on the comparator of commit 36ea0df, was run by hand in ngspice at tt with the wander rate of one input moved between 2.55
 and 4.05 MHz, so that every run met other crossings. With the step
 limited to 200 ps as before, the testbench's own run stopped at 15.8 ns
 and 1 of 8 runs with other rates stopped at 0.1458 µs. A 1 TΩ shunt on
@@ -192,7 +192,7 @@ both StrongARM outputs had fallen from 0.87 V to about 0.55 V within that
 one step, and no step after it converged down to 2.5·10^-22 s. With the
 step held to 100 ps, 16 of 16 runs with other rates ran their 2 µs, and
 with 50 ps 12 of 12 did. On a 0.3 µs slice of the function testbench at
-tt, 100 ps took 9% more Newton iterations than 200 ps and 50 ps 27% more.
+tt, taken from the CI run of commit 36ea0df, 100 ps took 9% more Newton iterations than 200 ps and 50 ps 27% more.
 Every testbench with the converter or the comparator solver testbench
 now holds the step to 100 ps. None of the 39 whole-circuit runs of the CI
 run of commit 46ae458 stopped, nor any of the 30 mean runs at ff_hot of
@@ -334,8 +334,8 @@ gear 1 every few tens of cycles and the gears are not stable.
 12. Drawn core failures
 =======================
 
-The first placement of the gate drive's 231 transistors gave a row
-1,188 µm long, because every subcircuit had its own well, its own tie
+The first placement of the gate drive's 231 transistors, written by
+layout/power_core.py while it was developed, gave a row 1,188 µm long, because every subcircuit had its own well, its own tie
 strip and device margins. Neighbouring subcircuits of the same polarity
 now share wells and tie strips, which brought the row to 746 µm.
 
@@ -360,7 +360,9 @@ now merges the fingers that share model, gate, body, length and
 diffusion nets, and the whole-circuit testbenches simulate that netlist.
 
 The charge of one cell at ss_cold came out at 14.85 pC on the extracted
-core, against 16.10 pC on the schematic and a budget of 15 pC. The
+core (signoff run of signoff/power_core.toml, confirmed in the CI run
+of commit 46ae458), against 16.10 pC on the schematic (signoff sim of
+the same testbench with --schematic) and a budget of 15 pC. The
 extracted bottom-plate wiring of each cell (582 fF) and the drive delay
 of 2.46 ns at ss_cold both reduce the charge. The third drive attempt
 (section 8) raised it to 15.97 pC and was not kept.
