@@ -39,8 +39,10 @@ VANA   VANA 0 1.0
 * ---------------------------------------------------------------- core
 XCORE  VIN VDD12 0 EN PA PB GA GB SEL VDIG VANA power_core
 
-* The flying capacitors start near the middle of their periodic swing.
-.ic v(xcore.topa)=1.2 v(xcore.bota)=0 v(xcore.topb)=1.2 v(xcore.botb)=0
+* The operating point is seeded with the plates near the middle of their
+* periodic swing. Held there by .ic, it failed to converge at tt once the
+* cells had 105 pF.
+.nodeset v(xcore.topa)=1.2 v(xcore.bota)=0 v(xcore.topb)=1.2 v(xcore.botb)=0
 
 .options method=gear reltol=1e-3
 

@@ -315,7 +315,7 @@ def supply_currents(waves):
 
 
 # The flying capacitor of each cell is this many probe-sized units.
-FLYING_UNITS = 10
+FLYING_UNITS = 15
 CELLS = ("a", "b")
 
 

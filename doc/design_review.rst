@@ -46,7 +46,8 @@ not built yet is named as such, and the part stands on the pending list.
      - Major
      - The budget uses tanh(t/2τ). Each cell has 70 pF and each loop
        at most 65 Ω at ss_cold, for 27 pC and 2.7 mA at one pulse per
-       cycle.
+       cycle. The drawn core raised each cell to 105 pF for its
+       efficiency (design failures, section 13).
      - The mean testbench prints the arbiter duty at every corner and
        the project's row arbiter_duty holds it at 80% or less at 2.0 mA.
        The model's pulse-charge unit test is part of the model, which

@@ -377,3 +377,35 @@ rows stand on the pending list. The gate drive runs as one row 746 µm
 long under the switches, so the tracks of its channel are long, and a
 more compact drive and S3's gate-low level (architecture, section 4)
 are the levers not yet tried.
+
+13. Efficiency below its limit on the extracted core
+====================================================
+
+With 70 pF a cell, the extracted core gave 54.31% at ss_cold against
+55% (CI run of commit 46ae458). Each cell pulse carries at most
+C·(VIN − 2·VOUT), 28 pC with 70 pF, and reached 21.1 pC at ss_cold, while
+its switching energy, 12.4 pJ with the extracted wiring, does not depend
+on the charge. The efficiency is about 1/(1.2 + E/Q), with E the
+switching and logic energy of a pulse in pJ and Q its charge in pC, so it
+rises with the charge of a pulse and not with wider switches, whose gate
+energy grows as fast as their conductance.
+
+Each cell now has fifteen 7 pF units, 105 pF, drawn as a block of five
+by three. A first run with the five extra units and their bottom-plate
+capacitance added by hand to the extracted netlist gave 57.27% at ss_cold
+with 24.95 pC a pulse, and 58.70% at ff_hot (signoff sim of the
+efficiency testbench). The drawn bottom plate of a cell grew from 405 to
+582 fF to VSS. The larger pulse raises the VDIG peak after a no-load
+start at ff_hot to 1.025 V and the charge of one cell at ff_hot to
+38.96 pC. The core grew from 189,631 to 241,826 µm². S3's gate-low level
+was not tried. Its turn-off could no longer be read by an nmos from VSS,
+and with its gate low at one output, S3 conducts from that output into a
+top plate that sits at the other output when that one is lower by more
+than a threshold, as during start-up.
+
+With 105 pF, the operating point of benches/core_charge.sp failed at tt
+on the extracted core, while .ic held the plates. A .nodeset now seeds
+the plates instead. The gate drive testbench had found no operating point
+at ss_cold since commit 7ad1e14, with or without a seed for the VDD12
+detector and hold nodes. It now sets rshunt=1e12, 1 TΩ from every node
+to ground, which gave 2.30 ns, 503 ps and 6.32 pJ at ss_cold.

@@ -259,6 +259,7 @@ SWITCH_GAP = 4.0
 BAND = {"VIN": (-11.0, -5.0), "VSS": (-19.0, -13.0), "VDIG": (-27.0, -21.0), "VANA": (-35.0, -29.0)}
 TRANSITION = -38.5
 CAP_Y = 30.0
+CAP_ROWS = 3
 TOP_BUS = (14.0, 26.0)
 TAP_Y = (-4.2, -3.2)
 
@@ -324,13 +325,13 @@ def half_cell():
 
     # flying capacitor and its top plate straps
     x0 = -AXIS_GAP / 2 - (4 * CAP_PITCH + 68.9)
-    plates = cap_array(half, x0, CAP_Y, 5, 2)
+    plates = cap_array(half, x0, CAP_Y, 5, CAP_ROWS)
     rect(half, "TopMetal2", x0 - 0.6, TOP_BUS[0], -AXIS_GAP / 2, TOP_BUS[1])
     for i in range(5):
         middle = x0 + i * CAP_PITCH + 34.15
-        rect(half, "TopMetal2", middle - 10, TOP_BUS[0], middle + 10, CAP_Y + CAP_PITCH + 68.3)
-        for j in range(2):
-            p = plates[i * 2 + j]
+        rect(half, "TopMetal2", middle - 10, TOP_BUS[0], middle + 10, CAP_Y + (CAP_ROWS - 1) * CAP_PITCH + 68.3)
+        for j in range(CAP_ROWS):
+            p = plates[i * CAP_ROWS + j]
             cuts(half, "TopVia2", middle - 10, p[1], middle + 10, p[3])
     return half, gates, cursor
 

@@ -10,7 +10,8 @@
 XS1A  TOPA G1A  VIN VIN sg13_hv_pmos w=260u l=0.4u  ng=26 as=52.4p ad=49.4p ps=290.5u pd=269.9u
 XS4A  BOTA G4A  VSS VSS sg13_hv_nmos w=84u  l=0.45u ng=8  as=19.1p ad=16.0p ps=108.6u pd=87.0u
 
-* Ten separate 7 pF units make 70 pF, so cell A and cell B draw their own mismatch.
+* Fifteen separate 7 pF units make 105 pF, so cell A and cell B draw their own
+* mismatch. With 70 pF the extracted core missed its efficiency at ss_cold.
 XCA0  TOPA BOTA cap_cmim w=68.3u l=68.3u
 XCA1  TOPA BOTA cap_cmim w=68.3u l=68.3u
 XCA2  TOPA BOTA cap_cmim w=68.3u l=68.3u
@@ -21,6 +22,11 @@ XCA6  TOPA BOTA cap_cmim w=68.3u l=68.3u
 XCA7  TOPA BOTA cap_cmim w=68.3u l=68.3u
 XCA8  TOPA BOTA cap_cmim w=68.3u l=68.3u
 XCA9  TOPA BOTA cap_cmim w=68.3u l=68.3u
+XCA10 TOPA BOTA cap_cmim w=68.3u l=68.3u
+XCA11 TOPA BOTA cap_cmim w=68.3u l=68.3u
+XCA12 TOPA BOTA cap_cmim w=68.3u l=68.3u
+XCA13 TOPA BOTA cap_cmim w=68.3u l=68.3u
+XCA14 TOPA BOTA cap_cmim w=68.3u l=68.3u
 
 * ---------------------------------------------------------------- cell B
 XS1B  TOPB G1B  VIN VIN sg13_hv_pmos w=260u l=0.4u  ng=26 as=52.4p ad=49.4p ps=290.5u pd=269.9u
@@ -36,6 +42,11 @@ XCB6  TOPB BOTB cap_cmim w=68.3u l=68.3u
 XCB7  TOPB BOTB cap_cmim w=68.3u l=68.3u
 XCB8  TOPB BOTB cap_cmim w=68.3u l=68.3u
 XCB9  TOPB BOTB cap_cmim w=68.3u l=68.3u
+XCB10 TOPB BOTB cap_cmim w=68.3u l=68.3u
+XCB11 TOPB BOTB cap_cmim w=68.3u l=68.3u
+XCB12 TOPB BOTB cap_cmim w=68.3u l=68.3u
+XCB13 TOPB BOTB cap_cmim w=68.3u l=68.3u
+XCB14 TOPB BOTB cap_cmim w=68.3u l=68.3u
 
 * ---------------------------------------------------------------- VIN decoupling
 * Three units (21 pF) beside the cells carry the edge current of S1 that the

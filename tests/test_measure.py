@@ -310,7 +310,7 @@ def test_efficiency_bench_counts_the_flying_capacitors():
     time = timeline(1.2e-6)
     ones = np.ones_like(time)
     ramp = np.clip((time - start) / (stop - start), 0.0, 1.0)
-    stored = 0.5 * 70e-12 * (1.2 ** 2 - 1.1 ** 2)
+    stored = 0.5 * 105e-12 * (1.2 ** 2 - 1.1 ** 2)
     cycle_grants = ["a1", "d1"] * 60
     waves = bench_waves(1.2e-6, flat(1.0), flat(1.0), cycle_grants)
     pulses = 100

@@ -100,7 +100,10 @@ XREFN   REFDN REFGATE 0     0     sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4
 XREFS   REFDS REFGATE REFSS 0     sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XREFP   REFDP REFGATE REFIN REFIN sg13_hv_pmos w=10u l=0.4u  ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-.options method=gear reltol=1e-3
+* rshunt puts 1 Tohm from every node to ground. Without it the operating
+* point at ss_cold found no solution, with or without a seed for the VDD12
+* detector and the hold.
+.options method=gear reltol=1e-3 rshunt=1e12
 
 .control
 set num_threads=1
