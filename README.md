@@ -1,6 +1,6 @@
 # scsido
 
-scsido is a dual-output switched-capacitor step-down converter IP on IHP SG13G2. Two interleaved 2:1 series-parallel cells, each with a 70 pF cap_cmim flying capacitor and sg13_hv switches, are shared in time between two 1.0 V rails: VDIG for the digital core and VANA for the sensor front end. Two clocked StrongARM comparators ask for charge, and a SystemVerilog arbiter grants at most one pulse per 10 ns cycle, steered by eight demultiplexing switches to the rail that asked. Each cell has its own phase and conduction bit, so a pulse uses one cell or both. Each output has its own gear: in gear 1 its pulses use one cell, the cells taking turns, and in gear 2 both. The arbiter raises an output to gear 2 when its landed pulses keep falling short, and lowers it after five quiet comparisons, so the charge of a pulse follows the load of its own output and not the corner. VANA is served first, and VDIG's load steps never change the size of VANA's pulses.
+scsido is a dual-output switched-capacitor step-down converter IP on IHP SG13G2. Two interleaved 2:1 series-parallel cells, each with a 105 pF cap_cmim flying capacitor and sg13_hv switches, are shared in time between two 1.0 V rails: VDIG for the digital core and VANA for the sensor front end. Two clocked StrongARM comparators ask for charge, and a SystemVerilog arbiter grants at most one pulse per 10 ns cycle, steered by eight demultiplexing switches to the rail that asked. Each cell has its own phase and conduction bit, so a pulse uses one cell or both. Each output has its own gear: in gear 1 its pulses use one cell, the cells taking turns, and in gear 2 both. The arbiter raises an output to gear 2 when its landed pulses keep falling short, and lowers it after five quiet comparisons, so the charge of a pulse follows the load of its own output and not the corner. VANA is served first, and VDIG's load steps never change the size of VANA's pulses.
 
 ## 1. Block diagram
 
@@ -11,7 +11,7 @@ The blocks and their signals are shown below.
                        │
  EN ──┬──►┌────────────┴────────┐ S1, S4 gates ┌──────────────┐ TOPA BOTA ┌────────────┐
       │   │ gate_drive          │─────────────►│ power_stage  │──────────►│ demux      │──► VDIG (1 nF)
-      │   │ non-overlap per     │              │ 2 × 70 pF    │ TOPB BOTB │ 8 × S2, S3 │──► VANA (2 nF)
+      │   │ non-overlap per     │              │ 2 × 105 pF   │ TOPB BOTB │ 8 × S2, S3 │──► VANA (2 nF)
       │   │ cell, level shifters│ S2, S3 gates └──────────────┘           └─────▲──────┘
       │   │ drivers, VIN hold   │───────────────────────────────────────────────┘
       │   └────────────▲────────┘
@@ -53,54 +53,54 @@ The power switches are held open by the VIN domain itself. A detector of sg13_hv
 
 ## 4. Results
 
-The whole-circuit testbenches simulate the comparators and kit buffers from their schematics and power_core as extracted from its drawn layout (capacitance only, fingers merged, section 6). The figures come from one complete `.ci/run` of commit 46ae458 on a clean clone with an empty HOME ("the CI run"), read from its testbench outputs. signoff's own table labels every figure of signoff/scsido.toml "on the schematic", although the netlist of every run begins "power_core, extracted by the project". Why signoff labels the project's merged extraction that way was not resolved. A worst figure is the worst over the runs of its row, and the margin is its distance to the nearer limit.
+The whole-circuit testbenches simulate the comparators and kit buffers from their schematics and power_core as extracted from its drawn layout (capacitance only, fingers merged, section 6). The figures come from one complete `.ci/run` of commit 9fd2eb1 on a clean clone with an empty HOME ("the CI run"), read from its testbench outputs. signoff's own table labels every figure of signoff/scsido.toml "on the schematic", although the netlist of every run begins "power_core, extracted by the project". Why signoff labels the project's merged extraction that way was not resolved. A worst figure is the worst over the runs of its row, and the margin is its distance to the nearer limit.
 
 | Row | Limit | Worst figure | Corner | Margin | From | Run |
 |---|---|---|---|---|---|---|
-| function_tt | ≤ 30 mV | 6.39 mV (VDIG 1.0064 V, VANA 1.0017 V) | tt | 23.6 mV | extracted core | CI run |
-| function | ≤ 30 mV | 6.39 mV (ss_cold 1.72, ff_hot 3.85) | tt | 23.6 mV | extracted core | CI run |
-| vana_step | ≤ 20 mV | 0.33 mV (tt and ff_hot 0) | ss_cold | 19.7 mV | extracted core | CI run |
-| vana_step_stretch | ≤ 10 mV (stretch) | 0.33 mV | ss_cold | 9.7 mV | extracted core | CI run |
-| vana_mean | 0.970 to 1.030 V | 1.0223 V, lowest 0.9994 V | ff_hot, 0.2 mA, sample 3 | 7.7 mV | extracted core | CI run, 18 of 18 runs |
-| vana_ripple | ≤ 60 mV | 14.8 mV | ff_hot | 45.2 mV | extracted core | CI run |
-| vin_rejection | ≤ 5 mV | 1.19 mV | ss_cold | 3.8 mV | extracted core | CI run |
-| efficiency | ≥ 55% | 54.31% (tt 55.70, ff_hot 55.50) | ss_cold, VIN 2.4 V | missed by 0.69 points | extracted core | CI run, on the pending list |
-| efficiency_stretch | ≥ 70% (stretch) | 55.70% | tt, VIN 2.4 V | missed by 14.3 points | extracted core | CI run |
-| startup | ≤ 3 µs | 0.731 µs (tt 0.630, ff_hot 0.568) | ss_cold | 2.27 µs | extracted core | CI run |
+| function_tt | ≤ 30 mV | 3.14 mV (VDIG 1.0002 V, VANA 1.0031 V) | tt | 26.9 mV | extracted core | CI run |
+| function | ≤ 30 mV | 5.57 mV (tt 3.14, ss_cold 3.64) | ff_hot | 24.4 mV | extracted core | CI run |
+| vana_step | ≤ 20 mV | 0.80 mV (tt 0, ff_hot 0.38) | ss_cold | 19.2 mV | extracted core | CI run |
+| vana_step_stretch | ≤ 10 mV (stretch) | 0.80 mV | ss_cold | 9.2 mV | extracted core | CI run |
+| vana_mean | 0.970 to 1.030 V | 1.0237 V, lowest 1.0002 V | ff_hot, 0.2 mA, sample 3 | 6.3 mV | extracted core | CI run, 18 of 18 runs |
+| vana_ripple | ≤ 60 mV | 17.4 mV (tt 14.9, ss_cold 9.8) | ff_hot | 42.6 mV | extracted core | CI run |
+| vin_rejection | ≤ 5 mV | 1.66 mV (tt 1.52, ff_hot 1.03) | ss_cold | 3.3 mV | extracted core | CI run |
+| efficiency | ≥ 55% | 57.04% (tt 59.20, ff_hot 58.60) | ss_cold, VIN 2.4 V | 2.04 points | extracted core | CI run |
+| efficiency_stretch | ≥ 70% (stretch) | 59.20% | tt, VIN 2.4 V | missed by 10.8 points | extracted core | CI run |
+| startup | ≤ 3 µs | 1.471 µs (ss_cold 0.690, ff_hot 0.430) | tt | 1.53 µs | extracted core | CI run |
 | idle_current | ≤ 200 µA | 36.7 µA (VIN 2.4 µA, VDD12 34.3 µA) | tt | 163 µA | extracted core | CI run |
 | model_agreement | ≤ 3 pp | not measured | | | | the model is not built |
 | logic_bench, logic_reset | 0 | not measured | | | | not built |
 | flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns | not measured | | | | not built |
-| arbiter_duty (own) | ≤ 80% | 84.5% (samples 1 and 2 at 77.0 and 75.0%) | ss_cold, 0.8 mA, sample 3 | missed by 4.5 points | extracted core | CI run, on the pending list |
-| startup_noload (own) | ≤ 3 µs | 0.450 µs, VDIG peak 1.0012 V | ff_hot | 2.55 µs | extracted core | CI run |
+| arbiter_duty (own) | ≤ 80% | 74.5% (samples 1 and 2 at 69.0 and 66.0%) | ss_cold, 0.8 mA, sample 3 | 5.5 points | extracted core | CI run |
+| startup_noload (own) | ≤ 3 µs | 0.368 µs, VDIG peak 1.025 V | ff_hot | 2.63 µs | extracted core | CI run |
 | startup_hold_current (own) | ≤ 50 µA | 0.316 µA (tt 0.269, ss_cold 0.235) | ff_hot | 49.7 µA | extracted core | CI run |
 | startup_enable_current (own) | ≤ 50 µA | 2.45 µA (tt 2.38, ss_cold 2.25) | ff_hot | 47.6 µA | extracted core | CI run |
-| startup_hold_outputs (own) | ≤ 0.1 V | 65 µV | ss_cold | 0.1 V | extracted core | CI run |
-| supply_loss_current (own) | ≤ 50 µA | 0.039 µA | tt | 50 µA | extracted core | CI run |
-| supply_loss_outputs (own) | ≤ 1.05 V | 0.9959 V | tt | 54 mV | extracted core | CI run |
-| cell_charge (own, signoff/power_core.toml) | ≥ 15 pC | 14.85 pC (tt 23.87, ff_hot 32.78) | ss_cold | missed by 0.15 pC | extracted core | CI run, on the pending list |
+| startup_hold_outputs (own) | ≤ 0.1 V | 62 µV | ss_cold | 0.1 V | extracted core | CI run |
+| supply_loss_current (own) | ≤ 50 µA | 0.036 µA | tt | 50 µA | extracted core | CI run |
+| supply_loss_outputs (own) | ≤ 1.05 V | 0.9938 V | ff_hot | 56 mV | extracted core | CI run |
+| cell_charge (own, signoff/power_core.toml) | ≥ 15 pC | 16.85 pC (tt 28.28, ff_hot 38.96) | ss_cold | 1.85 pC | extracted core | CI run |
 
-The efficiency, the arbiter duty and the cell charge were met on the schematic (59.3%, 78.0% and 16.1 pC) and are missed on the extracted core at ss_cold. The drawn core's gate and plate wiring raised the switching energy of a cell's pulse from 9.4 to 12.4 pJ at ss_cold, and with the drive's 2.46 ns at ss_cold a cell's pulse carries less than the 15 pC of the budget. The three stand on the pending list. The architecture's first lever for the efficiency, a gate-low level of S3 at the output rail, has not been tried.
+With 70 pF a cell, the drawn core had missed the efficiency (54.31%), the arbiter duty (84.5%) and the cell charge (14.85 pC) at ss_cold in the CI run of commit 46ae458. Each cell now has 105 pF, which raises the charge of a pulse while its switching energy stays about the same, and all three rows are met (design failures, section 13). The larger pulses raise the VDIG ripple at nominal load from 67.6 to 84.8 mV at tt and the VDIG peak after a full-load start at tt from 1.046 to 1.055 V, which holds VDIG above its 5% band until 1.47 µs after EN. The architecture's lever of S3's gate-low level was not tried.
 
 The figures that the plan aims at are gathered below from the same CI run.
 
 | Figure | Aim | Worst | Corner |
 |---|---|---|---|
-| VANA mean | 1.000 ± 0.020 V | 1.0223 V, missed by 2.3 mV | ff_hot, 0.2 mA, sample 3 |
-| efficiency | ≥ 58% on the extracted core | 54.31% | ss_cold |
-| VANA ripple | ≤ 45 mV | 14.8 mV | ff_hot |
-| VANA excursion under the VDIG step | ≤ 10 mV | 0.33 mV | ss_cold |
-| arbiter duty at 2.0 mA | ≤ 80% | 84.5% | ss_cold, sample 3 |
-| VDIG peak after a no-load start | ≤ 1.045 V | 1.0012 V | ff_hot |
-| VDIG peak after a full-load start | recorded | 1.0460 V (ss_cold 1.0333, ff_hot 1.0419) | tt |
-| VDIG ripple at nominal load | recorded | 67.6 mV (ss_cold 63.8, ff_hot 30.0) | tt |
-| VDIG low after the 0.2 to 1.2 mA step | recorded | 0.944 V (tt 0.962, ff_hot 0.973) | ss_cold |
-| charge of one cell at 1.5 mA | recorded | 21.1 pC (tt 22.6, ff_hot 23.9) | ss_cold |
-| switching energy of one cell's pulse | recorded | 12.4 pJ (tt 12.0, ff_hot 12.3) | ss_cold |
+| VANA mean | 1.000 ± 0.020 V | 1.0237 V, missed by 3.7 mV | ff_hot, 0.2 mA, sample 3 |
+| efficiency | ≥ 58% on the extracted core | 57.04%, missed by 0.96 points | ss_cold |
+| VANA ripple | ≤ 45 mV | 17.4 mV | ff_hot |
+| VANA excursion under the VDIG step | ≤ 10 mV | 0.80 mV | ss_cold |
+| arbiter duty at 2.0 mA | ≤ 80% | 74.5% | ss_cold, sample 3 |
+| VDIG peak after a no-load start | ≤ 1.045 V | 1.025 V | ff_hot |
+| VDIG peak after a full-load start | recorded | 1.0554 V (ss_cold 1.0313, ff_hot 1.0172) | tt |
+| VDIG ripple at nominal load | recorded | 84.8 mV (ss_cold 80.8, ff_hot 45.8) | tt |
+| VDIG low after the 0.2 to 1.2 mA step | recorded | 0.968 V (ss_cold 0.969, ff_hot 0.973) | tt |
+| charge of one cell at 1.5 mA | recorded | 24.8 pC (tt 28.3, ff_hot 29.4) | ss_cold |
+| switching energy of one cell's pulse | recorded | 12.7 pJ (tt 11.9, ff_hot 12.1) | ss_cold |
 
 ## 5. Blocks
 
-Each block budget of the architecture is held by a row of benches/blocks/blocks.toml, which `make blocks` runs through `signoff sim` at the three locked corners, 30 mismatch samples for the comparator offset. The block testbenches run the schematics. `make blocks` ran on commit 7ad1e14, whose blocks are those of the CI run. Its gate drive testbench found no operating point at ss_cold in the threshold sweep that precedes its transient (design failures, section 8), and make stopped there, so the offset runs were started by hand with the same command on the same commit (`signoff sim benches/blocks/blocks.toml comparator_offset --corner tt,ss_cold,ff_hot --samples 30 --seed 1`). The gate drive figures at ss_cold come from the make blocks run of commit 36ea0df, on the same gate drive with the estimated wire loads. The table gives the figures at tt, ss_cold and ff_hot.
+Each block budget of the architecture is held by a row of benches/blocks/blocks.toml, which `make blocks` runs through `signoff sim` at the three locked corners, 30 mismatch samples for the comparator offset. The block testbenches run the schematics. `make blocks` ran on commit 7ad1e14, whose comparator and comparator testbenches are those of commit 9fd2eb1, and its comparator figures stand below. Its gate drive testbench found no operating point at ss_cold, and make stopped there, so the offset runs were started by hand with the same command on the same commit (`signoff sim benches/blocks/blocks.toml comparator_offset --corner tt,ss_cold,ff_hot --samples 30 --seed 1`). The gate drive testbench now sets rshunt (design failures, section 13), and with the 105 pF cells of commit 9fd2eb1 the gate drive and loop testbenches were run again by hand with the command of the make target (`signoff sim benches/blocks/blocks.toml gate_drive loop --corner tt,ss_cold,ff_hot`). The table gives the figures at tt, ss_cold and ff_hot.
 
 | Budget | Limit | tt | ss_cold | ff_hot | Met |
 |---|---|---|---|---|---|
@@ -108,28 +108,28 @@ Each block budget of the architecture is held by a row of benches/blocks/blocks.
 | comparator decision at 1 mV | ≤ 2 ns | 1.18 ns | 1.74 ns | 1.02 ns | yes |
 | comparator power at 100 MHz | ≤ 20 µW | 14.5 µW | 10.9 µW | 19.3 µW | yes |
 | comparator solver testbench, 200 cycles | runs through | 74 flips | 72 flips | 72 flips | yes |
-| gate drive, phase edge to switch on | ≤ 1.5 ns at ss_cold | 1.75 ns | 2.46 ns (36ea0df) | 1.53 ns | no |
-| gate drive, least dead time | ≥ 150 ps | 399 ps | 499 ps (36ea0df) | 327 ps | yes |
-| switching energy per cell and pulse | ≤ 7 pJ | 7.49 pJ | 7.42 pJ (36ea0df) | 8.93 pJ | no |
+| gate drive, phase edge to switch on | ≤ 1.5 ns at ss_cold | 1.75 ns | 2.30 ns | 1.53 ns | no |
+| gate drive, least dead time | ≥ 150 ps | 399 ps | 503 ps | 327 ps | yes |
+| switching energy per cell and pulse | ≤ 7 pJ | 7.48 pJ | 6.32 pJ | 8.91 pJ | no |
 | loop resistance (S1 + S2 or S4 + S3) | ≤ 55 Ω at ss_cold | 44.2 Ω | 52.8 Ω | 43.7 Ω | yes |
 
-The comparator offset and the drive delay miss their budgets after three attempts each, and the switching energy misses its budget too. The three stand on the pending list (design failures, sections 8 and 10). The third drive attempt reached 1.80 ns at ss_cold but raised the switching energy so far that the efficiency at ff_hot on the extracted core fell to 49.97%, and it was not kept. The switching energy of the block testbench leaves out the extracted wiring, which in the whole circuit brings a cell's pulse to about 12 pJ (section 4).
+The comparator offset and the drive delay miss their budgets after three attempts each, and the switching energy misses its budget at tt and ff_hot. The three stand on the pending list (design failures, sections 8 and 10). The third drive attempt reached 1.80 ns at ss_cold but raised the switching energy so far that the efficiency at ff_hot on the extracted core fell to 49.97%, and it was not kept. The switching energy of the block testbench leaves out the extracted wiring, which in the whole circuit brings a cell's pulse to about 12 pJ (section 4).
 
 ## 6. Drawn core
 
-power_core is drawn by layout/power_core.py, one KLayout script that places the kit's PCells and draws every wire as a rectangle, and `make layout` writes build/layout/power_core.gds. Cells A and B mirror each other about the core's vertical axis. Each cell's ten 7 pF units form a block of five by two with merged Metal5 bottom plates, and TopMetal2 straps join the top plates. The two cells are mirrored, not interleaved, so the flying capacitors are not common-centroid. Below each block, the switches of its cell sit in one row (S4, S2D, S2A, S3D, S3A and S1 from the axis outwards), with their sources dropped to four TopMetal2 rails (VIN, VSS, VDIG and VANA) that carry the port labels, and the three VIN decoupling units sit beside the switch rows. The gate drive lies in one row under the switches. The script reads the gate_drive subcircuit, places its transistors subcircuit by subcircuit, with the final drivers under the switches they drive, and runs each net on a Metal4 track of a channel above the row. Nets whose spans do not overlap share a track.
+power_core is drawn by layout/power_core.py, one KLayout script that places the kit's PCells and draws every wire as a rectangle, and `make layout` writes build/layout/power_core.gds. Cells A and B mirror each other about the core's vertical axis. Each cell's fifteen 7 pF units form a block of five by three with merged Metal5 bottom plates, and TopMetal2 straps join the top plates. The two cells are mirrored, not interleaved, so the flying capacitors are not common-centroid. Below each block, the switches of its cell sit in one row (S4, S2D, S2A, S3D, S3A and S1 from the axis outwards), with their sources dropped to four TopMetal2 rails (VIN, VSS, VDIG and VANA) that carry the port labels, and the three VIN decoupling units sit beside the switch rows. The gate drive lies in one row under the switches. The script reads the gate_drive subcircuit, places its transistors subcircuit by subcircuit, with the final drivers under the switches they drive, and runs each net on a Metal4 track of a channel above the row. Nets whose spans do not overlap share a track.
 
-signoff/power_core.toml holds the core to zero DRC errors in the kit's deck and an LVS match between Magic's extraction and the schematics, and has one row of its own, the charge of one cell's pulse into VDIG held at 1.0 V (benches/core_charge.sp). Magic writes each finger as a transistor, 558 in all, so layout/merge_fingers.py merges the fingers of each transistor before the whole-circuit testbenches simulate the extracted core (design failures, section 12). The planted layout fault cell_b_gates_unmirrored draws cell B's gate lines over cell A's and must fail LVS, which it did in the CI run. The figures below come from the CI run.
+signoff/power_core.toml holds the core to zero DRC errors in the kit's deck and an LVS match between Magic's extraction and the schematics, and has one row of its own, the charge of one cell's pulse into VDIG held at 1.0 V (benches/core_charge.sp). Magic writes each finger as a transistor, 558 in all, so layout/merge_fingers.py merges the fingers of each transistor before the whole-circuit testbenches simulate the extracted core (design failures, section 12). The planted layout fault cell_b_gates_unmirrored draws cell B's gate lines over cell A's and must fail LVS, which it did in the CI run. The operating point of the cell charge testbench converged only through ngspice's transient fallback, as signoff notes, and the figure is read after four cycles that bring each capacitor to its periodic swing. The figures below come from the CI run.
 
 | Figure | Value |
 |---|---|
-| size | 745.6 µm by 254.3 µm |
-| area | 189,631 µm² |
+| size | 745.6 µm by 324.3 µm |
+| area | 241,826 µm² |
 | DRC errors | 0 |
 | LVS | match |
-| extracted wiring capacitance | 5,627 fF |
+| extracted wiring capacitance | 6,078 fF |
 | transistors, extracted and merged | 558 fingers, 243 transistors |
-| cell charge at tt, ss_cold and ff_hot (row cell_charge, at least 15 pC) | 23.87, 14.85 and 32.78 pC |
+| cell charge at tt, ss_cold and ff_hot (row cell_charge, at least 15 pC) | 28.28, 16.85 and 38.96 pC |
 | planted layout fault | caught by LVS |
 
 ![power_core layout](doc/power_core.png)
@@ -179,7 +179,9 @@ The extracted core was measured on a 0.3 µs slice of the mean testbench at tt w
 | function, step up to 100 ps | 20,791 | 64 s |
 | function, step up to 50 ps | 24,182 | 73 s |
 
-The CI run of commit 46ae458 took 4551 s (75.9 minutes) on 8 cores, of which 3867 s were the testbenches of signoff/scsido.toml, 503 s its planted fault and about 3 minutes signoff/power_core.toml with its DRC, LVS and layout fault. The sweeps of section 9 ran alongside at nice 15. The whole-circuit runs took 478 core-minutes for 66.6 simulated µs, 7.2 core-minutes a simulated µs, against 6.0 for the schematic in the CI run of commit 36ea0df, and the longest, the mean testbench at ss_cold with VANA at 0.8 mA, sample 3, took 24.7 minutes. The run ended SIGNOFF FAIL for signoff/scsido.toml, because the efficiency and the arbiter duty at ss_cold, missed on the extracted core, were not yet on the pending list, and SIGNOFF OPEN for signoff/power_core.toml. Both rows are on the pending list now, with no change to any circuit or testbench.
+The CI run of commit 9fd2eb1 took 5163 s (86.1 minutes) on 8 cores, of which 4471 s were the testbenches of signoff/scsido.toml, 417 s its planted fault and about 4 minutes signoff/power_core.toml with its DRC, LVS, cell charge and layout fault. The mean testbench at ss_cold of make mismatch ran alongside at nice 15. The whole-circuit runs took 551 core-minutes for 66.6 simulated µs, 8.3 core-minutes a simulated µs, against 7.2 with 70 pF cells in the CI run of commit 46ae458 and 6.0 for the schematic in the CI run of commit 36ea0df. The longest, the mean testbench at ss_cold with VANA at 0.8 mA, sample 3, took 28.3 minutes. Why the same windows cost 15% more with the larger cells was not examined. Both configurations ended as expected: SIGNOFF PASS for signoff/power_core.toml and SIGNOFF OPEN for signoff/scsido.toml, whose open rows are those of the model, the logic bench and the flow.
+
+The planted circuit fault aimed at function_tt in that run, whose faulty run took 7 minutes after the testbenches. It now aims at idle_current, whose run took 3.7 minutes in the CI run, to keep the landing run within 90 minutes. With the patch applied, `signoff run signoff/scsido.toml --only faults` ran the idle testbench at tt, which drew 440.6 µA against at most 200 µA, with 25 pulses. That command also reruns the clean design's testbenches, and these were stopped before its verdict to leave the machine to make mismatch, so signoff's own verdict on the retargeted fault comes first from the landing run.
 
 ## 9. Sweeps outside CI
 
@@ -194,7 +196,7 @@ Three make targets run the sweeps that are too long for CI and keep their printo
 | VANA mean, ss_cold, 0.8 mA, 8 samples | 1.0022 V | 4.7 mV | 0.9960 to 1.0086 V | 0.9881 to 1.0163 V |
 | arbiter duty, ss_cold, 0.8 mA, 8 samples | 78.6% | 1.8 points | 75.5 to 81.0% | up to 84.0% |
 
-`make crossed` ran on commit 7ad1e14. Its block testbenches finished at all eight crossings, and its function runs, which got no processor time beside the CI run, were stopped by their time limit and rerun alone with `signoff sim benches/crossed.toml function --corner sf,fs,ss_hot,ff_cold,ff_hot_low,ss_cold_high,ss_cold_cap,ff_hot_cap` on the same commit. The function testbench met its row at every crossing, with a worst output error of 9.47 mV at ss_cold_high. The loop resistance reaches 71.4 Ω at ss_hot, the drive delay 2.65 ns at ss_hot and the switching energy 8.93 pJ at ff_hot_cap, and the loop testbench found no operating point at sf and fs. These cases are listed on the pending list under crossed_corners, and the design review's section 4 gives the worst figure of every testbench at the crossings.
+`make crossed` ran on commit 7ad1e14. Its block testbenches finished at all eight crossings, and its function runs, which got no processor time beside the CI run, were stopped by their time limit and rerun alone with `signoff sim benches/crossed.toml function --corner sf,fs,ss_hot,ff_cold,ff_hot_low,ss_cold_high,ss_cold_cap,ff_hot_cap` on the same commit. The function testbench met its row at every crossing, with a worst output error of 9.47 mV at ss_cold_high. The loop resistance reaches 71.4 Ω at ss_hot, the drive delay 2.65 ns at ss_hot and the switching energy 8.93 pJ at ff_hot_cap, and the loop testbench found no operating point at sf and fs. These cases are listed on the pending list under crossed_corners, and the design review's section 4 gives the worst figure of every testbench at the crossings. make crossed has not run again since the cells grew to 105 pF. With the circuits and loop testbench of commit 9fd2eb1, the loop testbench alone was run at sf and fs (`signoff sim benches/crossed.toml loop --corner sf` and `--corner fs`). It gave 65.1 Ω at sf and still found no operating point at fs, also with rshunt.
 
 ## 10. Use
 
