@@ -376,7 +376,7 @@ and plate wiring, and the smaller charge of a cell raises the duty. Both
 rows stand on the pending list. The gate drive runs as one row 746 µm
 long under the switches, so the tracks of its channel are long, and a
 more compact drive and S3's gate-low level (architecture, section 4)
-are the levers not yet tried.
+are the levers not yet tried. Section 13 gives the fix that was made.
 
 13. Efficiency below its limit on the extracted core
 ====================================================
@@ -392,16 +392,19 @@ energy grows as fast as their conductance.
 
 Each cell now has fifteen 7 pF units, 105 pF, drawn as a block of five
 by three. A first run with the five extra units and their bottom-plate
-capacitance added by hand to the extracted netlist gave 57.27% at ss_cold
-with 24.95 pC a pulse, and 58.70% at ff_hot (signoff sim of the
-efficiency testbench). The drawn bottom plate of a cell grew from 405 to
-582 fF to VSS. The larger pulse raises the VDIG peak after a no-load
-start at ff_hot to 1.025 V and the charge of one cell at ff_hot to
-38.96 pC. The core grew from 189,631 to 241,826 µm². S3's gate-low level
-was not tried. Its turn-off could no longer be read by an nmos from VSS,
-and with its gate low at one output, S3 conducts from that output into a
-top plate that sits at the other output when that one is lower by more
-than a threshold, as during start-up.
+capacitance added by hand to the extracted netlist gave 57.27% at
+ss_cold with 24.95 pC a pulse, and 58.70% at ff_hot (signoff sim of the
+efficiency testbench). Drawn, the bottom plate of a cell grew from 405
+to 582 fF to VSS, and the CI run of commit 9fd2eb1 gave 57.04% at
+ss_cold, 59.20% at tt and 58.60% at ff_hot, an arbiter duty of at most
+74.5% and a cell charge of 16.85 pC at ss_cold. The larger pulse raises
+the VDIG peak after a no-load start at ff_hot to 1.025 V, the charge of
+one cell at ff_hot to 38.96 pC, and the VDIG ripple at nominal load at
+tt from 67.6 to 84.8 mV. The core grew from 189,631 to 241,826 µm². S3's
+gate-low level was not tried. Its turn-off could no longer be read by an
+nmos from VSS, and with its gate low at one output, S3 conducts from
+that output into a top plate that sits at the other output when that one
+is lower by more than a threshold, as during start-up.
 
 With 105 pF, the operating point of benches/core_charge.sp failed at tt
 on the extracted core, while .ic held the plates. A .nodeset now seeds
