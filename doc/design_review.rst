@@ -180,12 +180,12 @@ not built yet is named as such, and the part stands on the pending list.
        ss_cold, and the arbiter duty reached 86.5% at 2.0 mA.
      - Major
      - A drive for each cell with its non-overlap gates in the VIN
-       domain. It takes 2.46 ns at ss_cold, still above the 1.5 ns
+       domain. It takes 2.30 ns at ss_cold, still above the 1.5 ns
        budget, which stays on the pending list. A third attempt reached
        1.80 ns at a cost in switching energy that the efficiency cannot
-       bear, and was not kept. The duty at ss_cold and 2.0 mA was within
-       80% on the schematic and is 84.5% in one sample on the extracted
-       core, on the pending list.
+       bear, and was not kept. The duty at ss_cold and 2.0 mA reached
+       84.5% in one sample on the extracted core with 70 pF cells, and
+       at most 74.5% with 105 pF.
      - make blocks (the gate-drive testbench at each corner) and the
        arbiter_duty row.
    * - R14
