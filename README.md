@@ -136,7 +136,7 @@ signoff/power_core.toml holds the core to zero DRC errors in the kit's deck and 
 
 ## 7. Arbiter testbench
 
-tests/arbiter/arbiter_bench.sv runs rtl/arbiter.sv against model/scsido_model.sv, a cycle-level load model with real-valued outputs. Each cell's pulse carries Q = C·(VIN − 2·VOUT)·tanh(t/2τ) and lands exponentially with the loop time constant, the loads draw their current at 1.0 V and act as resistors below it, and each comparator compares its output at the rising edge with VREF plus an offset. The corner data are those of the architecture's budget (15, 24 and 35 pC a cell at ss_cold, tt and ff_hot). Every cycle is checked against a second, separately written reading of the rules, and 14,110 cycles of random requests with EN dropped in mid-pulse are run as well. `make arbiter` runs it in Icarus and fails unless it ends with `bench_failures = 0`. In the CI run of commit 46ae458 it ended with `bench_failures = 0`, and a run of the same RTL during design passed 162 checks and listed 5 misses, which are kept as cases and do not count (design failures, section 11).
+tests/arbiter/arbiter_bench.sv runs rtl/arbiter.sv against model/scsido_model.sv, a cycle-level load model with real-valued outputs. Each cell's pulse carries Q = C·(VIN − 2·VOUT)·tanh(t/2τ) and lands exponentially with the loop time constant, the loads draw their current at 1.0 V and act as resistors below it, and each comparator compares its output at the rising edge with VREF plus an offset. The corner data are those of the architecture's budget (15, 24 and 35 pC a cell at ss_cold, tt and ff_hot). Every cycle is checked against a second, separately written reading of the rules, and 14,110 cycles of random requests with EN dropped in mid-pulse are run as well. `make arbiter` runs it in Icarus and fails unless it ends with `bench_failures = 0`. In the CI run of commit 9fd2eb1 it ended with `bench_failures = 0`, and a run of the same RTL during design passed 162 checks and listed 5 misses, which are kept as cases and do not count (design failures, section 11).
 
 The figures of the architecture's cycle-level calculation are repeated on the RTL below, with the expected figure first and the testbench's second.
 
@@ -187,14 +187,21 @@ The planted circuit fault aimed at function_tt in that run, whose faulty run too
 
 Three make targets run the sweeps that are too long for CI and keep their printouts in build/sweeps. `make blocks` runs the block testbenches (section 5). `make mismatch` runs 30 mismatch samples of the mean testbench at ff_hot with VANA at 0.2 mA and at ss_cold with VANA at 0.8 mA, and 10 samples of a no-load start at ff_hot. `make crossed` runs each block testbench and the function testbench at the crossings of the specification's ranges in benches/crossed.toml: sf and fs at tt conditions, ss at 85 °C, ff at −20 °C, ff at VIN 2.3 V, ss at VIN 2.5 V, and ss and ff with the flying capacitance crossed (cap wcs at ss, bcs at ff).
 
-`make mismatch` ran on commit 7ad1e14, whose circuits and testbenches are those of the CI run. The 30 samples at ff_hot with VANA at 0.2 mA gave the figures below. make was stopped during the 30 samples at ss_cold, before any of them had finished, to free the machine, so that half has no result. Eight samples with the same seed were then run by hand (`signoff sim signoff/scsido.toml mean --corner ss_cold --at iana=0.0008 --samples 8 --seed 102`) on the same commit. They gave a VANA mean of 1.0022 V on average, with a sigma of 4.7 mV and a range of 0.9960 to 1.0086 V, and an arbiter duty of 75.5 to 81.0%, which misses the project's 80% in one sample. None of the 8 runs stopped. The 10 samples of a no-load start at ff_hot were then run by hand with the command of the make target. They all settled within 0.450 to 0.451 µs, with a VDIG peak of 1.0128 V on average, a sigma of 15.2 mV and at most 1.0311 V. The peaks fall in two groups, six from 0.9999 to 1.0016 V and four from 1.0299 to 1.0311 V, so mean + 3σ (1.0585 V) describes no sample. The cause of the two groups was not examined.
+The three parts of `make mismatch` were run on commit 9fd2eb1, whose circuits and testbenches are those of the CI run, with the commands of the make target, started by hand in another order so that the half at ss_cold, which no earlier run had finished, came first. The 30 samples at ss_cold with VANA at 0.8 mA ran alongside the CI run and after it, and the 10 samples of a no-load start at ff_hot followed. The 30 samples at ff_hot with VANA at 0.2 mA ran on two cores beside them (`-j 2`) and were stopped after 16 of its 30 samples had finished, to end the sweeps in the time available, so that half is incomplete. No run stopped with a solver error. The table gives the figures.
 
-| Figure | Mean | Sigma | Range | Mean ± 3σ |
-|---|---|---|---|---|
-| VANA mean, ff_hot, 0.2 mA, 30 samples | 1.0037 V | 7.3 mV | 0.9916 to 1.0211 V | 0.9819 to 1.0256 V |
-| arbiter duty, ff_hot, 0.2 mA, 30 samples | 34.2% | 5.0 points | 27 to 42% | up to 49.2% |
-| VANA mean, ss_cold, 0.8 mA, 8 samples | 1.0022 V | 4.7 mV | 0.9960 to 1.0086 V | 0.9881 to 1.0163 V |
-| arbiter duty, ss_cold, 0.8 mA, 8 samples | 78.6% | 1.8 points | 75.5 to 81.0% | up to 84.0% |
+| Figure | Samples | Mean | Sigma | Range | Mean ± 3σ |
+|---|---|---|---|---|---|
+| VANA mean, ss_cold, 0.8 mA | 30 | 1.0050 V | 7.4 mV | 0.9909 to 1.0220 V | 0.9828 to 1.0272 V |
+| arbiter duty, ss_cold, 0.8 mA | 30 | 69.1% | 2.6 points | 65.0 to 74.5% | up to 77.0% |
+| VDIG mean, ss_cold, 0.8 mA | 30 | 1.0020 V | 6.4 mV | 0.9891 to 1.0112 V | 0.9828 to 1.0211 V |
+| VDIG peak, no-load start, ff_hot | 10 | 1.0234 V | 13.0 mV | 0.9883 to 1.0365 V | up to 1.0624 V |
+| settling after a no-load start, ff_hot | 10 | 0.368 µs | 0.3 ns | 0.368 to 0.369 µs | |
+| VANA mean, ff_hot, 0.2 mA | 16 of 30 | 1.0055 V | 8.5 mV | 0.9937 to 1.0230 V | 0.9801 to 1.0310 V |
+| arbiter duty, ff_hot, 0.2 mA | 16 of 30 | 35.4% | 1.0 points | 33.5 to 37.5% | up to 38.6% |
+
+Every sample meets the vana_mean row and the arbiter_duty row. At ss_cold the 3σ band of the VANA mean lies within 0.970 to 1.030 V and that of the duty below 80%. At ff_hot with VANA at 0.2 mA the 3σ band of the 16 samples reaches 1.0310 V, 1 mV above the row's 1.030 V, although every sample meets it, so the larger pulses of the 105 pF cells leave little yield margin there. The comparator offset (section 5, 6.96 mV at ff_hot) sets most of this spread. Nine of the ten no-load starts peak between 1.0219 and 1.0365 V and one at 0.9883 V, so mean + 3σ describes no sample, and every peak is within the plan's 1.045 V.
+
+`make mismatch` on commit 7ad1e14, with 70 pF cells, had given a VANA mean of 0.9916 to 1.0211 V (sigma 7.3 mV) in 30 samples at ff_hot with VANA at 0.2 mA, and a VDIG peak of at most 1.0311 V in 10 no-load starts at ff_hot.
 
 `make crossed` ran on commit 7ad1e14. Its block testbenches finished at all eight crossings, and its function runs, which got no processor time beside the CI run, were stopped by their time limit and rerun alone with `signoff sim benches/crossed.toml function --corner sf,fs,ss_hot,ff_cold,ff_hot_low,ss_cold_high,ss_cold_cap,ff_hot_cap` on the same commit. The function testbench met its row at every crossing, with a worst output error of 9.47 mV at ss_cold_high. The loop resistance reaches 71.4 Ω at ss_hot, the drive delay 2.65 ns at ss_hot and the switching energy 8.93 pJ at ff_hot_cap, and the loop testbench found no operating point at sf and fs. These cases are listed on the pending list under crossed_corners, and the design review's section 4 gives the worst figure of every testbench at the crossings. make crossed has not run again since the cells grew to 105 pF. With the circuits and loop testbench of commit 9fd2eb1, the loop testbench alone was run at sf and fs (`signoff sim benches/crossed.toml loop --corner sf` and `--corner fs`). It gave 65.1 Ω at sf and still found no operating point at fs, also with rshunt.
 
