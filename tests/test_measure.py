@@ -330,6 +330,15 @@ def test_efficiency_bench_counts_the_flying_capacitors():
     assert figures["cell_energy_pj"] == pytest.approx(10.0, rel=1e-3)
 
 
+def test_flying_units_match_the_power_stage():
+    with open(os.path.join(ROOT, "spice", "power_stage.spice")) as netlist:
+        units = [line.split() for line in netlist if line.startswith("XC")]
+    for cell in ("A", "B"):
+        nets = [f"TOP{cell}", f"BOT{cell}"]
+        count = sum(1 for unit in units if unit[1:3] == nets and unit[3] == "cap_cmim")
+        assert count == measure.FLYING_UNITS
+
+
 def test_efficiency_bench_needs_the_probe():
     waves = bench_waves(1.2e-6, flat(1.0), flat(1.0))
     with pytest.raises(MeasureError):
