@@ -180,12 +180,14 @@ not built yet is named as such, and the part stands on the pending list.
        ss_cold, and the arbiter duty reached 86.5% at 2.0 mA.
      - Major
      - A drive for each cell with its non-overlap gates in the VIN
-       domain. It takes 2.30 ns at ss_cold, still above the 1.5 ns
+       domain. It takes 2.30 ns at ss_cold (signoff sim of commit
+       9fd2eb1), still above the 1.5 ns
        budget, which stays on the pending list. A third attempt reached
        1.80 ns at a cost in switching energy that the efficiency cannot
        bear, and was not kept. The duty at ss_cold and 2.0 mA reached
-       84.5% in one sample on the extracted core with 70 pF cells, and
-       at most 74.5% with 105 pF.
+       84.5% in one sample on the extracted core with 70 pF cells (CI
+       run of commit 46ae458), and at most 74.5% with 105 pF (CI run of
+       commit 9fd2eb1).
      - make blocks (the gate-drive testbench at each corner) and the
        arbiter_duty row.
    * - R14
@@ -325,7 +327,8 @@ each testbench over the eight crossings.
      - ss_hot
    * - loop testbench
      - runs
-     - no operating point
+     - no operating point in make crossed of commit 7ad1e14, 42.7 Ω at
+       fs and 47.2 Ω at sf since its operating point is seeded
      - sf and fs
 
 The function testbench met its row at every crossing. Three cases fail
@@ -333,6 +336,8 @@ at a crossing and are listed on the pending list under crossed_corners,
 not mended. The loop resistance reaches 71.4 Ω at ss_hot, where the
 function testbench still regulates with VANA in gear 2 half the time.
 The drive delay reaches 2.65 ns at ss_hot, beyond its open budget. The
-loop testbench found no operating point at sf and fs. Its cause was not
-examined. The gate drive testbench fails in a similar way at ss_cold
-with some sizes (design failures, section 8).
+loop testbench found no operating point at sf and fs. With its
+detector and hold seeded and rshunt set, it gives 42.7 Ω at fs and
+47.2 Ω at sf (signoff sim of the loop testbench at sf and fs with the
+circuits of commit 9fd2eb1), and the gate drive testbench at ss_cold was
+mended the same way (design failures, section 13).

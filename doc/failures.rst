@@ -394,21 +394,33 @@ Each cell now has fifteen 7 pF units, 105 pF, drawn as a block of five
 by three. A first run with the five extra units and their bottom-plate
 capacitance added by hand to the extracted netlist gave 57.27% at
 ss_cold with 24.95 pC a pulse, and 58.70% at ff_hot (signoff sim of the
-efficiency testbench). Drawn, the bottom plate of a cell grew from 405
-to 582 fF to VSS, and the CI run of commit 9fd2eb1 gave 57.04% at
-ss_cold, 59.20% at tt and 58.60% at ff_hot, an arbiter duty of at most
-74.5% and a cell charge of 16.85 pC at ss_cold. The larger pulse raises
-the VDIG peak after a no-load start at ff_hot to 1.025 V, the charge of
-one cell at ff_hot to 38.96 pC, and the VDIG ripple at nominal load at
-tt from 67.6 to 84.8 mV. The core grew from 189,631 to 241,826 µm². S3's
-gate-low level was not tried. Its turn-off could no longer be read by an
-nmos from VSS, and with its gate low at one output, S3 conducts from
-that output into a top plate that sits at the other output when that one
-is lower by more than a threshold, as during start-up.
+efficiency testbench on commit b33ebc3 with the schematic and the
+extracted netlist edited by hand). Drawn, the bottom plate of a cell
+grew from 405 to 582 fF to VSS, and the CI run of commit 9fd2eb1 gave
+57.04% at ss_cold, 59.20% at tt and 58.60% at ff_hot, an arbiter duty of
+at most 74.5% and a cell charge of 16.85 pC at ss_cold. The larger pulse
+raises the VDIG peak after a no-load start at ff_hot to 1.025 V, the
+charge of one cell at ff_hot to 38.96 pC, and the VDIG ripple at nominal
+load at tt from 67.6 mV in the CI run of commit 46ae458 to 84.8 mV. The
+core grew from 189,631 to 241,826 µm² (layout/power_core.py at commit
+9fd2eb1). S3's gate-low level was not tried. Its turn-off could no
+longer be read by an nmos from VSS, and with its gate low at one output,
+S3 conducts from that output into a top plate that sits at the other
+output when that one is lower by more than a threshold, as during start-
+up.
 
 With 105 pF, the operating point of benches/core_charge.sp failed at tt
-on the extracted core, while .ic held the plates. A .nodeset now seeds
-the plates instead. The gate drive testbench had found no operating point
-at ss_cold since commit 7ad1e14, with or without a seed for the VDD12
-detector and hold nodes. It now sets rshunt=1e12, 1 TΩ from every node
-to ground, which gave 2.30 ns, 503 ps and 6.32 pJ at ss_cold.
+on the extracted core, while .ic held the plates (signoff run of
+signoff/power_core.toml on the tree of commit 9fd2eb1 before the
+.nodeset). A .nodeset now seeds the plates instead. The gate drive
+testbench had found no operating point at ss_cold since commit 7ad1e14,
+with or without a seed for the VDD12 detector and hold nodes. It now
+sets rshunt=1e12, 1 TΩ from every node to ground, which gave 2.30 ns,
+503 ps and 6.32 pJ at ss_cold (signoff sim of the gate drive testbench
+on commit 9fd2eb1). The loop testbench, which had found no operating
+point at sf and fs in make crossed of commit 7ad1e14, still found none
+at fs with 105 pF, and at sf it settled S3 at 49.9 Ω against 26.0 Ω.
+Seeded at the running levels of the VDD12 detector and the hold, and
+with rshunt=1e12, it gives 42.7 Ω at fs and 47.2 Ω at sf, and the same
+figures as before at tt, ss_cold and ff_hot (signoff sim with the
+circuits of commit 9fd2eb1).

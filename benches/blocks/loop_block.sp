@@ -60,6 +60,12 @@ XDEMUX TOPA BOTA TOPB BOTB VDIG VANA 0
 + v(G3DB)={series_a*vdd} v(G2AB)={(1-series_a)*vdd}
 + v(G3DA)=0 v(G2AA)=0 v(G2DB)=0 v(G3AB)=0
 
+* The detector and hold start at their running levels, and rshunt puts
+* 1 Tohm from every node to ground. Without them the operating point found
+* no solution at fs, and at sf it settled S3 at twice its resistance.
+.options rshunt=1e12
+.nodeset v(xdrive.det)=0 v(xdrive.vok)={vdd} v(xdrive.vlow)=0 v(xdrive.run)={vdd} v(xdrive.hold)=0
+
 .control
 set num_threads=1
 

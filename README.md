@@ -80,7 +80,7 @@ The whole-circuit testbenches simulate the comparators and kit buffers from thei
 | supply_loss_outputs (own) | ≤ 1.05 V | 0.9938 V | ff_hot | 56 mV | extracted core | CI run |
 | cell_charge (own, signoff/power_core.toml) | ≥ 15 pC | 16.85 pC (tt 28.28, ff_hot 38.96) | ss_cold | 1.85 pC | extracted core | CI run |
 
-With 70 pF a cell, the drawn core had missed the efficiency (54.31%), the arbiter duty (84.5%) and the cell charge (14.85 pC) at ss_cold in the CI run of commit 46ae458. Each cell now has 105 pF, which raises the charge of a pulse while its switching energy stays about the same, and all three rows are met (design failures, section 13). The larger pulses raise the VDIG ripple at nominal load from 67.6 to 84.8 mV at tt and the VDIG peak after a full-load start at tt from 1.046 to 1.055 V, which holds VDIG above its 5% band until 1.47 µs after EN. The architecture's lever of S3's gate-low level was not tried.
+With 70 pF a cell, the drawn core had missed the efficiency (54.31%), the arbiter duty (84.5%) and the cell charge (14.85 pC) at ss_cold in the CI run of commit 46ae458. Each cell now has 105 pF, which raises the charge of a pulse while its switching energy stays about the same, and all three rows are met (design failures, section 13). The larger pulses raise the VDIG ripple at nominal load at tt from 67.6 mV (CI run of commit 46ae458) to 84.8 mV and the VDIG peak after a full-load start at tt from 1.046 to 1.055 V (same two runs), which holds VDIG above its 5% band until 1.47 µs after EN. The architecture's lever of S3's gate-low level was not tried.
 
 The figures that the plan aims at are gathered below from the same CI run.
 
@@ -203,7 +203,7 @@ Every sample meets the vana_mean row and the arbiter_duty row. At ss_cold the 3�
 
 `make mismatch` on commit 7ad1e14, with 70 pF cells, had given a VANA mean of 0.9916 to 1.0211 V (sigma 7.3 mV) in 30 samples at ff_hot with VANA at 0.2 mA, and a VDIG peak of at most 1.0311 V in 10 no-load starts at ff_hot.
 
-`make crossed` ran on commit 7ad1e14. Its block testbenches finished at all eight crossings, and its function runs, which got no processor time beside the CI run, were stopped by their time limit and rerun alone with `signoff sim benches/crossed.toml function --corner sf,fs,ss_hot,ff_cold,ff_hot_low,ss_cold_high,ss_cold_cap,ff_hot_cap` on the same commit. The function testbench met its row at every crossing, with a worst output error of 9.47 mV at ss_cold_high. The loop resistance reaches 71.4 Ω at ss_hot, the drive delay 2.65 ns at ss_hot and the switching energy 8.93 pJ at ff_hot_cap, and the loop testbench found no operating point at sf and fs. These cases are listed on the pending list under crossed_corners, and the design review's section 4 gives the worst figure of every testbench at the crossings. make crossed has not run again since the cells grew to 105 pF. With the circuits and loop testbench of commit 9fd2eb1, the loop testbench alone was run at sf and fs (`signoff sim benches/crossed.toml loop --corner sf` and `--corner fs`). It gave 65.1 Ω at sf and still found no operating point at fs, also with rshunt.
+`make crossed` ran on commit 7ad1e14. Its block testbenches finished at all eight crossings, and its function runs, which got no processor time beside the CI run, were stopped by their time limit and rerun alone with `signoff sim benches/crossed.toml function --corner sf,fs,ss_hot,ff_cold,ff_hot_low,ss_cold_high,ss_cold_cap,ff_hot_cap` on the same commit. The function testbench met its row at every crossing, with a worst output error of 9.47 mV at ss_cold_high. The loop resistance reaches 71.4 Ω at ss_hot, the drive delay 2.65 ns at ss_hot and the switching energy 8.93 pJ at ff_hot_cap, and the loop testbench found no operating point at sf and fs. These cases are listed on the pending list under crossed_corners, and the design review's section 4 gives the worst figure of every testbench at the crossings. make crossed has not run again since the cells grew to 105 pF. With its detector and hold seeded and rshunt set, the loop testbench gives 42.7 Ω at fs and 47.2 Ω at sf (`signoff sim benches/crossed.toml loop --corner fs` and `--corner sf,ss_hot`, with the circuits of commit 9fd2eb1), and still 71.4 Ω at ss_hot.
 
 ## 10. Use
 
