@@ -179,7 +179,7 @@ The extracted core was measured on a 0.3 µs slice of the mean testbench at tt w
 | function, step up to 100 ps | 20,791 | 64 s |
 | function, step up to 50 ps | 24,182 | 73 s |
 
-The CI run of commit 9fd2eb1 took 5163 s (86.1 minutes) on 8 cores, of which 4471 s were the testbenches of signoff/scsido.toml, 417 s its planted fault and about 4 minutes signoff/power_core.toml with its DRC, LVS, cell charge and layout fault. The mean testbench at ss_cold of make mismatch ran alongside at nice 15. The whole-circuit runs took 551 core-minutes for 66.6 simulated µs, 8.3 core-minutes a simulated µs, against 7.2 with 70 pF cells in the CI run of commit 46ae458 and 6.0 for the schematic in the CI run of commit 36ea0df. The longest, the mean testbench at ss_cold with VANA at 0.8 mA, sample 3, took 28.3 minutes. Why the same windows cost 15% more with the larger cells was not examined. Both configurations ended as expected: SIGNOFF PASS for signoff/power_core.toml and SIGNOFF OPEN for signoff/scsido.toml, whose open rows are those of the model, the logic bench and the flow.
+The CI run of commit 9fd2eb1 took 5163 s (86.1 minutes) on 8 cores, of which 4471 s were the testbenches of signoff/scsido.toml, 417 s its planted fault and about 4 minutes signoff/power_core.toml with its DRC, LVS, cell charge and layout fault. Parts of make mismatch and the gate drive and loop testbenches ran alongside at nice 15. The whole-circuit runs took 551 core-minutes for 66.6 simulated µs, 8.3 core-minutes a simulated µs, against 7.2 with 70 pF cells in the CI run of commit 46ae458 and 6.0 for the schematic in the CI run of commit 36ea0df. The longest, the mean testbench at ss_cold with VANA at 0.8 mA, sample 3, took 28.3 minutes. Why the same windows cost 15% more with the larger cells was not examined. Both configurations ended as expected: SIGNOFF PASS for signoff/power_core.toml and SIGNOFF OPEN for signoff/scsido.toml, whose open rows are those of the model, the logic bench and the flow.
 
 The planted circuit fault aims at function_tt, whose faulty run took 7 minutes after the testbenches. Aiming it at idle_current instead, a 3.7-minute run, would shorten CI by about 3.5 minutes. With the patch applied, the idle testbench at tt drew 440.6 µA against at most 200 µA, with 25 pulses (`signoff run signoff/scsido.toml --only faults` on a tree with that change, stopped before its verdict because it also reruns the clean design). The change was not kept, because no complete CI run has checked it.
 
