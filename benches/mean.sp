@@ -43,12 +43,12 @@ XLOADANA  vana   0 setana load_model
 
 .control
 set xtrtol=2
-save v(vdig) v(vana) v(vdd12) v(xdut.ga) v(xdut.gb) v(xdut.sel)
+save v(vdig) v(vana) v(vdd12) v(xdut.ga) v(xdut.gb) v(xdut.sel) v(xdut.reqdi) v(xdut.reqai)
 run
-linearize v(vdig) v(vana) v(vdd12) v(xdut.ga) v(xdut.gb) v(xdut.sel)
+linearize v(vdig) v(vana) v(vdd12) v(xdut.ga) v(xdut.gb) v(xdut.sel) v(xdut.reqdi) v(xdut.reqai)
 set wr_singlescale
 set wr_vecnames
-wrdata mean.dat v(vdig) v(vana) v(vdd12) v(xdut.ga) v(xdut.gb) v(xdut.sel)
+wrdata mean.dat v(vdig) v(vana) v(vdd12) v(xdut.ga) v(xdut.gb) v(xdut.sel) v(xdut.reqdi) v(xdut.reqai)
 .endc
 
 .end

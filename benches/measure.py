@@ -169,6 +169,27 @@ def pulse_counts(cycle_grants):
     return counts
 
 
+# The arbiter registers the requests on the falling edge before the cycle
+# that carries their grant, so each request is read just before that edge.
+REQUEST_OFFSET_S = -5.5e-9
+
+
+def blocked_cycles(time, request_dig, request_ana, threshold, cycle_grants, start,
+                   period=PERIOD_S):
+    """For each output, the cycles whose grant was decided on a request from
+    it and went elsewhere or nowhere."""
+    moments = start + np.arange(len(cycle_grants)) * period + REQUEST_OFFSET_S
+    if not cycle_grants or moments[0] < time[0] or moments[-1] > time[-1]:
+        raise MeasureError("request window lies outside the run")
+    blocked = {}
+    for output, request in (("dig", request_dig), ("ana", request_ana)):
+        asked = np.interp(moments, time, request) > threshold
+        blocked[f"{output}_blocked"] = sum(
+            1 for wanted, (_, served) in zip(asked, cycle_grants)
+            if wanted and served != output)
+    return blocked
+
+
 def pulse_summary(counts):
     """Printed pulse figures: duty, gear-2 share and back-to-back count of
     each output."""
@@ -270,11 +291,17 @@ def bench_function(waves):
 def bench_mean(waves):
     time = column(waves, "time")
     start, stop = SETTLE_S, SETTLE_S + 2e-6
+    threshold = 0.5 * float(column(waves, "v(vdd12)").max())
+    cycle_grants = grants(time, column(waves, "v(xdut.ga)"), column(waves, "v(xdut.gb)"),
+                          column(waves, "v(xdut.sel)"), threshold, start, stop)
     figures = {
         "vana_mean_v": mean(time, column(waves, "v(vana)"), start, stop),
         "vdig_mean_v": mean(time, column(waves, "v(vdig)"), start, stop),
     }
-    figures.update(pulse_summary(pulse_figures(waves, start, stop)))
+    figures.update(pulse_summary(pulse_counts(cycle_grants)))
+    figures.update(blocked_cycles(time, column(waves, "v(xdut.reqdi)"),
+                                  column(waves, "v(xdut.reqai)"), threshold,
+                                  cycle_grants, start))
     return figures
 
 

@@ -207,6 +207,42 @@ def test_pulse_summary_keeps_the_outputs_apart(first, second):
     assert summary[f"{named[second]}_gear2_pct"] == pytest.approx(0.0)
 
 
+def request_waves(cycle_requests, start, period=10e-9, high=1.2):
+    """Request levels of each cycle ("d", "a", "da" or ""), held by the
+    comparators' latches from 1.5 ns after the rising edge before the
+    falling edge that registers them."""
+    time = timeline(start + (len(cycle_requests) + 1) * period)
+    levels = {"d": np.zeros_like(time), "a": np.zeros_like(time)}
+    for cycle, wanted in enumerate(cycle_requests):
+        edge = start + (cycle - 1) * period + 1.5e-9
+        span = (time >= edge) & (time < edge + period)
+        for output in wanted:
+            levels[output][span] = high
+    return time, levels["d"], levels["a"]
+
+
+@pytest.mark.parametrize("first, second", [("d", "a"), ("a", "d")])
+def test_blocked_cycles_count_each_output(first, second):
+    named = {"d": "dig", "a": "ana"}
+    requests = [first, first + second, second, "", first, first + second]
+    cycle_grants = [(1, named[first]), (1, named[second]), (0, None), (0, None),
+                    (2, named[second]), (1, named[second])]
+    time, request_dig, request_ana = request_waves(requests, 20e-9)
+    blocked = measure.blocked_cycles(time, request_dig, request_ana, 0.6,
+                                     cycle_grants, 20e-9)
+    assert blocked[f"{named[first]}_blocked"] == 3
+    assert blocked[f"{named[second]}_blocked"] == 1
+
+
+def test_blocked_cycles_need_their_requests():
+    time, request_dig, request_ana = request_waves(["d", "d"], 0.0)
+    with pytest.raises(MeasureError):
+        measure.blocked_cycles(time, request_dig, request_ana, 0.6,
+                               [(1, "dig"), (1, "dig")], 0.0)
+    with pytest.raises(MeasureError):
+        measure.blocked_cycles(time, request_dig, request_ana, 0.6, [], 20e-9)
+
+
 def test_grants_need_a_window():
     time, go_a, go_b, select = logic_waves(["a1"])
     with pytest.raises(MeasureError):
