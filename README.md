@@ -53,32 +53,34 @@ The power switches are held open by the VIN domain itself. A detector of sg13_hv
 
 ## 4. Results
 
-The whole-circuit testbenches simulate the comparators and kit buffers from their schematics and power_core as extracted from its drawn layout (capacitance only, fingers merged, section 6). The figures come from one complete `.ci/run` of commit 9fd2eb1 on a clean clone with an empty HOME ("the CI run"), read from its testbench outputs. signoff's own table labels every figure of signoff/scsido.toml "on the schematic", although the netlist of every run begins "power_core, extracted by the project". Why signoff labels the project's merged extraction that way was not resolved. A worst figure is the worst over the runs of its row, and the margin is its distance to the nearer limit.
+The whole-circuit testbenches simulate the comparators and kit buffers from their schematics and power_core as extracted from its drawn layout (capacitance only, fingers merged, section 6). The rows run at the four locked corners: tt, ss_cold, ss_hot (ss, VIN 2.3 V, 85 °C, 0.9× capacitance, VDD12 1.08 V) and ff_hot. The figures come from one complete `.ci/run` of commit 558f8b4 on a clean clone with an empty HOME ("the CI run"), read from its testbench outputs. At tt, ss_cold and ff_hot every figure equals that of the CI run of commit 9fd2eb1, whose circuits are the same. signoff's own table labels every figure of signoff/scsido.toml "on the schematic", although the netlist of every run begins "power_core, extracted by the project". Why signoff labels the project's merged extraction that way was not resolved. A worst figure is the worst over the runs of its row, and the margin is its distance to the nearer limit.
 
 | Row | Limit | Worst figure | Corner | Margin | From | Run |
 |---|---|---|---|---|---|---|
 | function_tt | ≤ 30 mV | 3.14 mV (VDIG 1.0002 V, VANA 1.0031 V) | tt | 26.9 mV | extracted core | CI run |
 | function | ≤ 30 mV | 5.57 mV (tt 3.14, ss_cold 3.64) | ff_hot | 24.4 mV | extracted core | CI run |
-| vana_step | ≤ 20 mV | 0.80 mV (tt 0, ff_hot 0.38) | ss_cold | 19.2 mV | extracted core | CI run |
-| vana_step_stretch | ≤ 10 mV (stretch) | 0.80 mV | ss_cold | 9.2 mV | extracted core | CI run |
-| vana_mean | 0.970 to 1.030 V | 1.0237 V, lowest 1.0002 V | ff_hot, 0.2 mA, sample 3 | 6.3 mV | extracted core | CI run, 18 of 18 runs |
-| vana_ripple | ≤ 60 mV | 17.4 mV (tt 14.9, ss_cold 9.8) | ff_hot | 42.6 mV | extracted core | CI run |
-| vin_rejection | ≤ 5 mV | 1.66 mV (tt 1.52, ff_hot 1.03) | ss_cold | 3.3 mV | extracted core | CI run |
-| efficiency | ≥ 55% | 57.04% (tt 59.20, ff_hot 58.60) | ss_cold, VIN 2.4 V | 2.04 points | extracted core | CI run |
+| vana_step | ≤ 20 mV | 16.86 mV (tt 0, ss_cold 0.80, ff_hot 0.38) | ss_hot | 3.1 mV | extracted core | CI run |
+| vana_step_stretch | ≤ 10 mV (stretch) | 16.86 mV | ss_hot | missed by 6.9 mV | extracted core | CI run |
+| vana_mean | 0.970 to 1.030 V | 1.0237 V, lowest 1.0002 V | ss_hot and ff_hot, 0.2 mA, sample 3 | 6.3 mV | extracted core | CI run, 24 of 24 runs |
+| vana_ripple | ≤ 60 mV | 25.5 mV (tt 14.9, ss_cold 9.8, ff_hot 17.4) | ss_hot | 34.5 mV | extracted core | CI run |
+| vin_rejection | ≤ 5 mV | 2.01 mV (tt 1.52, ss_cold 1.66, ff_hot 1.03) | ss_hot | 3.0 mV | extracted core | CI run |
+| efficiency | ≥ 55% | 54.13% (tt 59.20, ss_cold 57.04, ff_hot 58.60) | ss_hot, VIN 2.4 V | missed by 0.87 points, pending | extracted core | CI run |
 | efficiency_stretch | ≥ 70% (stretch) | 59.20% | tt, VIN 2.4 V | missed by 10.8 points | extracted core | CI run |
-| startup | ≤ 3 µs | 1.471 µs (ss_cold 0.690, ff_hot 0.430) | tt | 1.53 µs | extracted core | CI run |
+| startup | ≤ 3 µs | 1.471 µs (ss_cold 0.690, ss_hot 0.783, ff_hot 0.430) | tt | 1.53 µs | extracted core | CI run |
 | idle_current | ≤ 200 µA | 36.7 µA (VIN 2.4 µA, VDD12 34.3 µA) | tt | 163 µA | extracted core | CI run |
 | model_agreement | ≤ 3 pp | not measured | | | | the model is not built |
 | logic_bench, logic_reset | 0 | not measured | | | | not built |
 | flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns | not measured | | | | not built |
-| arbiter_duty (own) | ≤ 80% | 74.5% (samples 1 and 2 at 69.0 and 66.0%) | ss_cold, 0.8 mA, sample 3 | 5.5 points | extracted core | CI run |
+| arbiter_duty (own) | ≤ 80% | 90.0% (samples 1 and 2 at 82.0 and 78.0%, ss_cold at most 74.5%) | ss_hot, 0.8 mA, sample 3 | missed by 10 points, pending | extracted core | CI run |
 | startup_noload (own) | ≤ 3 µs | 0.368 µs, VDIG peak 1.025 V | ff_hot | 2.63 µs | extracted core | CI run |
-| startup_hold_current (own) | ≤ 50 µA | 0.316 µA (tt 0.269, ss_cold 0.235) | ff_hot | 49.7 µA | extracted core | CI run |
-| startup_enable_current (own) | ≤ 50 µA | 2.45 µA (tt 2.38, ss_cold 2.25) | ff_hot | 47.6 µA | extracted core | CI run |
+| startup_hold_current (own) | ≤ 50 µA | 0.316 µA (tt 0.269, ss_cold 0.235, ss_hot 0.304) | ff_hot | 49.7 µA | extracted core | CI run |
+| startup_enable_current (own) | ≤ 50 µA | 2.45 µA (tt 2.38, ss_cold 2.25, ss_hot 1.64) | ff_hot | 47.6 µA | extracted core | CI run |
 | startup_hold_outputs (own) | ≤ 0.1 V | 62 µV | ss_cold | 0.1 V | extracted core | CI run |
 | supply_loss_current (own) | ≤ 50 µA | 0.036 µA | tt | 50 µA | extracted core | CI run |
 | supply_loss_outputs (own) | ≤ 1.05 V | 0.9938 V | ff_hot | 56 mV | extracted core | CI run |
-| cell_charge (own, signoff/power_core.toml) | ≥ 15 pC | 16.85 pC (tt 28.28, ff_hot 38.96) | ss_cold | 1.85 pC | extracted core | CI run |
+| cell_charge (own, signoff/power_core.toml) | ≥ 15 pC | 12.92 pC (tt 28.28, ss_cold 16.85, ff_hot 38.96) | ss_hot | missed by 2.08 pC, pending | extracted core | CI run |
+
+Three rows miss at ss_hot and stand on the pending list with their figures: the efficiency, the arbiter duty and the cell charge. The switches' resistance rises with temperature, so at ss_hot the loop reaches 71.4 Ω and the drive delay 2.65 ns (make crossed of commit 7ad1e14), and a cell pulse carries 20.1 pC at 1.5 mA against 24.8 pC at ss_cold for about the same 11.9 pJ of switching energy. At ss_hot the VDIG step also reaches VANA. VDIG falls to 0.932 V, VANA rises to two-cell pulses in 27% of its post-step pulses, and its excursion of 16.86 mV meets the 20 mV row but not the 10 mV stretch row.
 
 With 70 pF a cell, the drawn core had missed the efficiency (54.31%), the arbiter duty (84.5%) and the cell charge (14.85 pC) at ss_cold in the CI run of commit 46ae458. Each cell now has 105 pF, which raises the charge of a pulse while its switching energy stays about the same, and all three rows are met (design failures, section 13). The larger pulses raise the VDIG ripple at nominal load at tt from 67.6 mV (CI run of commit 46ae458) to 84.8 mV and the VDIG peak after a full-load start at tt from 1.046 to 1.055 V (same two runs), which holds VDIG above its 5% band until 1.47 µs after EN. The architecture's lever of S3's gate-low level was not tried.
 
@@ -86,21 +88,21 @@ The figures that the plan aims at are gathered below from the same CI run.
 
 | Figure | Aim | Worst | Corner |
 |---|---|---|---|
-| VANA mean | 1.000 ± 0.020 V | 1.0237 V, missed by 3.7 mV | ff_hot, 0.2 mA, sample 3 |
-| efficiency | ≥ 58% on the extracted core | 57.04%, missed by 0.96 points | ss_cold |
-| VANA ripple | ≤ 45 mV | 17.4 mV | ff_hot |
-| VANA excursion under the VDIG step | ≤ 10 mV | 0.80 mV | ss_cold |
-| arbiter duty at 2.0 mA | ≤ 80% | 74.5% | ss_cold, sample 3 |
+| VANA mean | 1.000 ± 0.020 V | 1.0237 V, missed by 3.7 mV | ss_hot and ff_hot, 0.2 mA, sample 3 |
+| efficiency | ≥ 58% on the extracted core | 54.13%, missed by 3.87 points (ss_cold 57.04%) | ss_hot |
+| VANA ripple | ≤ 45 mV | 25.5 mV | ss_hot |
+| VANA excursion under the VDIG step | ≤ 10 mV | 16.86 mV, missed by 6.86 mV (ss_cold 0.80 mV) | ss_hot |
+| arbiter duty at 2.0 mA | ≤ 80% | 90.0%, missed by 10 points (ss_cold 74.5%) | ss_hot, sample 3 |
 | VDIG peak after a no-load start | ≤ 1.045 V | 1.025 V | ff_hot |
-| VDIG peak after a full-load start | recorded | 1.0554 V (ss_cold 1.0313, ff_hot 1.0172) | tt |
-| VDIG ripple at nominal load | recorded | 84.8 mV (ss_cold 80.8, ff_hot 45.8) | tt |
-| VDIG low after the 0.2 to 1.2 mA step | recorded | 0.968 V (ss_cold 0.969, ff_hot 0.973) | tt |
-| charge of one cell at 1.5 mA | recorded | 24.8 pC (tt 28.3, ff_hot 29.4) | ss_cold |
-| switching energy of one cell's pulse | recorded | 12.7 pJ (tt 11.9, ff_hot 12.1) | ss_cold |
+| VDIG peak after a full-load start | recorded | 1.0554 V (ss_cold 1.0313, ss_hot 1.0286, ff_hot 1.0172) | tt |
+| VDIG ripple at nominal load | recorded | 84.8 mV (ss_cold 80.8, ss_hot 63.4, ff_hot 45.8) | tt |
+| VDIG low after the 0.2 to 1.2 mA step | recorded | 0.932 V (tt 0.968, ss_cold 0.969, ff_hot 0.973) | ss_hot |
+| charge of one cell at 1.5 mA | recorded | 20.1 pC (tt 28.3, ss_cold 24.8, ff_hot 29.4) | ss_hot |
+| switching energy of one cell's pulse | recorded | 12.7 pJ (tt 11.9, ss_hot 11.9, ff_hot 12.1) | ss_cold |
 
 ## 5. Blocks
 
-Each block budget of the architecture is held by a row of benches/blocks/blocks.toml, which `make blocks` runs through `signoff sim` at the three locked corners, 30 mismatch samples for the comparator offset. The block testbenches run the schematics. `make blocks` ran on commit 7ad1e14, whose comparator and comparator testbenches are those of commit 9fd2eb1, and its comparator figures stand below. Its gate drive testbench found no operating point at ss_cold, and make stopped there, so the offset runs were started by hand with the same command on the same commit (`signoff sim benches/blocks/blocks.toml comparator_offset --corner tt,ss_cold,ff_hot --samples 30 --seed 1`). The gate drive testbench now sets rshunt (design failures, section 13), and with the 105 pF cells of commit 9fd2eb1 the gate drive and loop testbenches were run again by hand with the command of the make target (`signoff sim benches/blocks/blocks.toml gate_drive loop --corner tt,ss_cold,ff_hot`). The table gives the figures at tt, ss_cold and ff_hot.
+Each block budget of the architecture is held by a row of benches/blocks/blocks.toml, which `make blocks` runs through `signoff sim` at tt, ss_cold and ff_hot, 30 mismatch samples for the comparator offset. The block testbenches run the schematics. `make blocks` ran on commit 7ad1e14, whose comparator and comparator testbenches are those of commit 9fd2eb1, and its comparator figures stand below. Its gate drive testbench found no operating point at ss_cold, and make stopped there, so the offset runs were started by hand with the same command on the same commit (`signoff sim benches/blocks/blocks.toml comparator_offset --corner tt,ss_cold,ff_hot --samples 30 --seed 1`). The gate drive testbench now sets rshunt (design failures, section 13), and with the 105 pF cells of commit 9fd2eb1 the gate drive and loop testbenches were run again by hand with the command of the make target (`signoff sim benches/blocks/blocks.toml gate_drive loop --corner tt,ss_cold,ff_hot`). The table gives the figures at tt, ss_cold and ff_hot.
 
 | Budget | Limit | tt | ss_cold | ff_hot | Met |
 |---|---|---|---|---|---|
@@ -129,7 +131,7 @@ signoff/power_core.toml holds the core to zero DRC errors in the kit's deck and 
 | LVS | match |
 | extracted wiring capacitance | 6,078 fF |
 | transistors, extracted and merged | 558 fingers, 243 transistors |
-| cell charge at tt, ss_cold and ff_hot (row cell_charge, at least 15 pC) | 28.28, 16.85 and 38.96 pC |
+| cell charge at tt, ss_cold, ss_hot and ff_hot (row cell_charge, at least 15 pC) | 28.28, 16.85, 12.92 (missed) and 38.96 pC |
 | planted layout fault | caught by LVS |
 
 ![power_core layout](doc/power_core.png)
@@ -179,7 +181,7 @@ The extracted core was measured on a 0.3 µs slice of the mean testbench at tt w
 | function, step up to 100 ps | 20,791 | 64 s |
 | function, step up to 50 ps | 24,182 | 73 s |
 
-The CI run of commit 9fd2eb1 took 5163 s (86.1 minutes) on 8 cores, of which 4471 s were the testbenches of signoff/scsido.toml, 417 s its planted fault and about 4 minutes signoff/power_core.toml with its DRC, LVS, cell charge and layout fault. Parts of make mismatch and the gate drive and loop testbenches ran alongside at nice 15. The whole-circuit runs took 551 core-minutes for 66.6 simulated µs, 8.3 core-minutes a simulated µs, against 7.2 with 70 pF cells in the CI run of commit 46ae458 and 6.0 for the schematic in the CI run of commit 36ea0df. The longest, the mean testbench at ss_cold with VANA at 0.8 mA, sample 3, took 28.3 minutes. Why the same windows cost 15% more with the larger cells was not examined. Both configurations ended as expected: SIGNOFF PASS for signoff/power_core.toml and SIGNOFF OPEN for signoff/scsido.toml, whose open rows are those of the model, the logic bench and the flow.
+The CI run of commit 558f8b4, with the four locked corners, took 3102 s (51.7 minutes) on 8 cores, of which 2738 s were the testbenches of signoff/scsido.toml, 243 s its planted fault and about 1.5 minutes signoff/power_core.toml with its DRC, LVS, cell charge and layout fault. No simulation ran beside it, but short Icarus, Yosys and OpenSTA runs of the arbiter did. Its whole-circuit runs took 337 core-minutes for 87.9 simulated µs, 3.8 core-minutes a simulated µs, read from the times of each run's files. The mean testbench took 198 of them, the supply testbench 37, the startup testbench 33, the step testbench 23, the function testbench 21, the efficiency testbench 19 and the hold and idle testbenches 7. The longest run, the supply testbench at ss_cold, took 14.0 minutes. The CI run of commit 9fd2eb1, with three corners and sweeps alongside it at nice 15, had taken 5163 s and 8.3 core-minutes a simulated µs, so most of that figure came from the sweeps. Both configurations ended SIGNOFF OPEN, with the rows of the model, the logic bench and the flow, and the efficiency, arbiter duty and cell charge at ss_hot, on the pending list.
 
 The planted circuit fault aims at function_tt, whose faulty run took 7 minutes after the testbenches. Aiming it at idle_current instead, a 3.7-minute run, would shorten CI by about 3.5 minutes. With the patch applied, the idle testbench at tt drew 440.6 µA against at most 200 µA, with 25 pulses (`signoff run signoff/scsido.toml --only faults` on a tree with that change, stopped before its verdict because it also reruns the clean design). The change was not kept, because no complete CI run has checked it.
 
