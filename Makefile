@@ -10,12 +10,13 @@ COSIM   := build/cosim/arbiter_cosim.so
 GDS     := build/layout/power_core.gds
 MERGED  := build/merged/power_core.spice
 VENV    := build/venv
+POWER   := build/power/power.txt
 
 # The testbench post-processing runs as python3 from PATH, so the venv goes
 # first on PATH for signoff too.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all cosim layout sim test unit arbiter signoff blocks mismatch crossed clean
+.PHONY: all cosim layout sim test unit arbiter signoff power blocks mismatch crossed clean
 
 all: cosim layout
 
@@ -62,7 +63,7 @@ doc/power_core.png: $(GDS) layout/plot.py
 	$(KLAYOUT) -r layout/plot.py
 
 # ---------------------------------------------------------------- main job
-sim: $(COSIM) $(MERGED) $(VENV)/ready
+sim: $(COSIM) $(MERGED) $(POWER) $(VENV)/ready
 	signoff sim signoff/scsido.toml function --corner tt
 
 # ---------------------------------------------------------------- tests
@@ -81,10 +82,24 @@ arbiter: rtl/arbiter.sv model/scsido_model.sv tests/arbiter/arbiter_bench.sv
 	vvp -n -l $(ARBITER)/arbiter_bench.log $(ARBITER)/arbiter_bench.vvp > /dev/null
 	tail -n 1 $(ARBITER)/arbiter_bench.log | grep -qx 'bench_failures = 0'
 
-signoff: $(COSIM) $(MERGED) $(VENV)/ready
+signoff: $(COSIM) $(MERGED) $(POWER) $(VENV)/ready
 	@set -e; for config in $(CONFIGS); do \
 	    signoff run $$config; \
 	done
+
+# ---------------------------------------------------------------- arbiter power
+# d_cosim draws no current, so the arbiter's power comes from its mapped
+# netlist, the kit's Liberty and the requests of a mean testbench run. The
+# efficiency and idle testbenches add it to their own figures.
+REQUESTS := tests/cases/mean_requests_tt.txt
+
+power: $(POWER)
+
+$(POWER): rtl/arbiter.sv $(wildcard flow/arbiter_*) $(REQUESTS) $(VENV)/ready
+	mkdir -p $(dir $@)
+	python3 flow/arbiter_power.py --requests $(REQUESTS) --out $(dir $@) > $@.part
+	mv $@.part $@
+	cat $@
 
 # ---------------------------------------------------------------- sweeps
 # Longer than CI. Each keeps its printout in build/sweeps for the README.
@@ -99,7 +114,7 @@ blocks: $(VENV)/ready
 	signoff sim $(BLOCKS) comparator_offset --corner $(CORNERS) -j 8 \
 	    --samples 30 --seed 1 --out $(SWEEPS)/offset | tee $(SWEEPS)/offset.txt
 
-mismatch: $(COSIM) $(MERGED) $(VENV)/ready
+mismatch: $(COSIM) $(MERGED) $(POWER) $(VENV)/ready
 	mkdir -p $(SWEEPS)
 	signoff sim signoff/scsido.toml mean --corner ff_hot --at iana=0.0002 -j 8 \
 	    --samples 30 --seed 101 --out $(SWEEPS)/mean_ff_hot | tee $(SWEEPS)/mean_ff_hot.txt
@@ -110,7 +125,7 @@ mismatch: $(COSIM) $(MERGED) $(VENV)/ready
 
 CROSSED := sf,fs,ss_hot,ff_cold,ff_hot_low,ss_cold_high,ss_cold_cap,ff_hot_cap
 
-crossed: $(COSIM) $(MERGED) $(VENV)/ready
+crossed: $(COSIM) $(MERGED) $(POWER) $(VENV)/ready
 	mkdir -p $(SWEEPS)
 	signoff sim benches/crossed.toml comparator gate_drive loop function \
 	    --corner $(CROSSED) -j 8 --out $(SWEEPS)/crossed | tee $(SWEEPS)/crossed.txt

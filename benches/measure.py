@@ -147,7 +147,7 @@ def grants(time, go_a, go_b, select_dig, threshold, start, stop, period=PERIOD_S
 
 def pulse_counts(cycle_grants):
     """Pulses, cell pulses, and for each output its pulses, its two-cell
-    pulses (gear 2) and the pulses that followed one to the same output."""
+    pulses (level 3) and the pulses that followed one to the same output."""
     counts = {"pulses": 0, "cell_pulses": 0}
     for output in ("dig", "ana"):
         counts.update({f"{output}_pulses": 0, f"{output}_two_cell": 0,
@@ -174,30 +174,39 @@ def pulse_counts(cycle_grants):
 REQUEST_OFFSET_S = -5.5e-9
 
 
+def requests(time, request_dig, request_ana, threshold, start, cycles, period=PERIOD_S):
+    """The requests (dig, ana) on which the grant of each cycle was decided."""
+    moments = start + np.arange(cycles) * period + REQUEST_OFFSET_S
+    if cycles < 1 or moments[0] < time[0] or moments[-1] > time[-1]:
+        raise MeasureError("request window lies outside the run")
+    asked = [np.interp(moments, time, request) > threshold
+             for request in (request_dig, request_ana)]
+    return [(bool(dig), bool(ana)) for dig, ana in zip(*asked)]
+
+
 def blocked_cycles(time, request_dig, request_ana, threshold, cycle_grants, start,
                    period=PERIOD_S):
     """For each output, the cycles whose grant was decided on a request from
     it and went elsewhere or nowhere."""
-    moments = start + np.arange(len(cycle_grants)) * period + REQUEST_OFFSET_S
-    if not cycle_grants or moments[0] < time[0] or moments[-1] > time[-1]:
-        raise MeasureError("request window lies outside the run")
-    blocked = {}
-    for output, request in (("dig", request_dig), ("ana", request_ana)):
-        asked = np.interp(moments, time, request) > threshold
-        blocked[f"{output}_blocked"] = sum(
-            1 for wanted, (_, served) in zip(asked, cycle_grants)
-            if wanted and served != output)
+    asked = requests(time, request_dig, request_ana, threshold, start,
+                     len(cycle_grants), period)
+    blocked = {"dig_blocked": 0, "ana_blocked": 0}
+    for (dig, ana), (_, served) in zip(asked, cycle_grants):
+        if dig and served != "dig":
+            blocked["dig_blocked"] += 1
+        if ana and served != "ana":
+            blocked["ana_blocked"] += 1
     return blocked
 
 
 def pulse_summary(counts):
-    """Printed pulse figures: duty, gear-2 share and back-to-back count of
+    """Printed pulse figures: duty, two-cell share and back-to-back count of
     each output."""
     summary = {"duty_pct": 100 * counts["duty"]}
     for output in ("dig", "ana"):
         pulses = counts[f"{output}_pulses"]
         share = counts[f"{output}_two_cell"] / pulses if pulses else 0.0
-        summary[f"{output}_gear2_pct"] = 100 * share
+        summary[f"{output}_two_cell_pct"] = 100 * share
         summary[f"{output}_back_to_back"] = counts[f"{output}_back_to_back"]
     return summary
 
@@ -253,6 +262,46 @@ def power_figures(time, vin, iin, vlogic, ilogic, outputs, stored, cell_pulses,
     return figures
 
 
+# ---------------------------------------------------------------- arbiter power
+# d_cosim draws no current, so the arbiter's power is read from make power,
+# which maps the RTL to the kit's cells and takes report_power at the
+# Liberty corner of each process. The kit has no skewed cell library, so
+# the crossed processes take the typical one.
+ARBITER_POWER = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                             "build", "power", "power.txt")
+LIBERTY_CORNERS = {"ss": "slow", "tt": "typical", "ff": "fast", "sf": "typical", "fs": "typical"}
+
+
+def arbiter_power(process, idle=False, path=ARBITER_POWER):
+    """The arbiter's power in watts at the Liberty corner of a process."""
+    if process not in LIBERTY_CORNERS:
+        raise MeasureError(f"no Liberty corner for process {process!r}")
+    name = f"arbiter_uw_{LIBERTY_CORNERS[process]}" + ("_idle" if idle else "")
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from error
+    values = [line.split("=", 1)[1] for line in lines
+              if "=" in line and line.split("=", 1)[0].strip() == name]
+    if len(values) != 1:
+        raise MeasureError(f"{path}: {len(values)} lines name {name}, 1 expected")
+    try:
+        microwatts = float(values[0])
+    except ValueError as error:
+        raise MeasureError(f"{path}: {name}: {error}") from error
+    if not math.isfinite(microwatts) or microwatts <= 0:
+        raise MeasureError(f"{path}: {name} is not a positive power")
+    return 1e-6 * microwatts
+
+
+def process_of_run():
+    process = os.environ.get("SIGNOFF_PROCESS")
+    if not process:
+        raise MeasureError("SIGNOFF_PROCESS is not set, so the arbiter's corner is unknown")
+    return process
+
+
 # ---------------------------------------------------------------- benches
 # Every steady-state bench opens its window 0.15 us after its settled start,
 # once the gears have settled, on a rising clock edge.
@@ -282,6 +331,7 @@ def bench_function(waves):
         "vana_mean_v": means[1],
         "vdig_ripple_mv": 1e3 * peak_to_peak(time, vdig, start, stop),
         "vana_ripple_mv": 1e3 * peak_to_peak(time, vana, start, stop),
+        "vdig_peak_v": window(time, vdig, start, stop)[1].max(),
         "worst_error_mv": 1e3 * worst_error(means),
     }
     figures.update(pulse_summary(pulse_figures(waves, start, stop)))
@@ -322,6 +372,7 @@ def bench_step(waves):
         "vana_excursion_mv": 1e3 * excursion(time, vana, SETTLE_S, STEP_S, stop),
         "vana_ripple_mv": 1e3 * ripple,
         "vdig_low_v": dig_after.min(),
+        "vdig_peak_v": window(time, vdig, SETTLE_S, stop)[1].max(),
     }
     figures.update(pulse_summary(pulse_figures(waves, STEP_S, stop)))
     return figures
@@ -360,7 +411,13 @@ def flying_stored_energy(waves, start, stop):
     return stored
 
 
-def bench_efficiency(waves):
+def with_arbiter(figures, arbiter_w):
+    """Efficiency with the arbiter's power added to what the window spent."""
+    spent_uw = figures["output_uw"] * 100 / figures["transistor_pct"]
+    return 100 * figures["output_uw"] / (spent_uw + 1e6 * arbiter_w)
+
+
+def bench_efficiency(waves, arbiter_w=None):
     time = column(waves, "time")
     start, stop = SETTLE_S, SETTLE_S + 1e-6
     iin, ilogic = supply_currents(waves)
@@ -369,29 +426,41 @@ def bench_efficiency(waves):
                             column(waves, "v(vlogicsource)"), ilogic,
                             load_currents(waves), flying_stored_energy(waves, start, stop),
                             counts["cell_pulses"], start, stop)
+    if arbiter_w is None:
+        arbiter_w = arbiter_power(process_of_run())
+    figures["arbiter_uw"] = 1e6 * arbiter_w
+    figures["logic_included_pct"] = with_arbiter(figures, arbiter_w)
     figures.update(pulse_summary(counts))
     return figures
 
 
-def bench_idle(waves):
+def bench_idle(waves, arbiter_w=None):
     time = column(waves, "time")
     start, stop = SETTLE_S, SETTLE_S + 0.5e-6
     iin, ilogic = supply_currents(waves)
+    if arbiter_w is None:
+        arbiter_w = arbiter_power(process_of_run(), idle=True)
+    supply = mean(time, iin + ilogic, start, stop)
+    arbiter = arbiter_w / mean(time, column(waves, "v(vdd12)"), start, stop)
     return {
-        "supply_ua": 1e6 * mean(time, iin + ilogic, start, stop),
+        "supply_ua": 1e6 * supply,
         "vin_ua": 1e6 * mean(time, iin, start, stop),
         "logic_ua": 1e6 * mean(time, ilogic, start, stop),
+        "arbiter_ua": 1e6 * arbiter,
+        "logic_included_ua": 1e6 * (supply + arbiter),
         "pulses": pulse_figures(waves, start, stop)["pulses"],
     }
 
 
 # Start-up sequence: VIN ramps from 0.05 to 0.15 us, VDD12 from 0.25 to
 # 0.3 us, EN rises at 0.4 us, and the run ends 1.6 us after EN. A run whose
-# outputs end outside the band gives no settling time, so its row fails.
+# outputs end outside the band gives no settling time, and one that ends
+# less than 0.5 us after settling shows too little of the settled state, so
+# either fails its rows.
 HOLD_WINDOW_S  = (0.20e-6, 0.25e-6)
 LOGIC_WINDOW_S = (0.33e-6, 0.39e-6)
 ENABLE_S       = 0.4e-6
-STARTUP_RUN_S  = 1.6e-6
+SETTLED_VIEW_S = 0.5e-6
 
 
 def bench_startup(waves):
@@ -401,15 +470,21 @@ def bench_startup(waves):
     settle = settle_time(time, [vdig, vana], ENABLE_S)
     if settle is None:
         raise MeasureError("an output ends the run outside 5% of 1.0 V")
+    settled = ENABLE_S + settle
+    if time[-1] - settled < SETTLED_VIEW_S:
+        raise MeasureError(f"the run ends {1e6 * (time[-1] - settled):.3f} us after settling, "
+                           f"less than {1e6 * SETTLED_VIEW_S:.1f} us")
     _, dig_early = window(time, vdig, 0.0, ENABLE_S)
     _, ana_early = window(time, vana, 0.0, ENABLE_S)
     _, dig_late = window(time, vdig, ENABLE_S, time[-1])
+    _, dig_settled = window(time, vdig, settled, time[-1])
     return {
         "settle_us": 1e6 * settle,
         "vin_hold_ua": 1e6 * mean(time, iin, *HOLD_WINDOW_S),
         "vin_before_en_ua": 1e6 * mean(time, iin, *LOGIC_WINDOW_S),
         "vout_before_en_v": max(dig_early.max(), ana_early.max()),
-        "vdig_peak_v": dig_late.max(),
+        "vdig_start_peak_v": dig_late.max(),
+        "vdig_peak_v": dig_settled.max(),
     }
 
 

@@ -19,7 +19,11 @@ testbench windows, was reviewed once more by a reviewer who had only the
 specification, the locked rows, the plan and the first-cut figures.
 Findings R7 to R11 are that reviewer's, and R12 to R16 come from reading
 the first cut. R17 came from a cycle-level calculation of the revised
-gear rules, and R18 from the waveforms of a stopped run.
+gear rules, and R18 from the waveforms of a stopped run. R19 to R29 came
+from reading the drawn and extracted core, and from a reading of the
+revised plan against the specification, which added the slow corner at
+85 °C to the locked corners. R21, R24 and R26 to R29 are entered below.
+R19, R20, R22, R23 and R25 are entered with the work that covers them.
 
 2. Findings
 ===========
@@ -235,6 +239,67 @@ not built yet is named as such, and the part stands on the pending list.
      - Not fixed. Capacitance on the P nodes lowers the peak and the
        latch's share of the offset, at a cost in power.
      - Open. No testbench holds the peak yet.
+   * - R21
+     - At tt with nominal loads, VDIG got a two-cell pulse at 0.986 V
+       and a second in the next cycle, granted on a comparison made 3 ns
+       into the first, and reached 1.056 V. Such peaks held the startup
+       run at tt outside the 5% band until 1.47 µs after EN.
+     - Major
+     - A three-level quantum: one cell under the landing rule, one cell
+       back to back, then both cells. The transistors then showed two
+       two-cell pulses in a row carrying VDIG to 1.058 V in the step
+       testbench at tt, so a pulse that follows one to the same output
+       uses one cell at level 3 too (design failures, section 15).
+     - The arbiter testbench at the four corners, and the rows
+       function_vdig_peak, step_vdig_peak and startup_vdig_peak, which
+       hold VDIG at 1.045 V at every corner in CI.
+   * - R24
+     - A comparator decision that settles 4.35 ns after the rising edge
+       at ss_hot passes in ngspice, where the arbiter is evaluated at the
+       falling edge, but misses the setup of its flip-flops in silicon.
+     - Critical
+     - The decision is held to 3.0 ns at 1 mV at the slowest corner, and
+       the flow constrains the request inputs with it.
+     - Not built. The comparator's decision row at every corner comes
+       with the comparator's repair, and the setup slack with the flow.
+       Both stand on the pending list.
+   * - R26
+     - At ss_hot one cell carries 12.92 pC at 1.0 V against the 15 pC
+       guard, and the arbiter duty at 2.0 mA reached 90% in one mismatch
+       sample.
+     - Major
+     - The landing rule stays out of level 2 and 3, and the cell charge
+       at ss_hot is to be raised to 15 pC or more.
+     - cell_charge at ss_hot in signoff/power_core.toml and arbiter_duty
+       at ss_hot, both on the pending list, and the blocked-cycle counts
+       that the mean testbench prints for each output.
+   * - R27
+     - The arbiter's 37 flip-flops, each with its own clock inverter,
+       drew about 265 µW at typical in OpenSTA and were counted in no
+       figure, because d_cosim draws no current.
+     - Critical
+     - 24 flip-flops on one inverted clock, every group of state clocked
+       only when it can change, and the start counter at rest after its
+       64 cycles. make power gives 84.4 µW at typical with the requests
+       of the mean testbench at tt.
+     - make power, read by the efficiency and idle testbenches, and the
+       rows efficiency_logic and idle_logic.
+   * - R28
+     - The run time of the fourth corner was planned from a CI run with
+       sweeps beside it.
+     - Minor
+     - CI is timed on a clean clone with no simulation beside it, and the
+       planted comparator fault moves to idle_current.
+     - The run-time section of the README.
+   * - R29
+     - In the step testbench at ss_hot, VANA rose to two-cell pulses
+       while VDIG recovered, and its excursion reached 16.86 mV.
+     - Major
+     - A shortfall counts toward an output's rise only when its pulse was
+       granted at the output's first request.
+     - The step rows at ss_hot, with VANA's two-cell share and
+       back-to-back count printed by the step testbench, and the step
+       case at ss_hot in the arbiter testbench.
 
 3. Cases closed by the gears
 ============================

@@ -424,3 +424,95 @@ Seeded at the running levels of the VDD12 detector and the hold, and
 with rshunt=1e12, it gives 42.7 Ω at fs and 47.2 Ω at sf, and the same
 figures as before at tt, ss_cold and ff_hot (signoff sim with the
 circuits of commit 9fd2eb1).
+
+14. Quantum rules changed by the arbiter testbench
+==================================================
+
+The three-level quantum first counted a shortfall toward an output's
+rise only when its pulse had never been passed over since its request.
+In the step case at ss_hot, VANA's ordinary priority passed VDIG over
+before most of its pulses, so VDIG's counted shortfalls came 11 edges
+apart, VDIG stayed at level 1 and sagged to 0.839 V in the arbiter
+testbench. A pass-over now counts only when the lost cycle was open to
+the output under both its landing rule and its priority. VDIG losing a
+cycle to VANA's priority no longer counts, and VANA losing one to a
+forced VDIG grant does. A forced grant always follows a pulse to VANA,
+which VANA cannot take at level 1 in consecutive cycles, so the RTL keeps
+no state for the rule, and the testbench's second reading checks it in
+every cycle. VDIG then reaches level 2 seven edges after the step, with
+its low at 0.937 V at ss_hot.
+
+With the wait bound of two cycles, VANA at level 2 could take two cycles
+in a row from a VDIG that was ready to be served. At 2.0 mA, with VDIG's
+comparator offset at −10.5 mV, VDIG fell to 0.942 V at ss_cold and
+0.947 V at ss_hot in the arbiter testbench. VANA now never takes two
+cycles in a row from a waiting VDIG, which still bounds VDIG's wait to
+two cycles and leaves VANA at level 1 untouched. The lows rose to 0.955
+and 0.960 V, VANA's mean stayed within 0.994 to 0.997 V, and the wait
+counter shrank from two bits to one.
+
+15. Two-cell pulses back to back at tt
+======================================
+
+With the three-level quantum as planned, the step testbench at tt on the
+extracted core took VDIG to 1.058 V about 0.68 µs after its 0.2 to
+1.2 mA step (signoff sim of the step testbench at the four corners on
+the tree that followed commit 5cd3d04). After the step VDIG rose to
+level 3, and a two-cell pulse of about 56 pC covers the 1.2 mA load for
+about five cycles, so VDIG saw at most four quiet comparisons in a row
+and never fell back. At 1.31 µs it got a two-cell pulse at 0.996 V and a
+second in the next cycle, granted on a comparison made 3 ns into the
+first, which is the case of the design review's R21 at level 3. The
+cycle-level model did not show it, because its comparators see the
+landed charge without the drive delay's share of the pulse.
+
+A fall after three quiet comparisons at level 3 was tried in the arbiter
+testbench first. It lowered VDIG to 0.951 to 0.954 V at ss_cold and
+ss_hot in four cases of the load grid, and was not kept. Instead, a pulse
+that follows one to the same output now uses one cell at level 3 too.
+The same testbench then gave a VDIG peak of 1.0387 V at tt, and the
+function and startup testbenches at tt gave 1.0277 and 1.0369 V. The
+startup run at tt now settles 0.47 µs after EN, where it had settled at
+1.47 µs. The rule costs capacity where both cells are needed in most
+cycles. At ss_hot the arbiter testbench gives a duty of 87.0% at
+2.0 mA, and VANA's excursion under the VDIG step on transistors is
+6.43 mV, where it was 16.86 mV with the two-gear arbiter (CI run of
+commit 558f8b4). At ss_cold that excursion is 1.03 mV, above the 1 mV
+aimed at, where the quantum without this rule
+gave 0.05 mV.
+
+16. Arbiter power above its budget
+==================================
+
+Mapped by Yosys to the kit's cells, the two-gear arbiter held 37
+sg13g2_dfrbpq_1 flip-flops, each with its own clock inverter, and
+OpenSTA gave 265 µW at typical with a stand-in request trace. Its
+budget is 100 µW at 1.2 V. OpenSTA puts each flip-flop at about 6.4 to
+9 µW when clocked in every cycle, so the flip-flops that run decide the
+figure.
+
+The first attempt cut the state to 24 flip-flops and two gate latches.
+The turn of the cells is read from the two phase bits, the start rule's
+satisfied bit became a code of the level, the gear, landing and history
+bits became the level and one pending bit, and the wait counter one bit.
+One gate stopped the whole state clock while nothing would change, and a
+second the start counter. Yosys folds a single inverted clock back into
+every flip-flop's clock polarity, and dfflibmap then gives each its own
+inverter again, so the inverted clock only survives behind the gates.
+This gave 161 µW with the stand-in trace and 178 µW with the requests of
+the mean testbench at ss_hot.
+
+The second attempt clocks every group of level state through its own
+NAND2 gate, with an enable that reads registers only and is high only
+when a request could change the group, and steps the counts above level
+1 through a Gray sequence, so that most edges clock one or two count
+bits. Generic decode and encode logic for those codes saved 20 µW in
+flip-flops and spent as much in gates, so the logic is written on the
+codes by hand. An equivalence testbench ran the result against the first
+attempt's RTL over 248,253 cycles with EN dropped 133 times, and all five
+outputs agreed in every cycle. make power now gives 84.4 µW at typical
+with the requests of the mean testbench at tt (VDIG 1.2 mA, VANA
+0.8 mA), and 115 µW with those at ss_hot, whose requests keep the six
+output and wait flip-flops busy in nearly every cycle. OpenSTA charges
+no power to the clock input's own net, which now drives 14 gates, about
+5 µW by hand.

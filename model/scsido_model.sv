@@ -19,7 +19,7 @@ module scsido_model (
   localparam int  ANA          = 1;
 
   localparam real PERIOD       = 10e-9;
-  localparam real C_FLY        = 70e-12;
+  localparam real C_FLY        = 105e-12;
   localparam real C_DIG        = 1e-9;
   localparam real C_ANA        = 2e-9;
   localparam real V_REF        = 1.0;
@@ -32,6 +32,9 @@ module scsido_model (
   // --------------------------------------------------------------- corner
   real   v_in;
   real   cap_scale;
+  real   r_loop;
+  real   drive_delay;
+  real   measured_charge;
   real   t_cond;
   real   tau;
   real   c_out [2];
@@ -133,10 +136,9 @@ module scsido_model (
   end
 
   // --------------------------------------------------------------- pulses
-  // Conduction is centred in the cycle after the falling edge, which leaves
-  // the drive delay and dead time at both ends.
+  // Conduction starts one drive delay after the falling edge.
   always @(negedge clk) begin
-    #((PERIOD - t_cond) * 0.5e9);
+    #(drive_delay * 1e9);
     advance(now());
     pulse_charge = 0.0;
     pulse_stop   = t_now;
@@ -157,14 +159,27 @@ module scsido_model (
 
   // --------------------------------------------------------------- setup
   task automatic set_corner(input string name);
+    // Charge of one cell into VDIG held at 1.0 V at one pulse a cycle, from
+    // the cell_charge row of signoff/power_core.toml on the extracted core,
+    // with the loop resistance and drive delay of the loop and gate_drive
+    // block testbenches.
     if (name == "ss_cold")
-      begin v_in = 2.3; cap_scale = 0.9; t_cond = 7.5e-9; tau = 3.5e-9; end
+      begin v_in = 2.3; cap_scale = 0.9; r_loop = 52.8; drive_delay = 2.30e-9; measured_charge = 16.85e-12; end
+    else if (name == "ss_hot")
+      begin v_in = 2.3; cap_scale = 0.9; r_loop = 71.4; drive_delay = 2.65e-9; measured_charge = 12.92e-12; end
     else if (name == "tt")
-      begin v_in = 2.4; cap_scale = 1.0; t_cond = 8.0e-9; tau = 3.0e-9; end
+      begin v_in = 2.4; cap_scale = 1.0; r_loop = 44.2; drive_delay = 1.75e-9; measured_charge = 28.28e-12; end
     else if (name == "ff_hot")
-      begin v_in = 2.5; cap_scale = 1.1; t_cond = 8.3e-9; tau = 2.6e-9; end
+      begin v_in = 2.5; cap_scale = 1.1; r_loop = 43.7; drive_delay = 1.53e-9; measured_charge = 38.96e-12; end
     else
       $fatal(1, "scsido_model: unknown corner %s", name);
+
+    // The loop sets tau, and the conduction time is fitted to the charge.
+    tau    = r_loop * C_FLY * cap_scale;
+    t_cond = 2.0 * tau * $atanh(measured_charge / (C_FLY * cap_scale * (v_in - 2.0 * V_REF)));
+    if (drive_delay + t_cond >= PERIOD)
+      $fatal(1, "scsido_model: %s conducts past the next edge", name);
+
     c_out[DIG] = C_DIG * cap_scale;
     c_out[ANA] = C_ANA * cap_scale;
   endtask

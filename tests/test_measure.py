@@ -203,8 +203,8 @@ def test_pulse_summary_keeps_the_outputs_apart(first, second):
         measure.grants(time, go_a, go_b, select, 0.6, 0.0, 80e-9)))
     named = {"d": "dig", "a": "ana"}
     assert summary["duty_pct"] == pytest.approx(50.0)
-    assert summary[f"{named[first]}_gear2_pct"] == pytest.approx(100.0)
-    assert summary[f"{named[second]}_gear2_pct"] == pytest.approx(0.0)
+    assert summary[f"{named[first]}_two_cell_pct"] == pytest.approx(100.0)
+    assert summary[f"{named[second]}_two_cell_pct"] == pytest.approx(0.0)
 
 
 def request_waves(cycle_requests, start, period=10e-9, high=1.2):
@@ -219,6 +219,12 @@ def request_waves(cycle_requests, start, period=10e-9, high=1.2):
         for output in wanted:
             levels[output][span] = high
     return time, levels["d"], levels["a"]
+
+
+def test_requests_are_read_before_the_falling_edge():
+    time, request_dig, request_ana = request_waves(["d", "da", "", "a"], 20e-9)
+    assert measure.requests(time, request_dig, request_ana, 0.6, 20e-9, 4) == [
+        (True, False), (True, True), (False, False), (False, True)]
 
 
 @pytest.mark.parametrize("first, second", [("d", "a"), ("a", "d")])
@@ -330,14 +336,33 @@ def test_function_bench_reports_the_worse_rail(dig, ana):
     assert figures["worst_error_mv"] == pytest.approx(15.0, abs=0.05)
     assert figures["vdig_ripple_mv"] == pytest.approx(20.0, rel=1e-3)
     assert figures["vana_ripple_mv"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["vdig_peak_v"] == pytest.approx(dig + 0.01, abs=1e-4)
+
+
+def test_step_bench_reads_vdig_before_and_after_the_step():
+    def dig(t):
+        values = np.full_like(t, 1.0)
+        values[(t > 0.3e-6) & (t < 0.31e-6)] = 1.041
+        values[(t > 0.7e-6) & (t < 0.75e-6)] = 0.962
+        return values
+
+    def ana(t):
+        values = np.full_like(t, 1.0)
+        values[(t > 0.9e-6) & (t < 0.95e-6)] = 0.993
+        return values
+
+    figures = measure.bench_step(bench_waves(1.35e-6, dig, ana))
+    assert figures["vdig_peak_v"] == pytest.approx(1.041)
+    assert figures["vdig_low_v"] == pytest.approx(0.962)
+    assert figures["vana_excursion_mv"] == pytest.approx(7.0, abs=1e-6)
 
 
 def test_function_bench_reads_the_pulses():
     cycle_grants = ["a1", "d2", "", "d1"] * 30
     figures = measure.bench_function(bench_waves(1.2e-6, flat(1.0), flat(1.0), cycle_grants))
     assert figures["duty_pct"] == pytest.approx(75.0)
-    assert figures["dig_gear2_pct"] == pytest.approx(50.0)
-    assert figures["ana_gear2_pct"] == pytest.approx(0.0)
+    assert figures["dig_two_cell_pct"] == pytest.approx(50.0)
+    assert figures["ana_two_cell_pct"] == pytest.approx(0.0)
     assert figures["dig_back_to_back"] == 0
 
 
@@ -359,11 +384,13 @@ def test_efficiency_bench_counts_the_flying_capacitors():
         "v(xdut.xcore.topa)": 1.1 + 0.1 * ramp, "v(xdut.xcore.bota)": 0 * ones,
         "v(xdut.xcore.topb)": 2.4 * ones, "v(xdut.xcore.botb)": 1.2 * ones,
     })
-    figures = measure.bench_efficiency(waves)
-    expected = 100 * 1.5e-3 / (2.4 * 0.75e-3 + 10e-12 * pulses / 1e-6 + 12e-6)
+    figures = measure.bench_efficiency(waves, arbiter_w=100e-6)
+    spent = 2.4 * 0.75e-3 + 10e-12 * pulses / 1e-6 + 12e-6
     assert figures["flying_stored_pj"] == pytest.approx(1e12 * stored, rel=1e-3)
-    assert figures["transistor_pct"] == pytest.approx(expected, rel=1e-4)
+    assert figures["transistor_pct"] == pytest.approx(100 * 1.5e-3 / spent, rel=1e-4)
     assert figures["cell_energy_pj"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["logic_included_pct"] == pytest.approx(100 * 1.5e-3 / (spent + 100e-6),
+                                                          rel=1e-4)
 
 
 def test_flying_units_match_the_power_stage():
@@ -378,7 +405,66 @@ def test_flying_units_match_the_power_stage():
 def test_efficiency_bench_needs_the_probe():
     waves = bench_waves(1.2e-6, flat(1.0), flat(1.0))
     with pytest.raises(MeasureError):
-        measure.bench_efficiency(waves)
+        measure.bench_efficiency(waves, arbiter_w=100e-6)
+
+
+# ---------------------------------------------------------------- arbiter power
+def power_file(tmp_path, text):
+    path = tmp_path / "power.txt"
+    path.write_text(text)
+    return str(path)
+
+
+POWER_TEXT = """arbiter_cells = 148
+activity_source = gate-level VCD of 1000 cycles
+arbiter_uw_slow = 80.5
+arbiter_uw_typical = 98.2
+arbiter_uw_fast = 120.0
+arbiter_uw_slow_idle = 61.0
+arbiter_uw_typical_idle = 74.4
+arbiter_uw_fast_idle = 90.1
+"""
+
+
+@pytest.mark.parametrize("process, idle, watts", [
+    ("ss", False, 80.5e-6), ("ff", False, 120.0e-6), ("tt", True, 74.4e-6),
+    ("tt", False, 98.2e-6), ("ff", True, 90.1e-6)])
+def test_arbiter_power_of_each_process(tmp_path, process, idle, watts):
+    path = power_file(tmp_path, POWER_TEXT)
+    assert measure.arbiter_power(process, idle, path) == pytest.approx(watts)
+
+
+@pytest.mark.parametrize("text", ["", "arbiter_uw_typical = lots\n",
+                                  "arbiter_uw_typical = 98.2\narbiter_uw_typical = 99.0\n",
+                                  "arbiter_uw_typical = -3\n"])
+def test_arbiter_power_fails_on_a_bad_file(tmp_path, text):
+    with pytest.raises(MeasureError):
+        measure.arbiter_power("tt", False, power_file(tmp_path, text))
+
+
+def test_arbiter_power_fails_without_its_file_or_corner(tmp_path, monkeypatch):
+    with pytest.raises(MeasureError):
+        measure.arbiter_power("tt", False, str(tmp_path / "power.txt"))
+    with pytest.raises(MeasureError):
+        measure.arbiter_power("nokit", False, power_file(tmp_path, POWER_TEXT))
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    with pytest.raises(MeasureError):
+        measure.process_of_run()
+
+
+def test_idle_bench_adds_the_arbiter_current():
+    time = timeline(0.7e-6)
+    waves = bench_waves(0.7e-6, flat(1.0), flat(1.0))
+    waves.update({"i(vinput)": np.full_like(time, -2e-6),
+                  "i(vlogic)": np.full_like(time, -30e-6)})
+    figures = measure.bench_idle(waves, arbiter_w=60e-6)
+    assert figures["supply_ua"] == pytest.approx(32.0, rel=1e-4)
+    assert figures["arbiter_ua"] == pytest.approx(50.0, rel=1e-4)
+    assert figures["logic_included_ua"] == pytest.approx(82.0, rel=1e-4)
+
+
+# The deck's run ends 1.6 us after enable.
+STARTUP_RUN_S = 1.6e-6
 
 
 def test_startup_bench_of_a_known_ramp():
@@ -387,7 +473,7 @@ def test_startup_bench_of_a_known_ramp():
         values[t < measure.ENABLE_S] = 0.02
         return values
 
-    time = timeline(measure.ENABLE_S + measure.STARTUP_RUN_S)
+    time = timeline(measure.ENABLE_S + STARTUP_RUN_S)
     waves = {"time": time, "v(vdig)": rail(time), "v(vana)": rail(time),
              "i(vinput)": np.where(time < 0.3e-6, -3e-6, -8e-6)}
     figures = measure.bench_startup(waves)
@@ -397,8 +483,38 @@ def test_startup_bench_of_a_known_ramp():
     assert figures["vout_before_en_v"] == pytest.approx(0.02)
 
 
+def startup_waves(dig):
+    time = timeline(measure.ENABLE_S + STARTUP_RUN_S)
+    return {"time": time, "v(vdig)": dig(time - measure.ENABLE_S),
+            "v(vana)": np.where(time < measure.ENABLE_S, 0.0, 1.0),
+            "i(vinput)": np.full_like(time, -3e-6)}
+
+
+def test_startup_bench_takes_the_vdig_peak_after_settling():
+    def dig(t):
+        values = np.where(t < 0, 0.0, 1.0)
+        values[(t >= 0) & (t < 0.1e-6)] = 1.08
+        values[(t > 1.0e-6) & (t < 1.05e-6)] = 1.03
+        return values
+
+    figures = measure.bench_startup(startup_waves(dig))
+    assert figures["settle_us"] == pytest.approx(0.1, abs=0.001)
+    assert figures["vdig_start_peak_v"] == pytest.approx(1.08)
+    assert figures["vdig_peak_v"] == pytest.approx(1.03)
+
+
+def test_startup_bench_fails_when_it_ends_soon_after_settling():
+    def dig(t):
+        values = np.where(t < 0, 0.0, 1.0)
+        values[(t >= 0) & (t < 1.2e-6)] = 0.9
+        return values
+
+    with pytest.raises(MeasureError):
+        measure.bench_startup(startup_waves(dig))
+
+
 def test_startup_bench_fails_without_settling():
-    time = timeline(measure.ENABLE_S + measure.STARTUP_RUN_S)
+    time = timeline(measure.ENABLE_S + STARTUP_RUN_S)
     rail = approach(time, measure.ENABLE_S, 0.25e-6, final=1.06)
     waves = {"time": time, "v(vdig)": rail, "v(vana)": approach(time, measure.ENABLE_S, 0.25e-6),
              "i(vinput)": np.full_like(time, -3e-6)}

@@ -20,20 +20,33 @@ module arbiter_bench;
   localparam real V_PRESET     = 1.013;
   localparam real OFFSET_3SIGMA = 7.5e-3;
   localparam real COUPLING     = 3e-3;
+  localparam real VDIG_BAND    = 0.045;
 
   localparam int  UNREQUESTED  = 0;
   localparam int  PRIORITY     = 1;
   localparam int  WAIT_BOUND   = 2;
   localparam int  LANDING      = 3;
   localparam int  QUANTUM      = 4;
-  localparam int  GEAR         = 5;
+  localparam int  LEVEL        = 5;
   localparam int  START        = 6;
   localparam int  RESET        = 7;
   localparam int  RULES        = 8;
 
   string RULE_NAMES [RULES] = '{"unrequested", "priority", "wait", "landing",
-                                "quantum", "gear", "start", "reset"};
-  string CORNERS    [3]     = '{"ss_cold", "tt", "ff_hot"};
+                                "quantum", "level", "start", "reset"};
+
+  localparam int  SS_COLD      = 0;
+  localparam int  SS_HOT       = 1;
+  localparam int  TT           = 2;
+  localparam int  FF_HOT       = 3;
+  localparam int  CORNER_COUNT = 4;
+  string CORNERS [CORNER_COUNT] = '{"ss_cold", "ss_hot", "tt", "ff_hot"};
+
+  // steady load grid, VDIG by VANA
+  localparam int  GRID_DIG     = 4;
+  localparam int  GRID_ANA     = 2;
+  real GRID_DIG_AMPS [GRID_DIG] = '{0.1e-3, 0.5e-3, 1.0e-3, 1.2e-3};
+  real GRID_ANA_AMPS [GRID_ANA] = '{0.2e-3, 0.8e-3};
 
   // ==========================================================================
   // Expected misses
@@ -49,16 +62,34 @@ module arbiter_bench;
   endtask
 
   task automatic list_misses();
-    list_miss("start_noload/ss_cold/ramp ends in gear 1",
+    list_miss("start_noload/ss_cold/ramp ends at level 1",
               "VANA needs about 37 gear-1 pulses from 0 V and gets one cycle in two, so the 64-cycle limit releases gear 2 at 0.96 V");
-    list_miss("start_noload_hi/ss_cold/ramp ends in gear 1",
-              "same VANA ramp as start_noload, no comparison falls inside the 10.5 mV offset");
-    list_miss("start_full/ss_cold/gear 2 by cycle 65",
+    list_miss("start_noload_hi/ss_cold/ramp ends at level 1",
+              "VANA is at 0.9995 V at cycle 64, below its 1.0105 V threshold, so the limit releases it and its last ramp pulses, one cell each, come at level 2");
+    list_miss("start_full/ss_cold/level 2 by cycle 65",
               "VDIG had a pulse at cycle 64, so its first landed shortfall after the limit comes at cycle 66");
     list_miss("step/ss_cold/VDIG low",
               "the first edge after the step samples a comparison made before it and VANA takes the cycle of the first shortfall, so gear 2 starts 7 edges after the step and VDIG is at 0.944 V when that pulse begins");
-    list_miss("function/tt/gears stable",
-              "a gear-2 pulse of 48.7 pC carries VDIG's 1.0 mA for 4.9 cycles, so every few tens of cycles 5 quiet comparisons drop it to gear 1");
+    list_miss("function/tt/levels stable",
+              "one 28.3 pC cell every second cycle nearly carries VDIG's 1.0 mA at level 1, so its second shortfall within 8 edges first comes at edge 21, 6 edges into the window, and VDIG stays at level 2 from then on");
+    list_miss("grid_D1.2_A0.8/ss_cold/VDIG within 45 mV",
+              "1.2 mA falls 13.3 mV a cycle on 0.9 nF, and a crossing of the 0.9895 V threshold just after a comparison that meets VANA's request waits one cycle more, so the two-cell pulse starts 2.7 cycles after the crossing, 35 mV below it");
+    list_miss("start_noload/ss_hot/ramp ends at level 1",
+              "VANA needs about 2 nC from 0 V and gets one 12.9 to 30 pC pulse every second cycle, so the 64-cycle limit releases it at 0.92 V and its ramp ends at level 3, peak 1.011 V");
+    list_miss("start_noload_hi/ss_hot/ramp ends at level 1",
+              "same VANA ramp as start_noload at ss_hot, released at 0.92 V and ended at level 3");
+    list_miss("step/ss_hot/VDIG low",
+              "one cell of 12.92 pC, below the 15 pC guard, carries less than the new 1.2 mA at level 1, and level 3 comes 11 edges after the step (level 2 after 7, then 4 requests), so VDIG falls to 0.927 V");
+    list_miss("mean_heavy/ss_hot/duty",
+              "one cell carries 12.92 pC, below the 15 pC guard, so 2.0 mA takes more pulses than at the other corners");
+    list_miss("mean_heavy_lo/ss_hot/duty",
+              "the same charge shortfall as mean_heavy at ss_hot");
+    list_miss("grid_D1.2_A0.8/ss_hot/VDIG within 45 mV",
+              "12.92 pC a cell leaves VDIG at 1.2 mA short of pulses while VANA takes cycles at 0.8 mA, so its low reaches 0.955 V");
+    list_miss("step/ss_hot/VANA stays at level 1",
+              "while VDIG recovers with 12.92 pC a cell, VANA's landed pulses fall short twice within 8 edges at its first request, so VANA rises to level 2, and its excursion reaches 3.84 mV");
+    list_miss("step/tt/VDIG level 2 within 8 cycles",
+              "the step came just after a VDIG pulse, at 1.024 V, so VDIG first requested 4 edges later and its two shortfalls came at edges 7 and 9, with VDIG's low at 0.970 V");
   endtask
 
   // ==========================================================================
@@ -166,7 +197,7 @@ module arbiter_bench;
   int tally_pulses;
   int tally_served  [2];
   int tally_b2b     [2];
-  int tally_gear2   [2];
+  int tally_level   [2][4];
   int tally_changes [2];
   int tally_last;
 
@@ -177,12 +208,13 @@ module arbiter_bench;
     for (int out = DIG; out <= ANA; out++) begin
       tally_served[out]  = 0;
       tally_b2b[out]     = 0;
-      tally_gear2[out]   = 0;
       tally_changes[out] = 0;
+      for (int level = 0; level < 4; level++)
+        tally_level[out][level] = 0;
     end
   endtask
 
-  task automatic tally(input int who, input int gear_dig, input int gear_ana,
+  task automatic tally(input int who, input int level_dig, input int level_ana,
                        input bit change_dig, input bit change_ana);
     tally_cycles++;
     if (who != NONE)
@@ -193,10 +225,10 @@ module arbiter_bench;
         if (tally_last == who)
           tally_b2b[out]++;
       end
-    if (gear_dig == 2) tally_gear2[DIG]++;
-    if (gear_ana == 2) tally_gear2[ANA]++;
-    if (change_dig)    tally_changes[DIG]++;
-    if (change_ana)    tally_changes[ANA]++;
+    tally_level[DIG][level_dig]++;
+    tally_level[ANA][level_ana]++;
+    if (change_dig) tally_changes[DIG]++;
+    if (change_ana) tally_changes[ANA]++;
     tally_last = who;
   endtask
 
@@ -204,8 +236,8 @@ module arbiter_bench;
     return 100.0 * tally_pulses / tally_cycles;
   endfunction
 
-  function automatic real gear2_share(int out);
-    return 100.0 * tally_gear2[out] / tally_cycles;
+  function automatic real level_share(int out, int level);
+    return 100.0 * tally_level[out][level] / tally_cycles;
   endfunction
 
   // worst departure from a band, in mV, 0 inside it
@@ -225,11 +257,12 @@ module arbiter_bench;
   // A second reading of the rules, kept as per-cycle history and judged from
   // the requests and pulses seen at each falling edge.
   int cycle;
-  bit ref_req    [2][HISTORY];
-  int ref_who    [HISTORY];
-  bit ref_event  [2][HISTORY];
-  int ref_gear   [2][HISTORY];
-  bit ref_change [2][HISTORY];
+  bit ref_req      [2][HISTORY];
+  int ref_who      [HISTORY];
+  bit ref_eligible [2][HISTORY];
+  bit ref_event    [2][HISTORY];
+  int ref_level    [2][HISTORY];
+  bit ref_change   [2][HISTORY];
   string case_name;
   string case_corner;
   string trace;
@@ -239,28 +272,40 @@ module arbiter_bench;
   int judged;
 
   // coverage of the rule corners
-  localparam int RISES        = 0;
-  localparam int FALLS        = 1;
-  localparam int FORCED       = 2;
-  localparam int BLOCKS       = 3;
-  localparam int FRESH_BLOCKS = 4;
-  localparam int RISE_AT_7    = 5;
-  localparam int NO_RISE_AT_8 = 6;
-  localparam int RISE_BY_LIMIT = 7;
-  localparam int HELD_BY_START = 8;
-  localparam int BINS         = 9;
-  string BIN_NAMES [BINS] = '{"rises", "falls", "forced VDIG", "landing blocks",
-                              "blocks after a change", "rises 7 apart", "no rise 8 apart",
-                              "rises released by the limit", "rises held by start"};
+  localparam int RISES         = 0;
+  localparam int RISES_TO_3    = 1;
+  localparam int FALLS_FROM_3  = 2;
+  localparam int FALLS         = 3;
+  localparam int FORCED        = 4;
+  localparam int BLOCKS        = 5;
+  localparam int FRESH_BLOCKS  = 6;
+  localparam int RISE_AT_7     = 7;
+  localparam int NO_RISE_AT_8  = 8;
+  localparam int RISE_BY_LIMIT = 9;
+  localparam int HELD_BY_START = 10;
+  localparam int PASSED_ABOVE  = 11;
+  localparam int NO_RISE_AT_3  = 12;
+  localparam int STATE_RESTS   = 13;
+  localparam int BINS          = 14;
+  string BIN_NAMES [BINS] = '{"rises to 2", "rises to 3", "falls from 3", "falls to 1",
+                              "forced VDIG", "landing blocks", "blocks after a change",
+                              "rises 7 apart", "no rise 8 apart", "rises released by the limit",
+                              "rises held by start", "VANA passed over above level 1",
+                              "no rise after 3 requests", "edges with the state clock at rest"};
   int coverage [BINS];
 
+  // shortfalls of pulses granted after a pass-over, and VANA passed over at
+  // level 1, which the priority and landing rules should never allow
+  int uncounted [2];
+  int passed_at_1;
+
   // case tracking
-  int first_quiet [2];
-  int ramp_cells  [2];
-  bit ramp_done   [2];
-  int first_gear2 [2];
+  int first_quiet   [2];
+  int ramp_level    [2];
+  bit ramp_done     [2];
+  int first_level2  [2];
   int mark_cycle;
-  int mark_gear2  [2];
+  int mark_level2   [2];
 
   task automatic reference_reset();
     cycle            = 0;
@@ -270,15 +315,16 @@ module arbiter_bench;
     ref_who[0]       = NONE;
     mark_cycle       = -1;
     for (int out = DIG; out <= ANA; out++) begin
-      ref_req[out][0]    = 1'b1;
-      ref_event[out][0]  = 1'b0;
-      ref_gear[out][0]   = 1;
-      ref_change[out][0] = 1'b0;
-      first_quiet[out]   = -1;
-      ramp_cells[out]    = 0;
-      ramp_done[out]     = 1'b0;
-      first_gear2[out]   = -1;
-      mark_gear2[out]    = -1;
+      ref_req[out][0]      = 1'b1;
+      ref_eligible[out][0] = 1'b0;
+      ref_event[out][0]    = 1'b0;
+      ref_level[out][0]    = 1;
+      ref_change[out][0]   = 1'b0;
+      first_quiet[out]     = -1;
+      ramp_level[out]      = 0;
+      ramp_done[out]       = 1'b0;
+      first_level2[out]    = -1;
+      mark_level2[out]     = -1;
     end
   endtask
 
@@ -287,8 +333,8 @@ module arbiter_bench;
   endfunction
 
   // true when the pulse of cycle m is the first of its output since that
-  // output last changed gear
-  function automatic bit first_of_gear(int out, int m);
+  // output last changed level
+  function automatic bit first_of_level(int out, int m);
     for (int j = m; j >= 1; j--) begin
       if (j < m && ref_who[j] == target(out))
         return 1'b0;
@@ -298,13 +344,34 @@ module arbiter_bench;
     return 1'b0;
   endfunction
 
+  // VANA comes first among eligible outputs, VDIG only when VANA is not
+  function automatic bit ahead(int out, int j);
+    return out == ANA || !ref_eligible[ANA][j];
+  endfunction
+
+  // true when the pulse of cycle m came at the output's first request: back
+  // to its last pulse or the start of its run of requests, no cycle open to
+  // it under its landing rule and its priority went to the other output
+  function automatic bit first_request(int out, int m);
+    for (int j = m - 1; j >= 1; j--) begin
+      if (!ref_req[out][j] || ref_who[j] == target(out))
+        return 1'b1;
+      if (ref_eligible[out][j] && ahead(out, j))
+        return 1'b0;
+    end
+    return 1'b1;
+  endfunction
+
+  function automatic int rtl_level(logic [1:0] code);
+    return code == 2'd0 ? 1 : int'(code);
+  endfunction
+
   task automatic judge();
     int n, who, cells, prior, waited, served;
-    bit recent, quiet, force_dig;
+    bit recent, quiet, run, shortfall, force_dig;
     bit released [2];
     bit blocked  [2];
-    bit eligible [2];
-    int rtl_gear [2];
+    int level_rtl [2];
 
     cycle++;
     judged++;
@@ -317,13 +384,14 @@ module arbiter_bench;
     cells = go_a + go_b;
     who   = cells == 0 ? NONE : (sel_dig ? TO_DIG : TO_ANA);
     ref_who[n] = who;
-    rtl_gear[DIG] = dut.gear_dig + 1;
-    rtl_gear[ANA] = dut.gear_ana + 1;
+    level_rtl[DIG] = rtl_level(dut.dig.level);
+    level_rtl[ANA] = rtl_level(dut.ana.level);
 
-    // gears
+    // levels
     for (int out = DIG; out <= ANA; out++) begin
-      ref_event[out][n] = n >= 3 && ref_req[out][n]
-                          && ref_who[n - 2] == target(out) && ref_who[n - 1] != target(out);
+      shortfall = n >= 3 && ref_req[out][n]
+                  && ref_who[n - 2] == target(out) && ref_who[n - 1] != target(out);
+      ref_event[out][n] = shortfall && first_request(out, n - 2);
 
       if (first_quiet[out] < 0 && !ref_req[out][n])
         first_quiet[out] = n;
@@ -334,29 +402,43 @@ module arbiter_bench;
         if (ref_event[out][k])
           recent = 1'b1;
 
+      // five quiet comparisons since the last change, four requests at level 2
       quiet = n >= 5;
       for (int j = n - 4; j <= n && j >= 1; j++)
-        if (ref_req[out][j])
+        if (ref_req[out][j] || (j < n && ref_change[out][j]))
           quiet = 1'b0;
+      run = n >= 5;
+      for (int j = n - 3; j <= n && j >= 1; j++)
+        if (!ref_req[out][j] || ref_level[out][j - 1] != 2)
+          run = 1'b0;
 
-      prior = ref_gear[out][n - 1];
+      prior = ref_level[out][n - 1];
       if (prior == 1 && ref_event[out][n] && recent && released[out])
-        ref_gear[out][n] = 2;
-      else if (prior == 2 && quiet)
-        ref_gear[out][n] = 1;
+        ref_level[out][n] = 2;
+      else if (prior == 2 && run)
+        ref_level[out][n] = 3;
+      else if (prior >= 2 && quiet)
+        ref_level[out][n] = prior - 1;
       else
-        ref_gear[out][n] = prior;
-      ref_change[out][n] = ref_gear[out][n] != prior;
+        ref_level[out][n] = prior;
+      ref_change[out][n] = ref_level[out][n] != prior;
 
       blocked[out] = ref_who[n - 1] == target(out)
-                     && (ref_gear[out][n - 1] == 1 || first_of_gear(out, n - 1));
-      eligible[out] = ref_req[out][n] && !blocked[out];
+                     && (ref_level[out][n - 1] == 1 || first_of_level(out, n - 1));
+      ref_eligible[out][n] = ref_req[out][n] && !blocked[out];
 
-      if (ref_change[out][n] && ref_gear[out][n] == 2) coverage[RISES]++;
-      if (ref_change[out][n] && ref_gear[out][n] == 1) coverage[FALLS]++;
-      if (ref_req[out][n] && blocked[out])             coverage[BLOCKS]++;
-      if (ref_req[out][n] && blocked[out] && ref_gear[out][n - 1] == 2)
+      if (ref_change[out][n] && ref_level[out][n] == 2 && prior == 1) coverage[RISES]++;
+      if (ref_change[out][n] && ref_level[out][n] == 3)               coverage[RISES_TO_3]++;
+      if (ref_change[out][n] && prior == 3)                           coverage[FALLS_FROM_3]++;
+      if (ref_change[out][n] && ref_level[out][n] == 1)               coverage[FALLS]++;
+      if (ref_req[out][n] && blocked[out])                            coverage[BLOCKS]++;
+      if (ref_req[out][n] && blocked[out] && ref_level[out][n - 1] >= 2)
         coverage[FRESH_BLOCKS]++;
+      if (prior == 1 && shortfall && !ref_event[out][n])
+        uncounted[out]++;
+      if (prior == 2 && n >= 5 && ref_level[out][n - 4] == 2 && !ref_req[out][n]
+          && ref_req[out][n - 1] && ref_req[out][n - 2] && ref_req[out][n - 3])
+        coverage[NO_RISE_AT_3]++;
       if (prior == 1 && ref_event[out][n]) begin
         if (n > 7 && ref_event[out][n - 7] && ref_change[out][n])
           coverage[RISE_AT_7]++;
@@ -369,19 +451,25 @@ module arbiter_bench;
       end
     end
 
+    // VDIG goes first after losing the last cycle to VANA while eligible
     waited = 0;
     for (int j = n - 1; j >= 1 && ref_req[DIG][j] && ref_who[j] != TO_DIG; j--)
       waited++;
-    force_dig = ref_req[DIG][n] && waited >= 2;
-    if (force_dig && eligible[ANA])
+    force_dig = ref_req[DIG][n] && n >= 2 && ref_eligible[DIG][n - 1] && ref_who[n - 1] == TO_ANA;
+    if (force_dig && ref_eligible[ANA][n]) begin
       coverage[FORCED]++;
+      if (ref_level[ANA][n - 1] == 1)
+        passed_at_1++;
+      else
+        coverage[PASSED_ABOVE]++;
+    end
 
     // rules
     if ((who == TO_DIG && !req_dig) || (who == TO_ANA && !req_ana))
       violations[UNREQUESTED]++;
 
-    if ((who == TO_DIG && eligible[ANA] && !force_dig) || (who == TO_ANA && force_dig)
-        || (who == NONE && (eligible[DIG] || eligible[ANA])))
+    if ((who == TO_DIG && ref_eligible[ANA][n] && !force_dig) || (who == TO_ANA && force_dig)
+        || (who == NONE && (ref_eligible[DIG][n] || ref_eligible[ANA][n])))
       violations[PRIORITY]++;
 
     if (ref_req[DIG][n] && who != TO_DIG && waited >= 2)
@@ -392,7 +480,7 @@ module arbiter_bench;
 
     if (who != NONE) begin
       served = who == TO_DIG ? DIG : ANA;
-      if (cells != ref_gear[served][n])
+      if (cells != (ref_level[served][n] == 3 && ref_who[n - 1] != target(served) ? 2 : 1))
         violations[QUANTUM]++;
       if (cells == 2 && !released[served])
         violations[START]++;
@@ -409,30 +497,30 @@ module arbiter_bench;
     last_phase_a = phase_a;
     last_phase_b = phase_b;
 
-    if (rtl_gear[DIG] != ref_gear[DIG][n] || rtl_gear[ANA] != ref_gear[ANA][n])
-      violations[GEAR]++;
+    if (level_rtl[DIG] != ref_level[DIG][n] || level_rtl[ANA] != ref_level[ANA][n])
+      violations[LEVEL]++;
 
     // case tracking
     for (int out = DIG; out <= ANA; out++) begin
       if (!ramp_done[out]) begin
         if (who == target(out))
-          ramp_cells[out] = cells;
+          ramp_level[out] = ref_level[out][n];
         if (!ref_req[out][n])
           ramp_done[out] = 1'b1;
       end
-      if (first_gear2[out] < 0 && ref_gear[out][n] == 2)
-        first_gear2[out] = n;
-      if (mark_cycle >= 0 && mark_gear2[out] < 0 && ref_gear[out][n] == 2)
-        mark_gear2[out] = n - mark_cycle;
+      if (first_level2[out] < 0 && ref_level[out][n] >= 2)
+        first_level2[out] = n;
+      if (mark_cycle >= 0 && mark_level2[out] < 0 && ref_level[out][n] >= 2)
+        mark_level2[out] = n - mark_cycle;
     end
 
     if (trace != "" && trace == {case_name, "/", case_corner})
-      $display("%9.1f ns cycle %4d req D/A %b%b who %0d cells %0d gear D/A %0d%0d VDIG %.4f VANA %.4f",
-               $realtime, n, req_dig, req_ana, who, cells, rtl_gear[DIG], rtl_gear[ANA],
+      $display("%9.1f ns cycle %4d req D/A %b%b who %0d cells %0d level D/A %0d%0d VDIG %.4f VANA %.4f",
+               $realtime, n, req_dig, req_ana, who, cells, level_rtl[DIG], level_rtl[ANA],
                plant.v[DIG], plant.v[ANA]);
 
     if (window_open)
-      tally(who, rtl_gear[DIG], rtl_gear[ANA], ref_change[DIG][n], ref_change[ANA][n]);
+      tally(who, level_rtl[DIG], level_rtl[ANA], ref_change[DIG][n], ref_change[ANA][n]);
   endtask
 
   always @(negedge clk)
@@ -444,13 +532,24 @@ module arbiter_bench;
   always @(posedge en)
     reference_reset();
 
-  // Reset is asynchronous, so every output and gear must be low 10 ps after
+  // Reset is asynchronous, so every output and level must be low 10 ps after
   // EN falls, whatever the clock is doing.
   always @(negedge en) begin
     #0.01;
-    if (phase_a || phase_b || go_a || go_b || sel_dig || dut.gear_dig || dut.gear_ana)
+    if (phase_a || phase_b || go_a || go_b || sel_dig || dut.dig.level != 2'd0
+        || dut.ana.level != 2'd0 || dut.start_count != 6'd0)
       violations[RESET]++;
   end
+
+  // The start counter's clock must rest once no output is held.
+  int start_edges_unheld = 0;
+  always @(posedge dut.start_clk)
+    if (en && !dut.held_dig && !dut.held_ana)
+      start_edges_unheld++;
+
+  always @(posedge dut.clk_n)
+    if (en && !dut.state_gate.enable_held)
+      coverage[STATE_RESTS]++;
 
   // ==========================================================================
   // Case control
@@ -532,39 +631,50 @@ module arbiter_bench;
                           plant.low[out], plant.high[out]));
   endtask
 
+  function automatic bit above_level_1(int out);
+    return tally_level[out][1] == 0;
+  endfunction
+
+  function automatic bit at_level_1(int out);
+    return tally_level[out][2] == 0 && tally_level[out][3] == 0;
+  endfunction
+
   task automatic add_row(input string extra);
     rows.push_back($sformatf(
-      "%-18s %-8s %6.4f %6.4f-%6.4f %6.4f %6.4f-%6.4f %5.1f %5.1f %5.1f %3d %3d %3d %3d  %s",
+      "%-18s %-8s %6.4f %6.4f-%6.4f %6.4f %6.4f-%6.4f %5.1f %5.1f %5.1f %5.1f %5.1f %3d %3d %3d %3d  %s",
       case_name, case_corner,
       plant.mean(DIG), plant.low[DIG], plant.high[DIG],
       plant.mean(ANA), plant.low[ANA], plant.high[ANA],
-      duty(), gear2_share(DIG), gear2_share(ANA),
+      duty(), level_share(DIG, 2), level_share(DIG, 3), level_share(ANA, 2), level_share(ANA, 3),
       tally_b2b[DIG], tally_b2b[ANA], tally_changes[DIG], tally_changes[ANA], extra));
   endtask
 
   // ==========================================================================
-  // Section 4 figures
+  // Figures by corner
   // ==========================================================================
-  // Expected values of the cycle-level calculation, by corner.
-  real want_mean_light [3] = '{1.010, 1.012, 1.014};
-  real want_mean_heavy [3] = '{0.996, 0.993, 0.995};
-  real want_duty       [3] = '{63.0, 55.0, 54.0};
-  real want_range_low  [3] = '{0.973, 0.985, 0.979};
-  real want_range_high [3] = '{1.023, 1.035, 1.019};
-  int  want_rise       [3] = '{4, 5, -1};
-  real want_step_low   [3] = '{0.961, 0.970, 0.976};
-  real want_start_peak [3] = '{1.011, 1.005, 1.012};
-  real want_down_peak  [3] = '{1.017, 1.028, 1.030};
+  // Steady VDIG ranges at nominal load from the cycle-level calculation of
+  // the three levels with the drawn core's charges, and its ss_hot duty.
+  real want_range_low  [CORNER_COUNT] = '{0.973, 0.979, 0.978, 0.985};
+  real want_range_high [CORNER_COUNT] = '{1.035, 1.030, 1.018, 1.022};
+  real want_duty_ss_hot = 84.0;
 
-  real got_mean_light  [3];
-  real got_mean_heavy  [3];
-  real got_duty        [3];
-  real got_range_low   [3];
-  real got_range_high  [3];
-  int  got_rise        [3];
-  real got_step_low    [3];
-  real got_start_peak  [3];
-  real got_down_peak   [3];
+  real got_grid_low    [CORNER_COUNT][GRID_DIG][GRID_ANA];
+  real got_grid_high   [CORNER_COUNT][GRID_DIG][GRID_ANA];
+  real got_mean_light  [CORNER_COUNT];
+  real got_mean_heavy  [CORNER_COUNT];
+  real got_duty        [CORNER_COUNT];
+  real got_duty_lo     [CORNER_COUNT];
+  real got_dig_heavy   [CORNER_COUNT];
+  real got_range_low   [CORNER_COUNT];
+  real got_range_high  [CORNER_COUNT];
+  int  got_rise        [CORNER_COUNT];
+  real got_step_low    [CORNER_COUNT];
+  real got_step_ana    [CORNER_COUNT];
+  real got_step_ana_l2 [CORNER_COUNT];
+  real got_step_ana_l3 [CORNER_COUNT];
+  real got_step_dig_l3 [CORNER_COUNT];
+  real got_start_peak  [CORNER_COUNT];
+  real got_down_peak   [CORNER_COUNT];
 
   // ==========================================================================
   // Cases
@@ -585,6 +695,36 @@ module arbiter_bench;
     check_band(ANA, "VANA");
   endtask
 
+  // VDIG's range at one grid point, its comparator at each worst offset
+  task automatic run_grid(input int corner, input int point_dig, input int point_ana);
+    real low, high, worst;
+    string name;
+
+    name = $sformatf("grid_D%.1f_A%.1f", 1e3 * GRID_DIG_AMPS[point_dig],
+                     1e3 * GRID_ANA_AMPS[point_ana]);
+    low  = 9.0;
+    high = 0.0;
+    for (int side = -1; side <= 1; side += 2) begin
+      start_case(name, CORNERS[corner], GRID_DIG_AMPS[point_dig], GRID_ANA_AMPS[point_ana],
+                 V_PRESET, side * OFFSET_3SIGMA, side * COUPLING, 0.0, 0.0);
+      #300;
+      open_window();
+      #700;
+      close_window();
+      add_row(side < 0 ? "VDIG offset -10.5 mV" : "VDIG offset +10.5 mV");
+      check_rules();
+      if (plant.low[DIG] < low)
+        low = plant.low[DIG];
+      if (plant.high[DIG] > high)
+        high = plant.high[DIG];
+    end
+    got_grid_low[corner][point_dig][point_ana]  = low;
+    got_grid_high[corner][point_dig][point_ana] = high;
+    worst = 1e3 * ((1.0 - low) > (high - 1.0) ? 1.0 - low : high - 1.0);
+    expect_that(label("VDIG within 45 mV"), low >= 1.0 - VDIG_BAND && high <= 1.0 + VDIG_BAND,
+                $sformatf("%.4f to %.4f V, %.1f mV from 1.000 V", low, high, worst));
+  endtask
+
   task automatic run_start(input string name, input int corner,
                            input real i_dig, input real i_ana,
                            input real offset, input real kick, input real peak_limit);
@@ -597,9 +737,9 @@ module arbiter_bench;
     settle = plant.t_outside[DIG] > plant.t_outside[ANA] ? plant.t_outside[DIG]
                                                          : plant.t_outside[ANA];
     settle = settle < t_enable ? 0.0 : 1e6 * (settle - t_enable);
-    add_row($sformatf("settle %.2f us, ramp cells D/A %0d/%0d, gear 2 from cycle D/A %0d/%0d",
-                      settle, ramp_cells[DIG], ramp_cells[ANA],
-                      first_gear2[DIG], first_gear2[ANA]));
+    add_row($sformatf("settle %.2f us, ramp level D/A %0d/%0d, level 2 from cycle D/A %0d/%0d",
+                      settle, ramp_level[DIG], ramp_level[ANA],
+                      first_level2[DIG], first_level2[ANA]));
     check_rules();
     expect_that(label("settle"), settle <= 3.0,
                 $sformatf("%.2f us to within 5%%, at most 3 us", settle));
@@ -614,33 +754,38 @@ module arbiter_bench;
     real ana_low_after, ana_high_after, dig_low_after, dig_mean_after;
     real dig_peak_down, ana_low_down, ana_high_down;
     real step_excursion, down_excursion;
-    int  dig_gear2_before;
+    real ana_level2, ana_level3, dig_level3;
+    int  dig_raised_before;
 
     start_case("step", CORNERS[corner], 0.2e-3, 0.5e-3, V_PRESET, 0.0, 0.0, 0.0, 0.0);
     #150;
     open_window();
     #500;
     plant.advance(plant.now());
-    dig_low_before   = plant.low[DIG];
-    dig_high_before  = plant.high[DIG];
-    ana_low_before   = plant.low[ANA];
-    ana_high_before  = plant.high[ANA];
-    dig_gear2_before = tally_gear2[DIG];
+    dig_low_before    = plant.low[DIG];
+    dig_high_before   = plant.high[DIG];
+    ana_low_before    = plant.low[ANA];
+    ana_high_before   = plant.high[ANA];
+    dig_raised_before = tally_level[DIG][2] + tally_level[DIG][3];
 
     // 0.2 to 1.2 mA on VDIG
     @(posedge clk);
     #1;
     plant.stats_clear();
+    tally_clear();
     plant.set_load(DIG, 1.2e-3);
     mark_cycle = cycle;
-    mark_gear2[DIG] = -1;
-    mark_gear2[ANA] = -1;
+    mark_level2[DIG] = -1;
+    mark_level2[ANA] = -1;
     #700;
     plant.advance(plant.now());
     ana_low_after  = plant.low[ANA];
     ana_high_after = plant.high[ANA];
     dig_low_after  = plant.low[DIG];
     dig_mean_after = plant.mean(DIG);
+    ana_level2     = level_share(ANA, 2);
+    ana_level3     = level_share(ANA, 3);
+    dig_level3     = level_share(DIG, 3);
 
     // back to 0.2 mA
     plant.stats_clear();
@@ -654,31 +799,35 @@ module arbiter_bench;
 
     step_excursion = excursion(ana_low_before, ana_high_before, ana_low_after, ana_high_after);
     down_excursion = excursion(ana_low_before, ana_high_before, ana_low_down, ana_high_down);
-    got_rise[corner]      = mark_gear2[DIG];
-    got_step_low[corner]  = dig_low_after;
-    got_down_peak[corner] = dig_peak_down;
+    got_rise[corner]        = mark_level2[DIG];
+    got_step_low[corner]    = dig_low_after;
+    got_step_ana[corner]    = step_excursion;
+    got_step_ana_l2[corner] = ana_level2;
+    got_step_ana_l3[corner] = ana_level3;
+    got_step_dig_l3[corner] = dig_level3;
+    got_down_peak[corner]   = dig_peak_down;
 
     rows.push_back($sformatf(
-      "%-18s %-8s before VDIG %6.4f-%6.4f VANA %6.4f-%6.4f, up: VANA %6.4f-%6.4f excursion %.2f mV, VDIG low %6.4f mean %6.4f gear 2 after %0d cycles, down: VDIG peak %6.4f VANA excursion %.2f mV, duty %.1f%%, gear 2 D/A %.1f/%.1f%%, b2b D/A %0d/%0d",
+      "%-18s %-8s before VDIG %6.4f-%6.4f VANA %6.4f-%6.4f, up: VANA %6.4f-%6.4f excursion %.2f mV level 2/3 %.1f/%.1f%%, VDIG low %6.4f mean %6.4f level 2 after %0d cycles level 3 %.1f%%, down: VDIG peak %6.4f VANA excursion %.2f mV, duty %.1f%%, b2b D/A %0d/%0d",
       case_name, case_corner, dig_low_before, dig_high_before, ana_low_before, ana_high_before,
-      ana_low_after, ana_high_after, step_excursion, dig_low_after, dig_mean_after,
-      mark_gear2[DIG], dig_peak_down, down_excursion, duty(),
-      gear2_share(DIG), gear2_share(ANA), tally_b2b[DIG], tally_b2b[ANA]));
+      ana_low_after, ana_high_after, step_excursion, ana_level2, ana_level3,
+      dig_low_after, dig_mean_after, mark_level2[DIG], dig_level3,
+      dig_peak_down, down_excursion, duty(), tally_b2b[DIG], tally_b2b[ANA]));
 
     check_rules();
     expect_that(label("VANA excursion"), step_excursion <= 10.0,
                 $sformatf("%.2f mV, at most 10 mV", step_excursion));
-    expect_that(label("VDIG gear 1 before step"), dig_gear2_before == 0,
-                $sformatf("%0d cycles in gear 2", dig_gear2_before));
-    expect_that(label("VANA stays in gear 1"), first_gear2[ANA] < 0,
-                $sformatf("gear 2 from cycle %0d (-1 never)", first_gear2[ANA]));
-    if (corner == 2)
-      expect_that(label("VDIG stays in gear 1"), mark_gear2[DIG] < 0,
-                  $sformatf("gear 2 after %0d cycles", mark_gear2[DIG]));
+    expect_that(label("VDIG level 1 before step"), dig_raised_before == 0,
+                $sformatf("%0d cycles above level 1", dig_raised_before));
+    expect_that(label("VANA stays at level 1"), first_level2[ANA] < 0,
+                $sformatf("level 2 from cycle %0d (-1 never)", first_level2[ANA]));
+    if (corner == FF_HOT)
+      expect_that(label("VDIG stays at level 1"), mark_level2[DIG] < 0,
+                  $sformatf("level 2 after %0d cycles", mark_level2[DIG]));
     else
-      expect_that(label("VDIG gear 2 within 8 cycles"),
-                  mark_gear2[DIG] >= 1 && mark_gear2[DIG] <= 8,
-                  $sformatf("gear 2 after %0d cycles", mark_gear2[DIG]));
+      expect_that(label("VDIG level 2 within 8 cycles"),
+                  mark_level2[DIG] >= 1 && mark_level2[DIG] <= 8,
+                  $sformatf("level 2 after %0d cycles", mark_level2[DIG]));
     expect_that(label("VDIG low"), dig_low_after >= 0.95,
                 $sformatf("%.4f V, at least 0.950 V", dig_low_after));
     expect_that(label("VDIG peak after step down"), dig_peak_down <= 1.05,
@@ -700,7 +849,7 @@ module arbiter_bench;
       #0.2;
       pulse_cells = go_a + go_b;
     end
-    while (pulse_cells == 0) begin
+    for (int k = 0; k < 100 && pulse_cells == 0; k++) begin
       @(negedge clk);
       #0.2;
       pulse_cells = go_a + go_b;
@@ -728,8 +877,8 @@ module arbiter_bench;
     open_window();
     #1000;
     close_window();
-    add_row($sformatf("dropped in a %0d-cell pulse to %s, gear 2 from cycle D/A %0d/%0d",
-                      pulse_cells, output_name(served), first_gear2[DIG], first_gear2[ANA]));
+    add_row($sformatf("dropped in a %0d-cell pulse to %s, level 2 from cycle D/A %0d/%0d",
+                      pulse_cells, output_name(served), first_level2[DIG], first_level2[ANA]));
 
     check_rules();
     expect_that(label("conduction stops"), conduction_stopped,
@@ -758,6 +907,9 @@ module arbiter_bench;
       violations[r] = 0;
     foreach (coverage[b])
       coverage[b] = 0;
+    uncounted[DIG] = 0;
+    uncounted[ANA] = 0;
+    passed_at_1    = 0;
 
     @(posedge clk);
     #2.5;
@@ -792,6 +944,11 @@ module arbiter_bench;
         covered = 1'b0;
     end
     expect_that(label("coverage"), covered, summary);
+    expect_that(label("VANA never passed over at level 1"), passed_at_1 == 0,
+                $sformatf("%0d passes, shortfalls not counted D/A %0d/%0d",
+                          passed_at_1, uncounted[DIG], uncounted[ANA]));
+    expect_that(label("start clock rests"), start_edges_unheld == 0,
+                $sformatf("%0d start-counter edges with no output held", start_edges_unheld));
   endtask
 
   // ==========================================================================
@@ -815,23 +972,33 @@ module arbiter_bench;
   endtask
 
   task automatic known_answers();
-    real start, mid, after, v_ana;
-    int  fails_before;
+    real mid, after, v_ana;
 
-    // pulse charge, Q = C (VIN - 2 VOUT) tanh(t / 2 tau)
+    // pulse charge at 1.0 V, the measured figures the model is fitted to
     probe.set_corner("ss_cold");
-    expect_that("model/charge ss_cold 1.0 V", near(probe.cell_charge(1.0), 14.931e-12, 0.01e-12),
-                $sformatf("%.3f pC, hand 14.931 pC", 1e12 * probe.cell_charge(1.0)));
+    expect_that("model/charge ss_cold 1.0 V", near(probe.cell_charge(1.0), 16.85e-12, 0.01e-12),
+                $sformatf("%.3f pC, measured 16.85 pC", 1e12 * probe.cell_charge(1.0)));
+    expect_that("model/conduction ss_cold", near(probe.t_cond, 6.830e-9, 0.005e-9)
+                && near(probe.tau, 4.990e-9, 0.005e-9),
+                $sformatf("%.3f ns, tau %.3f ns, hand 6.830 ns, 4.990 ns",
+                          1e9 * probe.t_cond, 1e9 * probe.tau));
+    probe.set_corner("ss_hot");
+    expect_that("model/charge ss_hot 1.0 V", near(probe.cell_charge(1.0), 12.92e-12, 0.01e-12),
+                $sformatf("%.3f pC, measured 12.92 pC", 1e12 * probe.cell_charge(1.0)));
+    expect_that("model/conduction ss_hot", near(probe.t_cond, 6.637e-9, 0.005e-9)
+                && near(probe.tau, 6.747e-9, 0.005e-9),
+                $sformatf("%.3f ns, tau %.3f ns, hand 6.637 ns, 6.747 ns",
+                          1e9 * probe.t_cond, 1e9 * probe.tau));
     probe.set_corner("tt");
-    expect_that("model/charge tt 1.0 V", near(probe.cell_charge(1.0), 24.362e-12, 0.01e-12),
-                $sformatf("%.3f pC, hand 24.362 pC", 1e12 * probe.cell_charge(1.0)));
-    expect_that("model/charge tt 0.9 V", near(probe.cell_charge(0.9), 36.543e-12, 0.01e-12),
-                $sformatf("%.3f pC, hand 36.543 pC", 1e12 * probe.cell_charge(0.9)));
+    expect_that("model/charge tt 1.0 V", near(probe.cell_charge(1.0), 28.28e-12, 0.01e-12),
+                $sformatf("%.3f pC, measured 28.28 pC", 1e12 * probe.cell_charge(1.0)));
+    expect_that("model/charge tt 0.9 V", near(probe.cell_charge(0.9), 42.42e-12, 0.01e-12),
+                $sformatf("%.3f pC, hand 42.42 pC", 1e12 * probe.cell_charge(0.9)));
     probe.set_corner("ff_hot");
-    expect_that("model/charge ff_hot 1.0 V", near(probe.cell_charge(1.0), 35.462e-12, 0.01e-12),
-                $sformatf("%.3f pC, hand 35.462 pC", 1e12 * probe.cell_charge(1.0)));
+    expect_that("model/charge ff_hot 1.0 V", near(probe.cell_charge(1.0), 38.96e-12, 0.01e-12),
+                $sformatf("%.3f pC, measured 38.96 pC", 1e12 * probe.cell_charge(1.0)));
 
-    // one cell into VDIG at tt, no load
+    // one cell into VDIG at tt, no load, from 1.75 ns after the edge
     probe.set_corner("tt");
     probe.set_load(DIG, 0.0);
     probe.set_load(ANA, 0.0);
@@ -851,18 +1018,18 @@ module arbiter_bench;
     probe.advance(probe.now());
     after = probe.v[DIG];
     v_ana = probe.v[ANA];
-    expect_that("model/landed at comparison", near(mid, 1.019280, 20e-6),
-                $sformatf("%.6f V, hand 1.019280 V", mid));
-    expect_that("model/one cell into VDIG", near(after, 1.024362, 20e-6),
-                $sformatf("%.6f V, hand 1.024362 V", after));
+    expect_that("model/landed at comparison", near(mid, 1.017695, 20e-6),
+                $sformatf("%.6f V, hand 1.017695 V", mid));
+    expect_that("model/one cell into VDIG", near(after, 1.028280, 20e-6),
+                $sformatf("%.6f V, hand 1.028280 V", after));
     expect_that("model/VANA untouched", v_ana == 1.0, $sformatf("%.6f V", v_ana));
 
     // both cells into VANA at tt
     probe.preset(1.0, 1.0);
     probe_pulse(1'b0, 1'b1);
     probe.advance(probe.now());
-    expect_that("model/two cells into VANA", near(probe.v[ANA], 1.024362, 20e-6),
-                $sformatf("%.6f V, hand 1.024362 V", probe.v[ANA]));
+    expect_that("model/two cells into VANA", near(probe.v[ANA], 1.028280, 20e-6),
+                $sformatf("%.6f V, hand 1.028280 V", probe.v[ANA]));
 
     // constant current above 1.0 V, and statistics
     probe.preset(1.2, 1.2);
@@ -911,17 +1078,24 @@ module arbiter_bench;
     tally_clear();
     tally(TO_DIG, 1, 1, 0, 0);
     tally(TO_DIG, 2, 1, 1, 0);
-    tally(TO_ANA, 2, 1, 0, 0);
-    tally(NONE,   2, 1, 0, 0);
-    tally(TO_ANA, 2, 2, 0, 1);
-    tally(TO_DIG, 2, 2, 0, 0);
+    tally(TO_ANA, 3, 1, 1, 0);
+    tally(NONE,   3, 1, 0, 0);
+    tally(TO_ANA, 3, 2, 0, 1);
+    tally(TO_DIG, 2, 2, 1, 0);
     expect_that("tally/duty", near(duty(), 100.0 * 5 / 6, 1e-9),
                 $sformatf("%.2f%%, hand 83.33%%", duty()));
     expect_that("tally/back to back", tally_b2b[DIG] == 1 && tally_b2b[ANA] == 0,
                 $sformatf("D/A %0d/%0d, hand 1/0", tally_b2b[DIG], tally_b2b[ANA]));
-    expect_that("tally/gear 2 share", near(gear2_share(DIG), 100.0 * 5 / 6, 1e-9)
-                && near(gear2_share(ANA), 100.0 * 2 / 6, 1e-9),
-                $sformatf("D/A %.2f/%.2f%%, hand 83.33/33.33%%", gear2_share(DIG), gear2_share(ANA)));
+    expect_that("tally/level shares",
+                near(level_share(DIG, 2), 100.0 * 2 / 6, 1e-9)
+                && near(level_share(DIG, 3), 100.0 * 3 / 6, 1e-9)
+                && near(level_share(ANA, 2), 100.0 * 2 / 6, 1e-9)
+                && level_share(ANA, 3) == 0.0,
+                $sformatf("D 2/3 %.2f/%.2f%%, A 2/3 %.2f/%.2f%%, hand 33.33/50.00, 33.33/0.00%%",
+                          level_share(DIG, 2), level_share(DIG, 3),
+                          level_share(ANA, 2), level_share(ANA, 3)));
+    expect_that("tally/changes", tally_changes[DIG] == 3 && tally_changes[ANA] == 1,
+                $sformatf("D/A %0d/%0d, hand 3/1", tally_changes[DIG], tally_changes[ANA]));
 
     // excursion picks the worse side, either way round
     expect_that("tally/excursion below", near(excursion(0.990, 1.010, 0.985, 1.012), 5.0, 1e-9),
@@ -942,66 +1116,74 @@ module arbiter_bench;
     known_answers();
     run_random(25, 600);
 
-    for (int c = 0; c < 3; c++) begin
+    for (int c = 0; c < CORNER_COUNT; c++) begin
       run_start("start_noload", c, 0.0, 0.0, 0.0, 0.0, 1.045);
       got_start_peak[c] = plant.high[DIG];
-      expect_that(label("ramp ends in gear 1"), ramp_cells[DIG] == 1 && ramp_cells[ANA] == 1,
-                  $sformatf("last ramp pulse D/A %0d/%0d cells", ramp_cells[DIG], ramp_cells[ANA]));
+      expect_that(label("ramp ends at level 1"), ramp_level[DIG] == 1 && ramp_level[ANA] == 1,
+                  $sformatf("last ramp pulse D/A at level %0d/%0d", ramp_level[DIG], ramp_level[ANA]));
 
       run_start("start_noload_hi", c, 0.0, 0.0, OFFSET_3SIGMA, COUPLING, 1.045);
-      expect_that(label("ramp ends in gear 1"), ramp_cells[DIG] == 1 && ramp_cells[ANA] == 1,
-                  $sformatf("last ramp pulse D/A %0d/%0d cells", ramp_cells[DIG], ramp_cells[ANA]));
+      expect_that(label("ramp ends at level 1"), ramp_level[DIG] == 1 && ramp_level[ANA] == 1,
+                  $sformatf("last ramp pulse D/A at level %0d/%0d", ramp_level[DIG], ramp_level[ANA]));
 
       run_start("start_full", c, 1.2e-3, 0.8e-3, 0.0, 0.0, 1.05);
-      if (c == 0)
-        expect_that(label("gear 2 by cycle 65"),
-                    first_gear2[DIG] > 0 && first_gear2[DIG] <= START_CYCLES + 1
-                    && first_gear2[ANA] > 0 && first_gear2[ANA] <= START_CYCLES + 1,
-                    $sformatf("D/A from cycle %0d/%0d", first_gear2[DIG], first_gear2[ANA]));
+      if (c == SS_COLD)
+        expect_that(label("level 2 by cycle 65"),
+                    first_level2[DIG] > 0 && first_level2[DIG] <= START_CYCLES + 1
+                    && first_level2[ANA] > 0 && first_level2[ANA] <= START_CYCLES + 1,
+                    $sformatf("D/A from cycle %0d/%0d", first_level2[DIG], first_level2[ANA]));
+
+      for (int d = 0; d < GRID_DIG; d++)
+        for (int a = 0; a < GRID_ANA; a++)
+          run_grid(c, d, a);
 
       run_steady("mean_light", c, 1.2e-3, 0.2e-3, OFFSET_3SIGMA, 0.0, 2000);
       got_mean_light[c] = plant.mean(ANA);
       expect_that(label("VANA mean"), near(plant.mean(ANA), 1.0, 0.020),
                   $sformatf("%.4f V, 1.000 +- 0.020 V", plant.mean(ANA)));
-      if (c == 0)
-        expect_that(label("VDIG keeps gear 2"),
-                    tally_gear2[DIG] == tally_cycles && tally_changes[DIG] == 0,
-                    $sformatf("%.1f%% in gear 2, %0d changes", gear2_share(DIG), tally_changes[DIG]));
+      if (c == SS_COLD)
+        expect_that(label("VDIG stays above level 1"),
+                    above_level_1(DIG) && tally_changes[DIG] == 0,
+                    $sformatf("%.1f%% at level 1, %0d changes",
+                              level_share(DIG, 1), tally_changes[DIG]));
 
       run_steady("mean_light_hi", c, 1.2e-3, 0.2e-3, OFFSET_3SIGMA, COUPLING, 2000);
       expect_that(label("VANA mean"), near(plant.mean(ANA), 1.0, 0.020),
                   $sformatf("%.4f V, 1.000 +- 0.020 V", plant.mean(ANA)));
-      if (c == 2) begin
+      if (c == FF_HOT) begin
         expect_that(label("VANA mean at most 1.019 V"), plant.mean(ANA) <= 1.019,
                     $sformatf("%.4f V", plant.mean(ANA)));
-        expect_that(label("both in gear 1"), tally_gear2[DIG] == 0 && tally_gear2[ANA] == 0,
-                    $sformatf("gear 2 D/A %.1f/%.1f%%", gear2_share(DIG), gear2_share(ANA)));
+        expect_that(label("both at level 1"), at_level_1(DIG) && at_level_1(ANA),
+                    $sformatf("level 2/3 D %.1f/%.1f%%, A %.1f/%.1f%%",
+                              level_share(DIG, 2), level_share(DIG, 3),
+                              level_share(ANA, 2), level_share(ANA, 3)));
       end
 
       run_steady("mean_heavy", c, 1.2e-3, 0.8e-3, -OFFSET_3SIGMA, 0.0, 2000);
       got_mean_heavy[c] = plant.mean(ANA);
+      got_dig_heavy[c]  = plant.mean(DIG);
       got_duty[c]       = duty();
       expect_that(label("VANA mean"), near(plant.mean(ANA), 1.0, 0.020),
                   $sformatf("%.4f V, 1.000 +- 0.020 V", plant.mean(ANA)));
       expect_that(label("duty"), duty() <= 80.0, $sformatf("%.1f%%, at most 80%%", duty()));
 
       run_steady("mean_heavy_lo", c, 1.2e-3, 0.8e-3, -OFFSET_3SIGMA, -COUPLING, 2000);
+      got_duty_lo[c] = duty();
       expect_that(label("VANA mean"), near(plant.mean(ANA), 1.0, 0.020),
                   $sformatf("%.4f V, 1.000 +- 0.020 V", plant.mean(ANA)));
       expect_that(label("duty"), duty() <= 80.0, $sformatf("%.1f%%, at most 80%%", duty()));
-      if (c == 0) begin
+      if (c == SS_COLD) begin
         expect_that(label("VANA mean at least 0.985 V"), plant.mean(ANA) >= 0.985,
                     $sformatf("%.4f V", plant.mean(ANA)));
-        expect_that(label("both in gear 2"),
-                    tally_gear2[DIG] == tally_cycles && tally_gear2[ANA] == tally_cycles,
-                    $sformatf("gear 2 D/A %.1f/%.1f%%", gear2_share(DIG), gear2_share(ANA)));
+        expect_that(label("both above level 1"), above_level_1(DIG) && above_level_1(ANA),
+                    $sformatf("level 1 D/A %.1f/%.1f%%", level_share(DIG, 1), level_share(ANA, 1)));
       end
 
       run_steady("function", c, 1.0e-3, 0.5e-3, 0.0, 0.0, 1000);
       got_range_low[c]  = plant.low[DIG];
       got_range_high[c] = plant.high[DIG];
-      if (c == 1)
-        expect_that(label("gears stable"), tally_changes[DIG] == 0 && tally_changes[ANA] == 0,
+      if (c == TT)
+        expect_that(label("levels stable"), tally_changes[DIG] == 0 && tally_changes[ANA] == 0,
                     $sformatf("changes D/A %0d/%0d", tally_changes[DIG], tally_changes[ANA]));
 
       run_step(c);
@@ -1016,54 +1198,90 @@ module arbiter_bench;
   // ==========================================================================
   function automatic string rise_text(int cycles);
     if (cycles < 0)
-      return "gear 1";
-    return $sformatf("gear 2 after %0d", cycles);
+      return "level 1";
+    return $sformatf("level 2 after %0d", cycles);
   endfunction
 
   task automatic report();
+    string line;
+
     $display("");
     $display("Case figures (window after settling, start cases from EN)");
-    $display("%-18s %-8s %-6s %-13s %-6s %-13s %5s %5s %5s %3s %3s %3s %3s",
+    $display("%-18s %-8s %-6s %-13s %-6s %-13s %5s %5s %5s %5s %5s %3s %3s %3s %3s",
              "case", "corner", "VDIG", "VDIG range", "VANA", "VANA range",
-             "duty", "g2 D", "g2 A", "bbD", "bbA", "chD", "chA");
+             "duty", "D L2", "D L3", "A L2", "A L3", "bbD", "bbA", "chD", "chA");
     foreach (rows[k])
       $display("%s", rows[k]);
 
     $display("");
-    $display("Section 4 figures, expected beside shown");
-    $display("%-44s %-22s %-22s %-22s", "figure", "ss_cold", "tt", "ff_hot");
-    $display("%-44s %6.3f / %-13.4f %6.3f / %-13.4f %6.3f / %-13.4f",
-             "VANA mean V, 0.2 mA, VDIG 1.2 mA, +7.5 mV",
-             want_mean_light[0], got_mean_light[0], want_mean_light[1], got_mean_light[1],
-             want_mean_light[2], got_mean_light[2]);
-    $display("%-44s %6.3f / %-13.4f %6.3f / %-13.4f %6.3f / %-13.4f",
-             "VANA mean V, 0.8 mA, VDIG 1.2 mA, -7.5 mV",
-             want_mean_heavy[0], got_mean_heavy[0], want_mean_heavy[1], got_mean_heavy[1],
-             want_mean_heavy[2], got_mean_heavy[2]);
-    $display("%-44s %6.1f / %-13.1f %6.1f / %-13.1f %6.1f / %-13.1f",
-             "duty %, VANA 0.8 mA, VDIG 1.2 mA",
-             want_duty[0], got_duty[0], want_duty[1], got_duty[1], want_duty[2], got_duty[2]);
-    $display("%-44s %.3f-%.3f / %.3f-%.3f %.3f-%.3f / %.3f-%.3f %.3f-%.3f / %.3f-%.3f",
-             "VDIG range V, VANA 0.5 mA, VDIG 1.0 mA",
-             want_range_low[0], want_range_high[0], got_range_low[0], got_range_high[0],
-             want_range_low[1], want_range_high[1], got_range_low[1], got_range_high[1],
-             want_range_low[2], want_range_high[2], got_range_low[2], got_range_high[2]);
-    $display("%-44s %-22s %-22s %-22s", "VDIG gear after 0.2 to 1.2 mA, cycles",
-             {rise_text(want_rise[0]), " / ", rise_text(got_rise[0])},
-             {rise_text(want_rise[1]), " / ", rise_text(got_rise[1])},
-             {rise_text(want_rise[2]), " / ", rise_text(got_rise[2])});
-    $display("%-44s %6.3f / %-13.4f %6.3f / %-13.4f %6.3f / %-13.4f",
-             "VDIG low V after 0.2 to 1.2 mA",
-             want_step_low[0], got_step_low[0], want_step_low[1], got_step_low[1],
-             want_step_low[2], got_step_low[2]);
-    $display("%-44s %6.3f / %-13.4f %6.3f / %-13.4f %6.3f / %-13.4f",
-             "VDIG peak V, no-load start",
-             want_start_peak[0], got_start_peak[0], want_start_peak[1], got_start_peak[1],
-             want_start_peak[2], got_start_peak[2]);
-    $display("%-44s %6.3f / %-13.4f %6.3f / %-13.4f %6.3f / %-13.4f",
-             "VDIG peak V after 1.2 to 0.2 mA",
-             want_down_peak[0], got_down_peak[0], want_down_peak[1], got_down_peak[1],
-             want_down_peak[2], got_down_peak[2]);
+    $display("Figures by corner");
+    line = $sformatf("%-44s", "figure");
+    for (int c = 0; c < CORNER_COUNT; c++)
+      line = {line, $sformatf(" %-15s", CORNERS[c])};
+    $display("%s", line);
+    for (int d = 0; d < GRID_DIG; d++)
+      for (int a = 0; a < GRID_ANA; a++) begin
+        line = $sformatf("%-44s", $sformatf("VDIG range V, VDIG %.1f mA, VANA %.1f mA, +-10.5 mV",
+                                            1e3 * GRID_DIG_AMPS[d], 1e3 * GRID_ANA_AMPS[a]));
+        for (int c = 0; c < CORNER_COUNT; c++)
+          line = {line, $sformatf(" %.3f-%.3f    ", got_grid_low[c][d][a], got_grid_high[c][d][a])};
+        $display("%s", line);
+      end
+
+    line = $sformatf("%-44s", "VDIG range V, 1.0 mA, VANA 0.5 mA, calculated");
+    for (int c = 0; c < CORNER_COUNT; c++)
+      line = {line, $sformatf(" %.3f-%.3f    ", want_range_low[c], want_range_high[c])};
+    $display("%s", line);
+    line = $sformatf("%-44s", "VDIG range V, 1.0 mA, VANA 0.5 mA, shown");
+    for (int c = 0; c < CORNER_COUNT; c++)
+      line = {line, $sformatf(" %.3f-%.3f    ", got_range_low[c], got_range_high[c])};
+    $display("%s", line);
+
+    line = $sformatf("%-44s", "duty %, VANA 0.8 mA, VDIG 1.2 mA, -7.5/-10.5");
+    for (int c = 0; c < CORNER_COUNT; c++)
+      line = {line, $sformatf(" %5.1f / %-7.1f", got_duty[c], got_duty_lo[c])};
+    $display("%s (calculated %.0f%% at ss_hot)", line, want_duty_ss_hot);
+    line = $sformatf("%-44s", "VDIG mean V at 2.0 mA");
+    for (int c = 0; c < CORNER_COUNT; c++)
+      line = {line, $sformatf(" %-15.4f", got_dig_heavy[c])};
+    $display("%s", line);
+    line = $sformatf("%-44s", "VANA mean V, 0.2 mA, VDIG 1.2 mA, +7.5 mV");
+    for (int c = 0; c < CORNER_COUNT; c++)
+      line = {line, $sformatf(" %-15.4f", got_mean_light[c])};
+    $display("%s", line);
+    line = $sformatf("%-44s", "VANA mean V, 0.8 mA, VDIG 1.2 mA, -7.5 mV");
+    for (int c = 0; c < CORNER_COUNT; c++)
+      line = {line, $sformatf(" %-15.4f", got_mean_heavy[c])};
+    $display("%s", line);
+
+    line = $sformatf("%-44s", "VDIG after 0.2 to 1.2 mA, cycles");
+    for (int c = 0; c < CORNER_COUNT; c++)
+      line = {line, $sformatf(" %-15s", rise_text(got_rise[c]))};
+    $display("%s", line);
+    line = $sformatf("%-44s", "VDIG low V after 0.2 to 1.2 mA");
+    for (int c = 0; c < CORNER_COUNT; c++)
+      line = {line, $sformatf(" %-15.4f", got_step_low[c])};
+    $display("%s", line);
+    line = $sformatf("%-44s", "VDIG level 3 share % after the step");
+    for (int c = 0; c < CORNER_COUNT; c++)
+      line = {line, $sformatf(" %-15.1f", got_step_dig_l3[c])};
+    $display("%s", line);
+    line = $sformatf("%-44s", "VANA excursion mV under the step");
+    for (int c = 0; c < CORNER_COUNT; c++)
+      line = {line, $sformatf(" %-15.2f", got_step_ana[c])};
+    $display("%s", line);
+    line = $sformatf("%-44s", "VANA level 2/3 share % under the step");
+    for (int c = 0; c < CORNER_COUNT; c++)
+      line = {line, $sformatf(" %5.1f / %-7.1f", got_step_ana_l2[c], got_step_ana_l3[c])};
+    $display("%s", line);
+    line = $sformatf("%-44s", "VDIG peak V, no-load start");
+    for (int c = 0; c < CORNER_COUNT; c++)
+      line = {line, $sformatf(" %-15.4f", got_start_peak[c])};
+    $display("%s", line);
+    line = $sformatf("%-44s", "VDIG peak V after 1.2 to 0.2 mA");
+    for (int c = 0; c < CORNER_COUNT; c++)
+      line = {line, $sformatf(" %-15.4f", got_down_peak[c])};
+    $display("%s", line);
 
     $display("");
     $display("Checks");

@@ -1,6 +1,6 @@
 # scsido
 
-scsido is a dual-output switched-capacitor step-down converter IP on IHP SG13G2. Two interleaved 2:1 series-parallel cells, each with a 105 pF cap_cmim flying capacitor and sg13_hv switches, are shared in time between two 1.0 V rails: VDIG for the digital core and VANA for the sensor front end. Two clocked StrongARM comparators ask for charge, and a SystemVerilog arbiter grants at most one pulse per 10 ns cycle, steered by eight demultiplexing switches to the rail that asked. Each cell has its own phase and conduction bit, so a pulse uses one cell or both. Each output has its own gear: in gear 1 its pulses use one cell, the cells taking turns, and in gear 2 both. The arbiter raises an output to gear 2 when its landed pulses keep falling short, and lowers it after five quiet comparisons, so the charge of a pulse follows the load of its own output and not the corner. VANA is served first, and VDIG's load steps never change the size of VANA's pulses.
+scsido is a dual-output switched-capacitor step-down converter IP on IHP SG13G2. Two interleaved 2:1 series-parallel cells, each with a 105 pF cap_cmim flying capacitor and sg13_hv switches, are shared in time between two 1.0 V rails: VDIG for the digital core and VANA for the sensor front end. Two clocked StrongARM comparators ask for charge, and a SystemVerilog arbiter grants at most one pulse per 10 ns cycle, steered by eight demultiplexing switches to the rail that asked. Each cell has its own phase and conduction bit, so a pulse uses one cell or both. Each output has its own quantum level: at level 1 its pulses use one cell, the cells taking turns, and never come in consecutive cycles, at level 2 one cell may follow another, and at level 3 a pulse uses both cells. The arbiter raises an output from level 1 when its landed pulses keep falling short, and to level 3 when it requests at four comparisons in a row, and lowers it one level after five quiet comparisons, so the charge of a pulse follows the load of its own output and not the corner. VANA is served first, and VDIG's load steps never change the size of VANA's pulses.
 
 ## 1. Block diagram
 
@@ -44,10 +44,14 @@ Both comparators evaluate on the rising edge of CLK and hold their decision in a
 
 | Rule | Content |
 |---|---|
-| priority | VANA is served first. A pending VDIG request is served after at most 2 cycles. No pulse goes to an output that did not request it. |
-| quantum | In gear 1 a pulse uses one cell, the cells taking turns across both outputs. In gear 2 it uses both. An output rises to gear 2 when, twice within 8 cycles, its comparison two cycles after a pulse to it (with none between) still requests. It falls to gear 1 after 5 comparisons in a row without a request. |
-| start | After EN rises each output stays in gear 1 until one of its comparisons is satisfied or 64 cycles have passed. |
-| landing | In gear 1, and until the first pulse of a new gear has been served, an output served in one cycle is not served in the next. |
+| priority | VANA is served first, but never takes two cycles in a row from a VDIG request that could be served, so a pending VDIG request is served after at most 2 cycles. No pulse goes to an output that did not request it. |
+| quantum | Each output has a level. At level 1 a pulse uses one cell, the cells taking turns across both outputs, under the landing rule. At level 2 it uses one cell and may follow a pulse to the same output. At level 3 it uses both cells, except that a pulse following one to the same output uses one cell. |
+| rise | An output rises from level 1 to 2 when, twice within 8 cycles, its comparison two cycles after a pulse to it (with none between) still requests, counting only pulses granted at its first request. It rises from level 2 to 3 when it requests at 4 comparisons in a row. |
+| fall | An output falls one level after 5 comparisons in a row without a request. |
+| start | After EN rises each output stays at level 1 until one of its comparisons is satisfied or 64 cycles have passed. |
+| landing | At level 1, and until the first pulse of a new level has been served, an output served in one cycle is not served in the next. |
+
+A pulse counts as granted at the output's first request when no earlier cycle, back to the output's last pulse or the start of its run of requests, was open to it under its landing rule and its priority and went to the other output. Contention from VDIG therefore cannot raise VANA's level.
 
 The power switches are held open by the VIN domain itself. A detector of sg13_hv devices senses VDD12, and while VDD12 is below about 0.8 V or EN is low it holds every level shifter at its off side and every driver off, so either rail may come up first.
 
@@ -136,24 +140,32 @@ signoff/power_core.toml holds the core to zero DRC errors in the kit's deck and 
 
 ![power_core layout](doc/power_core.png)
 
-## 7. Arbiter testbench
+## 7. Arbiter
 
-tests/arbiter/arbiter_bench.sv runs rtl/arbiter.sv against model/scsido_model.sv, a cycle-level load model with real-valued outputs. Each cell's pulse carries Q = C·(VIN − 2·VOUT)·tanh(t/2τ) and lands exponentially with the loop time constant, the loads draw their current at 1.0 V and act as resistors below it, and each comparator compares its output at the rising edge with VREF plus an offset. The corner data are those of the architecture's budget (15, 24 and 35 pC a cell at ss_cold, tt and ff_hot). Every cycle is checked against a second, separately written reading of the rules, and 14,110 cycles of random requests with EN dropped in mid-pulse are run as well. `make arbiter` runs it in Icarus and fails unless it ends with `bench_failures = 0`. In the CI run of commit 9fd2eb1 it ended with `bench_failures = 0`, and a run of the same RTL during design passed 162 checks and listed 5 misses, which are kept as cases and do not count (design failures, section 11).
+tests/arbiter/arbiter_bench.sv runs rtl/arbiter.sv against model/scsido_model.sv, a cycle-level load model with real-valued outputs. Each cell's pulse carries Q = C·(VIN − 2·VOUT)·tanh(t/2τ), starts one drive delay after the grant and lands exponentially with the loop time constant, the loads draw their current at 1.0 V and act as resistors below it, and each comparator compares its output at the rising edge with VREF plus an offset. Each corner takes the loop resistance and drive delay of the block testbenches and a conduction time fitted to the drawn core's cell charge (16.85, 12.92, 28.28 and 38.96 pC at ss_cold, ss_hot, tt and ff_hot, from the row cell_charge). Every cycle is checked against a second, separately written reading of the rules, and 14,110 cycles of random requests with EN dropped in mid-pulse are run as well. `make arbiter` runs it in Icarus and fails unless it ends with `bench_failures = 0`. On the present RTL it passed 304 checks and listed 11 misses, which are kept as cases and do not count (design failures, sections 11, 14 and 15).
 
-The figures of the architecture's cycle-level calculation are repeated on the RTL below, with the expected figure first and the testbench's second.
+The testbench gives the figures below, with VDIG's comparator offset at −10.5 and +10.5 mV (the 3σ budget and 3 mV of coupling) in the load grid.
 
-| Figure | ss_cold | tt | ff_hot |
-|---|---|---|---|
-| VANA mean, 0.2 mA, VDIG 1.2 mA, offset +7.5 mV | 1.010 / 1.0099 V | 1.012 / 1.0120 V | 1.014 / 1.0140 V |
-| VANA mean, 0.8 mA, VDIG 1.2 mA, offset −7.5 mV | 0.996 / 0.9967 V | 0.993 / 0.9935 V | 0.995 / 0.9959 V |
-| duty, VANA 0.8 mA, VDIG 1.2 mA | 63 / 61.0% | 55 / 54.0% | 54 / 53.5% |
-| VDIG range, VANA 0.5 mA, VDIG 1.0 mA | 0.973 to 1.023 / 0.971 to 1.025 V | 0.985 to 1.035 / 0.981 to 1.036 V | 0.979 to 1.019 / 0.979 to 1.020 V |
-| VDIG in gear 2 after a 0.2 to 1.2 mA step | 4 / 7 cycles | 5 / 6 cycles | never / never |
-| VDIG low after the step | 0.961 / 0.9442 V | 0.970 / 0.9704 V | 0.976 / 0.9755 V |
-| VDIG peak, no-load start | 1.011 / 1.0105 V | 1.005 / 1.0053 V | 1.012 / 1.0115 V |
-| VDIG peak after a 1.2 to 0.2 mA step | 1.017 / 1.0140 V | 1.028 / 1.0216 V | 1.030 / 1.0295 V |
+| Figure | ss_cold | ss_hot | tt | ff_hot |
+|---|---|---|---|---|
+| VDIG range, VDIG 0.1 to 1.2 mA, VANA 0.2 and 0.8 mA | 0.962 to 1.032 V | 0.955 to 1.030 V | 0.959 to 1.036 V | 0.962 to 1.043 V |
+| duty at 2.0 mA (VANA 0.8 mA, VDIG 1.2 mA) | 70.5% | 87.0% | 66.0% | 48.5% |
+| VDIG low after its 0.2 to 1.2 mA step, VANA 0.5 mA | 0.968 V | 0.927 V | 0.970 V | 0.977 V |
+| VANA excursion under that step | 0.03 mV | 3.84 mV | 0.16 mV | 0.07 mV |
+| VANA at level 2 and 3 after the step | 0 and 0% | 63 and 37% | 0 and 0% | 0 and 0% |
+| VDIG peak, no-load start | 1.014 V | 1.011 V | 1.007 V | 1.017 V |
 
-With the worst offsets held constant (±10.5 mV, the 3σ budget and 3 mV of coupling), the no-load start at ff_hot ended in gear 1 with VDIG at most 1.0115 V, and at ff_hot with VANA at 0.2 mA both outputs stayed in gear 1 with a VANA mean of 1.0171 V. At ss_cold with VANA at 0.8 mA both outputs ran in gear 2 at 60.0% duty with a VANA mean of 0.9928 V. In the step case at ss_cold VANA never left gear 1 and moved 0.01 mV beyond its band, while VDIG reached gear 2 seven cycles after the step.
+At ss_hot the duty at 2.0 mA exceeds 80% and VANA rises above level 1 after the VDIG step, because one cell carries only 12.92 pC there. Both stand as listed misses of the testbench, and the cell charge at ss_hot is on the pending list.
+
+The arbiter holds 24 flip-flops and one gate latch. Every register takes its edge from the falling clock through a gate. The outputs and the wait bit share a latch-based gate that opens only when a pulse is granted or under way or the wait bit changes. Each group of an output's level state has a NAND2 gate whose enable reads registers only, and the counts above level 1 step through a Gray sequence, so that most edges clock one or two bits. The start counter rests once no output is held at level 1. `make power` maps the RTL with Yosys to the kit's cells, simulates the mapped netlist in Icarus with the requests of the mean testbench at tt (VANA 0.8 mA, VDIG 1.2 mA, tests/cases/mean_requests_tt.txt, written by flow/mean_requests.py) and reads the switching into OpenSTA's report_power at the kit's three Liberty corners. The table gives its figures, beside those of the two-gear arbiter of commit 558f8b4 under a stand-in trace of similar load.
+
+| Figure | two-gear arbiter | three-level arbiter |
+|---|---|---|
+| flip-flops, latches, cells | 37, 0, 131 | 24, 1, 199 |
+| power at slow 1.08 V, typical 1.2 V and fast 1.32 V | 217, 265 and 324 µW | 67.9, 84.4 and 104.4 µW |
+| power with no requests, typical | 223 µW | 4.7 µW |
+
+The budget of 100 µW at 1.2 V is met with the requests at tt. With the busier requests of the mean testbench at ss_hot the figure is 115 µW at typical, because the six output and wait flip-flops then change in nearly every cycle. OpenSTA charges no power to the clock input's own net, which drives 14 gates, and about 5 µW of it is missing from these figures. The efficiency and idle testbenches read build/power/power.txt and print the efficiency and the no-load current with the arbiter's power added, named logic_included_pct and logic_included_ua, which the project's rows efficiency_logic and idle_logic hold (section 4). They are estimates, because d_cosim draws no current.
 
 ## 8. Run time
 
@@ -209,7 +221,7 @@ Every sample meets the vana_mean row and the arbiter_duty row. At ss_cold the 3�
 
 ## 10. Use
 
-Two commands do all the set-up on a fresh machine with the ihp-sg13g2 kit, ngspice, Verilator, Icarus and signoff installed. `make sim` builds the arbiter's co-simulation library, draws and extracts the power core, and runs the function testbench at the typical corner, printing both output means and ripples. `make layout` draws the core alone and writes its merged extraction. `make test` runs the unit tests of the measurement code and the finger merge, the arbiter testbench and then `signoff run` on each configuration in signoff/ (power_core.toml, then scsido.toml). `.ci/run` installs the packages that these need and calls `make test`. KLayout and Magic come with the machine, as signoff does. `make blocks`, `make mismatch` and `make crossed` run the sweeps of section 8 and keep their printouts in build/sweeps.
+Two commands do all the set-up on a fresh machine with the ihp-sg13g2 kit, ngspice, Verilator, Icarus, Yosys, OpenSTA and signoff installed. `make sim` builds the arbiter's co-simulation library and its power estimate, draws and extracts the power core, and runs the function testbench at the typical corner, printing both output means and ripples. `make layout` draws the core alone and writes its merged extraction. `make test` runs the unit tests of the measurement code and the finger merge, the arbiter testbench and then `signoff run` on each configuration in signoff/ (power_core.toml, then scsido.toml). `.ci/run` installs the packages that these need and calls `make test`. KLayout and Magic come with the machine, as signoff does. `make blocks`, `make mismatch` and `make crossed` run the sweeps of section 8 and keep their printouts in build/sweeps.
 
 `signoff` is a tool that the project needs: it runs the testbenches at the corners and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, signoff/pending, which CI prints.
 
@@ -222,6 +234,7 @@ The repository holds the directories below.
 | spice/ | one hand-written subcircuit a block, power_core and the top level |
 | layout/ | the KLayout script that draws power_core, its plot script and the finger merge of its extraction |
 | rtl/ | the arbiter and its d_cosim wrapper |
+| flow/ | the arbiter's power estimate (Yosys, Icarus on the mapped netlist, OpenSTA) and the request trace writer |
 | model/ | the cycle-level load model used by the arbiter testbench |
 | benches/ | the ngspice testbenches, their harness, measure.py, which turns waveforms into figures, and the crossed-corner configuration |
 | benches/blocks/ | block testbenches and their configuration for signoff sim |
