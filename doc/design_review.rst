@@ -249,7 +249,9 @@ not built yet is named as such, and the part stands on the pending list.
        back to back, then both cells. The transistors then showed two
        two-cell pulses in a row carrying VDIG to 1.058 V in the step
        testbench at tt, so a pulse that follows one to the same output
-       uses one cell at level 3 too (design failures, section 15).
+       uses one cell at level 3 too (design failures, section 15). That
+       costs capacity, and the arbiter duty at 2.0 mA reached 87.5% at
+       ss_cold in one mismatch sample, which stands on the pending list.
      - The arbiter testbench at the four corners, and the rows
        function_vdig_peak, step_vdig_peak and startup_vdig_peak, which
        hold VDIG at 1.045 V at every corner in CI.

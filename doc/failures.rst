@@ -466,20 +466,30 @@ first, which is the case of the design review's R21 at level 3. The
 cycle-level model did not show it, because its comparators see the
 landed charge without the drive delay's share of the pulse.
 
-A fall after three quiet comparisons at level 3 was tried in the arbiter
-testbench first. It lowered VDIG to 0.951 to 0.954 V at ss_cold and
-ss_hot in four cases of the load grid, and was not kept. Instead, a pulse
-that follows one to the same output now uses one cell at level 3 too.
-The same testbench then gave a VDIG peak of 1.0387 V at tt, and the
-function and startup testbenches at tt gave 1.0277 and 1.0369 V. The
-startup run at tt now settles 0.47 µs after EN, where it had settled at
-1.47 µs. The rule costs capacity where both cells are needed in most
-cycles. At ss_hot the arbiter testbench gives a duty of 87.0% at
-2.0 mA, and VANA's excursion under the VDIG step on transistors is
-6.43 mV, where it was 16.86 mV with the two-gear arbiter (CI run of
-commit 558f8b4). At ss_cold that excursion is 1.03 mV, above the 1 mV
-aimed at, where the quantum without this rule
-gave 0.05 mV.
+A pulse that follows one to the same output now uses one cell at level
+3 too. The step testbench then gave a VDIG peak of 1.0387 V at tt, and
+the function and startup testbenches at tt gave 1.0277 and 1.0369 V. The
+startup run at tt settles 0.47 µs after EN, where it had settled at
+1.47 µs. VANA's excursion under the VDIG step at ss_hot is 6.43 mV, where
+it was 16.86 mV with the two-gear arbiter (CI run of commit 558f8b4), and
+1.03 mV at ss_cold, above the 1 mV aimed at, where the quantum without
+this rule gave 0.05 mV.
+
+The rule costs capacity where both cells are needed in most cycles. In
+the CI run of commit 277c4aa the arbiter duty at 2.0 mA reached 100, 97
+and 98% at ss_hot and 80.0, 79.5 and 87.5% at ss_cold in the three
+mismatch samples, against at most 80%, where the two-gear arbiter had
+given at most 90 and 74.5%. Two rules that keep more of the capacity
+were tried on transistors after that run and were not kept. With a
+two-cell pulse barred only after a two-cell pulse to the same output,
+the step testbench at tt gave a VDIG peak of 1.0486 V. With no bar but a
+fall from level 3 after three quiet comparisons, which the arbiter
+testbench had shown to lower VDIG to 0.954 V at ss_cold in two cases of
+the load grid, the step testbench at tt gave 1.0486 V and the startup
+run at tt 1.0500 V with settling at 1.09 µs (signoff sim of the step,
+function and startup testbenches at tt and ss_cold on the tree of commit
+277c4aa with each rule in place). The arbiter duty at ss_cold stays on
+the pending list with its figure.
 
 16. Arbiter power above its budget
 ==================================

@@ -57,52 +57,59 @@ The power switches are held open by the VIN domain itself. A detector of sg13_hv
 
 ## 4. Results
 
-The whole-circuit testbenches simulate the comparators and kit buffers from their schematics and power_core as extracted from its drawn layout (capacitance only, fingers merged, section 6). The rows run at the four locked corners: tt, ss_cold, ss_hot (ss, VIN 2.3 V, 85 °C, 0.9× capacitance, VDD12 1.08 V) and ff_hot. The figures come from one complete `.ci/run` of commit 558f8b4 on a clean clone with an empty HOME ("the CI run"), read from its testbench outputs. At tt, ss_cold and ff_hot every figure equals that of the CI run of commit 9fd2eb1, whose circuits are the same. signoff's own table labels every figure of signoff/scsido.toml "on the schematic", although the netlist of every run begins "power_core, extracted by the project". Why signoff labels the project's merged extraction that way was not resolved. A worst figure is the worst over the runs of its row, and the margin is its distance to the nearer limit.
+The whole-circuit testbenches simulate the comparators and kit buffers from their schematics and power_core as extracted from its drawn layout (capacitance only, fingers merged, section 6). The rows run at the four locked corners: tt, ss_cold, ss_hot (ss, VIN 2.3 V, 85 °C, 0.9× capacitance, VDD12 1.08 V) and ff_hot. The figures come from one complete `.ci/run` of commit 277c4aa on a clean clone with an empty HOME ("the CI run"), read from its testbench outputs. signoff's own table labels every figure of signoff/scsido.toml "on the schematic", although the netlist of every run begins "power_core, extracted by the project". Why signoff labels the project's merged extraction that way was not resolved. A worst figure is the worst over the runs of its row, and the margin is its distance to the nearer limit.
 
 | Row | Limit | Worst figure | Corner | Margin | From | Run |
 |---|---|---|---|---|---|---|
-| function_tt | ≤ 30 mV | 3.14 mV (VDIG 1.0002 V, VANA 1.0031 V) | tt | 26.9 mV | extracted core | CI run |
-| function | ≤ 30 mV | 5.57 mV (tt 3.14, ss_cold 3.64) | ff_hot | 24.4 mV | extracted core | CI run |
-| vana_step | ≤ 20 mV | 16.86 mV (tt 0, ss_cold 0.80, ff_hot 0.38) | ss_hot | 3.1 mV | extracted core | CI run |
-| vana_step_stretch | ≤ 10 mV (stretch) | 16.86 mV | ss_hot | missed by 6.9 mV | extracted core | CI run |
-| vana_mean | 0.970 to 1.030 V | 1.0237 V, lowest 1.0002 V | ss_hot and ff_hot, 0.2 mA, sample 3 | 6.3 mV | extracted core | CI run, 24 of 24 runs |
-| vana_ripple | ≤ 60 mV | 25.5 mV (tt 14.9, ss_cold 9.8, ff_hot 17.4) | ss_hot | 34.5 mV | extracted core | CI run |
-| vin_rejection | ≤ 5 mV | 2.01 mV (tt 1.52, ss_cold 1.66, ff_hot 1.03) | ss_hot | 3.0 mV | extracted core | CI run |
-| efficiency | ≥ 55% | 54.13% (tt 59.20, ss_cold 57.04, ff_hot 58.60) | ss_hot, VIN 2.4 V | missed by 0.87 points, pending | extracted core | CI run |
-| efficiency_stretch | ≥ 70% (stretch) | 59.20% | tt, VIN 2.4 V | missed by 10.8 points | extracted core | CI run |
-| startup | ≤ 3 µs | 1.471 µs (ss_cold 0.690, ss_hot 0.783, ff_hot 0.430) | tt | 1.53 µs | extracted core | CI run |
+| function_tt | ≤ 30 mV | 3.28 mV (VDIG 1.0008 V, VANA 1.0033 V) | tt | 26.7 mV | extracted core | CI run |
+| function | ≤ 30 mV | 6.63 mV (tt 3.28, ss_cold 1.28, ff_hot 5.57) | ss_hot | 23.4 mV | extracted core | CI run |
+| vana_step | ≤ 20 mV | 6.43 mV (tt 0.68, ss_cold 1.03, ff_hot 0.38) | ss_hot | 13.6 mV | extracted core | CI run |
+| vana_step_stretch | ≤ 10 mV (stretch) | 6.43 mV | ss_hot | 3.6 mV | extracted core | CI run |
+| vana_mean | 0.970 to 1.030 V | 1.0244 V, lowest 1.0004 V | ss_hot, 0.2 mA, sample 3 | 5.6 mV | extracted core | CI run, 24 of 24 runs |
+| vana_ripple | ≤ 60 mV | 17.4 mV (tt 14.9, ss_cold 10.6, ss_hot 15.0) | ff_hot | 42.6 mV | extracted core | CI run |
+| vin_rejection | ≤ 5 mV | 2.10 mV (tt 1.47, ss_cold 1.00, ff_hot 1.03) | ss_hot | 2.9 mV | extracted core | CI run |
+| efficiency | ≥ 55% | 53.75% (tt 59.72, ss_cold 58.16, ff_hot 59.44) | ss_hot, VIN 2.4 V | missed by 1.25 points, pending | extracted core | CI run |
+| efficiency_stretch | ≥ 70% (stretch) | 59.72% | tt, VIN 2.4 V | missed by 10.3 points | extracted core | CI run |
+| startup | ≤ 3 µs | 0.782 µs (tt 0.472, ss_cold 0.742, ff_hot 0.430) | ss_hot | 2.22 µs | extracted core | CI run |
 | idle_current | ≤ 200 µA | 36.7 µA (VIN 2.4 µA, VDD12 34.3 µA) | tt | 163 µA | extracted core | CI run |
 | model_agreement | ≤ 3 pp | not measured | | | | the model is not built |
 | logic_bench, logic_reset | 0 | not measured | | | | not built |
 | flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns | not measured | | | | not built |
-| arbiter_duty (own) | ≤ 80% | 90.0% (samples 1 and 2 at 82.0 and 78.0%, ss_cold at most 74.5%) | ss_hot, 0.8 mA, sample 3 | missed by 10 points, pending | extracted core | CI run |
+| arbiter_duty (own) | ≤ 80% | 100% at ss_hot (97 and 98% in samples 2 and 3), 87.5% at ss_cold, sample 3 (80.0 and 79.5%) | ss_hot, 0.8 mA, sample 1 | missed by 20 points, pending | extracted core | CI run |
 | startup_noload (own) | ≤ 3 µs | 0.368 µs, VDIG peak 1.025 V | ff_hot | 2.63 µs | extracted core | CI run |
+| function_vdig_peak (own) | ≤ 1.045 V | 1.0277 V (ss_cold 1.0201, ss_hot 1.0119, ff_hot 1.0212) | tt | 17.3 mV | extracted core | CI run |
+| step_vdig_peak (own) | ≤ 1.045 V | 1.0387 V (ss_cold 1.0166, ss_hot 1.0114, ff_hot 1.0315) | tt | 6.3 mV | extracted core | CI run |
+| startup_vdig_peak (own) | ≤ 1.045 V | 1.0369 V (ss_cold 1.0144, ss_hot 1.0079, ff_hot 1.0172) | tt | 8.1 mV | extracted core | CI run |
+| efficiency_logic (own, estimate) | ≥ 55% | 52.49% (tt 57.77, ss_cold 56.69, ff_hot 57.05) | ss_hot, VIN 2.4 V | missed by 2.51 points, pending | extracted core and make power | CI run |
+| idle_logic (own, estimate) | ≤ 200 µA | 40.6 µA, of which the arbiter 3.9 µA | tt | 159 µA | extracted core and make power | CI run |
 | startup_hold_current (own) | ≤ 50 µA | 0.316 µA (tt 0.269, ss_cold 0.235, ss_hot 0.304) | ff_hot | 49.7 µA | extracted core | CI run |
 | startup_enable_current (own) | ≤ 50 µA | 2.45 µA (tt 2.38, ss_cold 2.25, ss_hot 1.64) | ff_hot | 47.6 µA | extracted core | CI run |
 | startup_hold_outputs (own) | ≤ 0.1 V | 62 µV | ss_cold | 0.1 V | extracted core | CI run |
-| supply_loss_current (own) | ≤ 50 µA | 0.036 µA | tt | 50 µA | extracted core | CI run |
+| supply_loss_current (own) | ≤ 50 µA | 0.036 µA | ss_hot | 50 µA | extracted core | CI run |
 | supply_loss_outputs (own) | ≤ 1.05 V | 0.9938 V | ff_hot | 56 mV | extracted core | CI run |
 | cell_charge (own, signoff/power_core.toml) | ≥ 15 pC | 12.92 pC (tt 28.28, ss_cold 16.85, ff_hot 38.96) | ss_hot | missed by 2.08 pC, pending | extracted core | CI run |
 
-Three rows miss at ss_hot and stand on the pending list with their figures: the efficiency, the arbiter duty and the cell charge. The switches' resistance rises with temperature, so at ss_hot the loop reaches 71.4 Ω and the drive delay 2.65 ns (make crossed of commit 7ad1e14), and a cell pulse carries 20.1 pC at 1.5 mA against 24.8 pC at ss_cold for about the same 11.9 pJ of switching energy. At ss_hot the VDIG step also reaches VANA. VDIG falls to 0.932 V, VANA rises to two-cell pulses in 27% of its post-step pulses, and its excursion of 16.86 mV meets the 20 mV row but not the 10 mV stretch row.
+Four rows miss and stand on the pending list with their figures: the efficiency, the efficiency with the arbiter's power, the arbiter duty and the cell charge. The switches' resistance rises with temperature, so at ss_hot the loop reaches 71.4 Ω and the drive delay 2.65 ns (make crossed of commit 7ad1e14), and a cell pulse carries 19.9 pC at 1.5 mA against 26.0 pC at ss_cold for about the same 12 pJ of switching energy. The arbiter duty at 2.0 mA also misses at ss_cold, in mismatch sample 3 (87.5%), where it was 74.5% with the two-gear arbiter of commit 558f8b4. At level 3 a pulse that follows one to the same output uses one cell, which keeps VDIG below 1.045 V at tt (design failures, section 15) but takes more pulses where both cells are needed in most cycles. Two other rules that kept more of that capacity let VDIG reach 1.0486 and 1.0500 V at tt and were not kept.
 
-With 70 pF a cell, the drawn core had missed the efficiency (54.31%), the arbiter duty (84.5%) and the cell charge (14.85 pC) at ss_cold in the CI run of commit 46ae458. Each cell now has 105 pF, which raises the charge of a pulse while its switching energy stays about the same, and all three rows are met (design failures, section 13). The larger pulses raise the VDIG ripple at nominal load at tt from 67.6 mV (CI run of commit 46ae458) to 84.8 mV and the VDIG peak after a full-load start at tt from 1.046 to 1.055 V (same two runs), which holds VDIG above its 5% band until 1.47 µs after EN. The architecture's lever of S3's gate-low level was not tried.
+With the two-gear arbiter, the CI run of commit 558f8b4 had given a VDIG peak of 1.0554 V after a full-load start at tt, which held VDIG above its 5% band until 1.47 µs after EN, an efficiency of 54.13% at ss_hot and a VANA excursion under the VDIG step of 16.86 mV at ss_hot, with VANA in two-cell pulses for 27% of its post-step pulses. The three-level quantum brings the start at tt to 0.47 µs, the VDIG ripple at nominal load at tt from 84.8 to 53.8 mV, and the VANA excursion at ss_hot to 6.43 mV with no two-cell pulse to VANA.
 
 The figures that the plan aims at are gathered below from the same CI run.
 
 | Figure | Aim | Worst | Corner |
 |---|---|---|---|
-| VANA mean | 1.000 ± 0.020 V | 1.0237 V, missed by 3.7 mV | ss_hot and ff_hot, 0.2 mA, sample 3 |
-| efficiency | ≥ 58% on the extracted core | 54.13%, missed by 3.87 points (ss_cold 57.04%) | ss_hot |
-| VANA ripple | ≤ 45 mV | 25.5 mV | ss_hot |
-| VANA excursion under the VDIG step | ≤ 10 mV | 16.86 mV, missed by 6.86 mV (ss_cold 0.80 mV) | ss_hot |
-| arbiter duty at 2.0 mA | ≤ 80% | 90.0%, missed by 10 points (ss_cold 74.5%) | ss_hot, sample 3 |
+| VANA mean | 1.000 ± 0.020 V | 1.0244 V, missed by 4.4 mV (ff_hot 1.0237 V) | ss_hot, 0.2 mA, sample 3 |
+| efficiency | ≥ 58% on the extracted core | 53.75%, missed by 4.25 points (ss_cold 58.16%) | ss_hot |
+| VANA ripple | ≤ 45 mV | 17.4 mV | ff_hot |
+| VANA excursion under the VDIG step | ≤ 10 mV | 6.43 mV | ss_hot |
+| VANA excursion under the VDIG step, other corners | ≤ 1 mV | 1.03 mV, missed by 0.03 mV (tt 0.68, ff_hot 0.38) | ss_cold |
+| arbiter duty at 2.0 mA | ≤ 80% | 100%, missed by 20 points (ss_cold 87.5%) | ss_hot, sample 1 |
+| VDIG peak once its load is steady | ≤ 1.045 V | 1.0387 V | tt, step testbench |
 | VDIG peak after a no-load start | ≤ 1.045 V | 1.025 V | ff_hot |
-| VDIG peak after a full-load start | recorded | 1.0554 V (ss_cold 1.0313, ss_hot 1.0286, ff_hot 1.0172) | tt |
-| VDIG ripple at nominal load | recorded | 84.8 mV (ss_cold 80.8, ss_hot 63.4, ff_hot 45.8) | tt |
-| VDIG low after the 0.2 to 1.2 mA step | recorded | 0.932 V (tt 0.968, ss_cold 0.969, ff_hot 0.973) | ss_hot |
-| charge of one cell at 1.5 mA | recorded | 20.1 pC (tt 28.3, ss_cold 24.8, ff_hot 29.4) | ss_hot |
-| switching energy of one cell's pulse | recorded | 12.7 pJ (tt 11.9, ss_hot 11.9, ff_hot 12.1) | ss_cold |
+| VDIG ripple at nominal load | recorded | 53.8 mV (ss_cold 50.7, ss_hot 43.8, ff_hot 45.8) | tt |
+| VDIG low after the 0.2 to 1.2 mA step | recorded | 0.917 V (tt 0.974, ss_cold 0.969, ff_hot 0.973) | ss_hot |
+| charge of one cell at 1.5 mA | recorded | 19.9 pC (tt 28.7, ss_cold 26.0, ff_hot 29.5) | ss_hot |
+| switching energy of one cell's pulse | recorded | 12.4 pJ (tt 11.8, ss_hot 12.1, ff_hot 11.8) | ss_cold |
+| arbiter power at 100 MHz, requests of the mean testbench at tt | ≤ 100 µW at 1.2 V | 84.4 µW (slow 67.9, fast 104.4 µW) | typical Liberty |
 
 ## 5. Blocks
 
@@ -169,7 +176,7 @@ The budget of 100 µW at 1.2 V is met with the requests at tt. With the busier r
 
 ## 8. Run time
 
-Every steady-state testbench starts from the settled state, with both outputs 12 mV above 1.0 V and each flying capacitor half a swing below VIN/2 with its bottom plate at VSS, so the first comparisons are satisfied and both outputs enter their window in gear 1. It opens its window 0.15 µs later. The windows are 1 µs for function and efficiency, 2 µs for mean and supply, 0.5 µs before and 0.7 µs after the load step, 0.5 µs for idle and 0.4 µs after VDD12 is lost for hold. The startup testbench raises the rails and EN in its first 0.4 µs and ends 1.6 µs after EN. The decks use trapezoidal integration at reltol=1e-3 and trtol 2, abstol at 10 nA, the default sparse solver and a time step of at most 100 ps, which ended the solver stops of earlier CI runs (design failures, section 7). No run of the CI run stopped.
+Every steady-state testbench starts from the settled state, with both outputs 12 mV above 1.0 V and each flying capacitor half a swing below VIN/2 with its bottom plate at VSS, so the first comparisons are satisfied and both outputs enter their window at level 1. It opens its window 0.15 µs later. The windows are 1 µs for function and efficiency, 2 µs for mean and supply, 0.5 µs before and 0.7 µs after the load step, 0.5 µs for idle and 0.4 µs after VDD12 is lost for hold. The startup testbench raises the rails and EN in its first 0.4 µs and ends 1.6 µs after EN. The decks use trapezoidal integration at reltol=1e-3 and trtol 2, abstol at 10 nA, the default sparse solver and a time step of at most 100 ps, which ended the solver stops of earlier CI runs (design failures, section 7). No run of the CI run stopped.
 
 A 0.25 µs slice of the function testbench at tt of commit 36ea0df was profiled with `rusage all`. The table gives its figures beside those of the first cut from the architecture's profile.
 
@@ -193,13 +200,25 @@ The extracted core was measured on a 0.3 µs slice of the mean testbench at tt w
 | function, step up to 100 ps | 20,791 | 64 s |
 | function, step up to 50 ps | 24,182 | 73 s |
 
-The CI run of commit 558f8b4, with the four locked corners, took 3102 s (51.7 minutes) on 8 cores, of which 2738 s were the testbenches of signoff/scsido.toml, 243 s its planted fault and about 1.5 minutes signoff/power_core.toml with its DRC, LVS, cell charge and layout fault. No simulation ran beside it, but short Icarus, Yosys and OpenSTA runs of the arbiter did. Its whole-circuit runs took 337 core-minutes for 87.9 simulated µs, 3.8 core-minutes a simulated µs, read from the times of each run's files. The mean testbench took 198 of them, the supply testbench 37, the startup testbench 33, the step testbench 23, the function testbench 21, the efficiency testbench 19 and the hold and idle testbenches 7. The longest run, the supply testbench at ss_cold, took 14.0 minutes. The CI run of commit 9fd2eb1, with three corners and sweeps alongside it at nice 15, had taken 5163 s and 8.3 core-minutes a simulated µs, so most of that figure came from the sweeps. Both configurations ended SIGNOFF OPEN, with the rows of the model, the logic bench and the flow, and the efficiency, arbiter duty and cell charge at ss_hot, on the pending list.
+The CI run of commit 277c4aa took 3127 s (52.1 minutes) on 8 cores with nothing else on the machine. The testbenches of signoff/scsido.toml took 2796 s, its planted fault 157 s, signoff/power_core.toml with its DRC, LVS, cell charge and layout fault about 1.5 minutes, and the unit tests, the arbiter testbench, the co-simulation library, the power estimate and the drawn core the rest. The whole-circuit runs took 349 core-minutes for 87.9 simulated µs, 4.0 core-minutes a simulated µs, read from the times of each run's files. The table gives the share of each testbench.
 
-The planted circuit fault aims at function_tt, whose faulty run took 7 minutes after the testbenches. Aiming it at idle_current instead, a 3.7-minute run, would shorten CI by about 3.5 minutes. With the patch applied, the idle testbench at tt drew 440.6 µA against at most 200 µA, with 25 pulses (`signoff run signoff/scsido.toml --only faults` on a tree with that change, stopped before its verdict because it also reruns the clean design). The change was not kept, because no complete CI run has checked it.
+| Testbench | Runs | Core-minutes | Share |
+|---|---|---|---|
+| mean | 24 | 219.8 | 63% |
+| supply | 4 | 34.0 | 10% |
+| startup | 5 | 27.9 | 8% |
+| step | 4 | 23.4 | 7% |
+| function | 4 | 21.2 | 6% |
+| efficiency | 4 | 17.2 | 5% |
+| hold and idle | 5 | 5.6 | 2% |
+
+The longest run, the mean testbench at ss_cold with VANA at 0.8 mA, sample 3, took 15.7 minutes. The CI run of commit 558f8b4, with the two-gear arbiter and the same windows, took 3102 s beside short Icarus, Yosys and OpenSTA runs of the arbiter, and the CI run of commit 9fd2eb1, with three corners and sweeps alongside at nice 15, had taken 5163 s. Both configurations ended SIGNOFF OPEN, with the rows of the model, the logic bench and the flow, and the rows of section 4 that miss, on the pending list.
+
+The planted circuit fault, the VDIG comparator with its inputs swapped, aims at idle_current. With it the idle testbench at tt drew 429.4 µA against at most 200 µA, with 25 pulses in its window (signoff sim of the idle testbench at tt on a copy of the tree of commit 277c4aa with the patch applied), and the CI run caught it in 157 s, against 243 s for the function_tt run of commit 558f8b4.
 
 ## 9. Sweeps outside CI
 
-Three make targets run the sweeps that are too long for CI and keep their printouts in build/sweeps. `make blocks` runs the block testbenches (section 5). `make mismatch` runs 30 mismatch samples of the mean testbench at ff_hot with VANA at 0.2 mA and at ss_cold with VANA at 0.8 mA, and 10 samples of a no-load start at ff_hot. `make crossed` runs each block testbench and the function testbench at the crossings of the specification's ranges in benches/crossed.toml: sf and fs at tt conditions, ss at 85 °C, ff at −20 °C, ff at VIN 2.3 V, ss at VIN 2.5 V, and ss and ff with the flying capacitance crossed (cap wcs at ss, bcs at ff).
+Three make targets run the sweeps that are too long for CI and keep their printouts in build/sweeps. `make blocks` runs the block testbenches (section 5). `make mismatch` runs 30 mismatch samples of the mean testbench at ff_hot with VANA at 0.2 mA and at ss_cold with VANA at 0.8 mA, and 10 samples of a no-load start at ff_hot. `make crossed` runs each block testbench and the function testbench at the crossings of the specification's ranges in benches/crossed.toml: sf and fs at tt conditions, ss at 85 °C (now the locked corner ss_hot), ff at −20 °C, ff at VIN 2.3 V, ss at VIN 2.5 V, and ss and ff with the flying capacitance crossed (cap wcs at ss, bcs at ff).
 
 The three parts of `make mismatch` were run on commit 9fd2eb1, whose circuits and testbenches are those of the CI run, with the commands of the make target, started by hand in another order so that the half at ss_cold, which no earlier run had finished, came first. The 30 samples at ss_cold with VANA at 0.8 mA ran alongside the CI run and after it, and the 10 samples of a no-load start at ff_hot followed. The 30 samples at ff_hot with VANA at 0.2 mA ran on two cores beside them (`-j 2`) and were stopped after 16 of its 30 samples had finished, to end the sweeps in the time available, so that half is incomplete. No run stopped with a solver error. The table gives the figures.
 
