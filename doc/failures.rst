@@ -486,8 +486,10 @@ the step testbench at tt gave a VDIG peak of 1.0486 V. With no bar but a
 fall from level 3 after three quiet comparisons, which the arbiter
 testbench had shown to lower VDIG to 0.954 V at ss_cold in two cases of
 the load grid, the step testbench at tt gave 1.0486 V and the startup
-run at tt 1.0500 V with settling at 1.09 µs (signoff sim of the step,
-function and startup testbenches at tt and ss_cold on the tree of commit
+run at tt 1.0500 V with settling at 1.09 µs, while the duty at ss_cold
+came back to 74.5, 73.5 and 78.5%. Both rules together gave 1.0486 V in
+the step testbench at tt again (signoff sim of the step, function,
+startup and mean testbenches at tt and ss_cold on the tree of commit
 277c4aa with each rule in place). The arbiter duty at ss_cold stays on
 the pending list with its figure.
 

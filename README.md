@@ -89,7 +89,7 @@ The whole-circuit testbenches simulate the comparators and kit buffers from thei
 | supply_loss_outputs (own) | ≤ 1.05 V | 0.9938 V | ff_hot | 56 mV | extracted core | CI run |
 | cell_charge (own, signoff/power_core.toml) | ≥ 15 pC | 12.92 pC (tt 28.28, ss_cold 16.85, ff_hot 38.96) | ss_hot | missed by 2.08 pC, pending | extracted core | CI run |
 
-Four rows miss and stand on the pending list with their figures: the efficiency, the efficiency with the arbiter's power, the arbiter duty and the cell charge. The switches' resistance rises with temperature, so at ss_hot the loop reaches 71.4 Ω and the drive delay 2.65 ns (make crossed of commit 7ad1e14), and a cell pulse carries 19.9 pC at 1.5 mA against 26.0 pC at ss_cold for about the same 12 pJ of switching energy. The arbiter duty at 2.0 mA also misses at ss_cold, in mismatch sample 3 (87.5%), where it was 74.5% with the two-gear arbiter of commit 558f8b4. At level 3 a pulse that follows one to the same output uses one cell, which keeps VDIG below 1.045 V at tt (design failures, section 15) but takes more pulses where both cells are needed in most cycles. Two other rules that kept more of that capacity let VDIG reach 1.0486 and 1.0500 V at tt and were not kept.
+Four rows miss and stand on the pending list with their figures: the efficiency, the efficiency with the arbiter's power, the arbiter duty and the cell charge. The switches' resistance rises with temperature, so at ss_hot the loop reaches 71.4 Ω and the drive delay 2.65 ns (make crossed of commit 7ad1e14), and a cell pulse carries 19.9 pC at 1.5 mA against 26.0 pC at ss_cold for about the same 12 pJ of switching energy. The arbiter duty at 2.0 mA also misses at ss_cold, in mismatch sample 3 (87.5%), where it was 74.5% with the two-gear arbiter of commit 558f8b4. At level 3 a pulse that follows one to the same output uses one cell, which keeps VDIG below 1.045 V at tt (design failures, section 15) but takes more pulses where both cells are needed in most cycles. Three other rules that kept more of that capacity let VDIG reach 1.0486 V at tt in the step testbench and were not kept, although one of them brought the duty at ss_cold back to at most 78.5%.
 
 With the two-gear arbiter, the CI run of commit 558f8b4 had given a VDIG peak of 1.0554 V after a full-load start at tt, which held VDIG above its 5% band until 1.47 µs after EN, an efficiency of 54.13% at ss_hot and a VANA excursion under the VDIG step of 16.86 mV at ss_hot, with VANA in two-cell pulses for 27% of its post-step pulses. The three-level quantum brings the start at tt to 0.47 µs, the VDIG ripple at nominal load at tt from 84.8 to 53.8 mV, and the VANA excursion at ss_hot to 6.43 mV with no two-cell pulse to VANA.
 
