@@ -11,6 +11,7 @@ GDS     := build/layout/power_core.gds
 MERGED  := build/merged/power_core.spice
 VENV    := build/venv
 POWER   := build/power/power.txt
+RTL     := $(filter-out rtl/arbiter_cosim.v,$(wildcard rtl/*.sv))
 
 # The testbench post-processing runs as python3 from PATH, so the venv goes
 # first on PATH for signoff too.
@@ -95,7 +96,7 @@ REQUESTS := tests/cases/mean_requests_tt.txt
 
 power: $(POWER)
 
-$(POWER): rtl/arbiter.sv $(wildcard flow/arbiter_*) $(REQUESTS) $(VENV)/ready
+$(POWER): $(RTL) $(wildcard flow/arbiter_*) $(REQUESTS) $(VENV)/ready
 	mkdir -p $(dir $@)
 	python3 flow/arbiter_power.py --requests $(REQUESTS) --out $(dir $@) > $@.part
 	mv $@.part $@

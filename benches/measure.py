@@ -314,11 +314,18 @@ def load_currents(waves):
             (column(waves, "v(vana)"), column(waves, "i(vmeterana)"))]
 
 
+def logic_threshold(waves):
+    return 0.5 * float(column(waves, "v(vdd12)").max())
+
+
+def bench_grants(waves, start, stop):
+    return grants(column(waves, "time"), column(waves, "v(xdut.ga)"),
+                  column(waves, "v(xdut.gb)"), column(waves, "v(xdut.sel)"),
+                  logic_threshold(waves), start, stop)
+
+
 def pulse_figures(waves, start, stop):
-    threshold = 0.5 * float(column(waves, "v(vdd12)").max())
-    return pulse_counts(grants(column(waves, "time"), column(waves, "v(xdut.ga)"),
-                               column(waves, "v(xdut.gb)"), column(waves, "v(xdut.sel)"),
-                               threshold, start, stop))
+    return pulse_counts(bench_grants(waves, start, stop))
 
 
 def bench_function(waves):
@@ -341,16 +348,14 @@ def bench_function(waves):
 def bench_mean(waves):
     time = column(waves, "time")
     start, stop = SETTLE_S, SETTLE_S + 2e-6
-    threshold = 0.5 * float(column(waves, "v(vdd12)").max())
-    cycle_grants = grants(time, column(waves, "v(xdut.ga)"), column(waves, "v(xdut.gb)"),
-                          column(waves, "v(xdut.sel)"), threshold, start, stop)
+    cycle_grants = bench_grants(waves, start, stop)
     figures = {
         "vana_mean_v": mean(time, column(waves, "v(vana)"), start, stop),
         "vdig_mean_v": mean(time, column(waves, "v(vdig)"), start, stop),
     }
     figures.update(pulse_summary(pulse_counts(cycle_grants)))
     figures.update(blocked_cycles(time, column(waves, "v(xdut.reqdi)"),
-                                  column(waves, "v(xdut.reqai)"), threshold,
+                                  column(waves, "v(xdut.reqai)"), logic_threshold(waves),
                                   cycle_grants, start))
     return figures
 

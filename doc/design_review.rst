@@ -283,7 +283,7 @@ not built yet is named as such, and the part stands on the pending list.
      - 24 flip-flops on one inverted clock, every group of state clocked
        only when it can change, and the start counter at rest after its
        64 cycles. make power gives 84.4 µW at typical with the requests
-       of the mean testbench at tt.
+       of the mean testbench at tt (CI run of commit 277c4aa).
      - make power, read by the efficiency and idle testbenches, and the
        rows efficiency_logic and idle_logic.
    * - R28

@@ -433,7 +433,7 @@ rise only when its pulse had never been passed over since its request.
 In the step case at ss_hot, VANA's ordinary priority passed VDIG over
 before most of its pulses, so VDIG's counted shortfalls came 11 edges
 apart, VDIG stayed at level 1 and sagged to 0.839 V in the arbiter
-testbench. A pass-over now counts only when the lost cycle was open to
+testbench (run on the tree before commit 277c4aa). A pass-over now counts only when the lost cycle was open to
 the output under both its landing rule and its priority. VDIG losing a
 cycle to VANA's priority no longer counts, and VANA losing one to a
 forced VDIG grant does. A forced grant always follows a pulse to VANA,
@@ -445,7 +445,8 @@ its low at 0.937 V at ss_hot.
 With the wait bound of two cycles, VANA at level 2 could take two cycles
 in a row from a VDIG that was ready to be served. At 2.0 mA, with VDIG's
 comparator offset at −10.5 mV, VDIG fell to 0.942 V at ss_cold and
-0.947 V at ss_hot in the arbiter testbench. VANA now never takes two
+0.947 V at ss_hot in the arbiter testbench (run on the tree before
+commit 277c4aa). VANA now never takes two
 cycles in a row from a waiting VDIG, which still bounds VDIG's wait to
 two cycles and leaves VANA at level 1 untouched. The lows rose to 0.955
 and 0.960 V, VANA's mean stayed within 0.994 to 0.997 V, and the wait
@@ -498,7 +499,8 @@ the pending list with its figure.
 
 Mapped by Yosys to the kit's cells, the two-gear arbiter held 37
 sg13g2_dfrbpq_1 flip-flops, each with its own clock inverter, and
-OpenSTA gave 265 µW at typical with a stand-in request trace. Its
+OpenSTA gave 265 µW at typical with a stand-in request trace
+(flow/arbiter_power.py on the RTL of commit 558f8b4). Its
 budget is 100 µW at 1.2 V. OpenSTA puts each flip-flop at about 6.4 to
 9 µW when clocked in every cycle, so the flip-flops that run decide the
 figure.
@@ -512,7 +514,8 @@ second the start counter. Yosys folds a single inverted clock back into
 every flip-flop's clock polarity, and dfflibmap then gives each its own
 inverter again, so the inverted clock only survives behind the gates.
 This gave 161 µW with the stand-in trace and 178 µW with the requests of
-the mean testbench at ss_hot.
+the mean testbench at ss_hot (flow/arbiter_power.py on that RTL, which
+was not committed).
 
 The second attempt clocks every group of level state through its own
 NAND2 gate, with an enable that reads registers only and is high only
@@ -520,11 +523,14 @@ when a request could change the group, and steps the counts above level
 1 through a Gray sequence, so that most edges clock one or two count
 bits. Generic decode and encode logic for those codes saved 20 µW in
 flip-flops and spent as much in gates, so the logic is written on the
-codes by hand. An equivalence testbench ran the result against the first
-attempt's RTL over 248,253 cycles with EN dropped 133 times, and all five
-outputs agreed in every cycle. make power now gives 84.4 µW at typical
+codes by hand (flow/arbiter_power.py on each variant, none committed).
+An equivalence testbench, not kept in the project, ran the result against
+the first attempt's RTL over 248,253 cycles with EN dropped 133 times,
+and all five outputs agreed in every cycle. The one-cell rule of section
+15 came after that run. make power gives 84.4 µW at typical
 with the requests of the mean testbench at tt (VDIG 1.2 mA, VANA
-0.8 mA), and 115 µW with those at ss_hot, whose requests keep the six
+0.8 mA) in the CI run of commit 277c4aa, and flow/arbiter_power.py
+116.6 µW on the same RTL with those at ss_hot, whose requests keep the six
 output and wait flip-flops busy in nearly every cycle. OpenSTA charges
 no power to the clock input's own net, which now drives 14 gates, about
 5 µW by hand.

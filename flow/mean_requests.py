@@ -18,10 +18,9 @@ WINDOW_CYCLES = 200
 def trace(waves):
     """The requests of each cycle of the mean testbench's 2 us window."""
     time = measure.column(waves, "time")
-    threshold = 0.5 * float(measure.column(waves, "v(vdd12)").max())
     return measure.requests(time, measure.column(waves, "v(xdut.reqdi)"),
-                            measure.column(waves, "v(xdut.reqai)"), threshold,
-                            measure.SETTLE_S, WINDOW_CYCLES)
+                            measure.column(waves, "v(xdut.reqai)"),
+                            measure.logic_threshold(waves), measure.SETTLE_S, WINDOW_CYCLES)
 
 
 def main(arguments):

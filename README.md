@@ -89,7 +89,7 @@ The whole-circuit testbenches simulate the comparators and kit buffers from thei
 | supply_loss_outputs (own) | ≤ 1.05 V | 0.9938 V | ff_hot | 56 mV | extracted core | CI run |
 | cell_charge (own, signoff/power_core.toml) | ≥ 15 pC | 12.92 pC (tt 28.28, ss_cold 16.85, ff_hot 38.96) | ss_hot | missed by 2.08 pC, pending | extracted core | CI run |
 
-Four rows miss and stand on the pending list with their figures: the efficiency, the efficiency with the arbiter's power, the arbiter duty and the cell charge. The switches' resistance rises with temperature, so at ss_hot the loop reaches 71.4 Ω and the drive delay 2.65 ns (make crossed of commit 7ad1e14), and a cell pulse carries 19.9 pC at 1.5 mA against 26.0 pC at ss_cold for about the same 12 pJ of switching energy. The arbiter duty at 2.0 mA also misses at ss_cold, in mismatch sample 3 (87.5%), where it was 74.5% with the two-gear arbiter of commit 558f8b4. At level 3 a pulse that follows one to the same output uses one cell, which keeps VDIG below 1.045 V at tt (design failures, section 15) but takes more pulses where both cells are needed in most cycles. Three other rules that kept more of that capacity let VDIG reach 1.0486 V at tt in the step testbench and were not kept, although one of them brought the duty at ss_cold back to at most 78.5%.
+Four rows miss and stand on the pending list with their figures: the efficiency, the efficiency with the arbiter's power, the arbiter duty and the cell charge. The switches' resistance rises with temperature, so at ss_hot the loop reaches 71.4 Ω and the drive delay 2.65 ns (make crossed of commit 7ad1e14), and a cell pulse carries 19.9 pC at 1.5 mA against 26.0 pC at ss_cold for about the same 12 pJ of switching energy. The arbiter duty at 2.0 mA also misses at ss_cold, in mismatch sample 3 (87.5%), where it was 74.5% with the two-gear arbiter of commit 558f8b4. At level 3 a pulse that follows one to the same output uses one cell, which keeps VDIG below 1.045 V at tt (design failures, section 15) but takes more pulses where both cells are needed in most cycles. Three other rules that kept more of that capacity let VDIG reach 1.0486 V at tt in the step testbench and were not kept, although one of them brought the duty at ss_cold back to at most 78.5% (signoff sim on the tree of commit 277c4aa with each rule in place, design failures, section 15).
 
 With the two-gear arbiter, the CI run of commit 558f8b4 had given a VDIG peak of 1.0554 V after a full-load start at tt, which held VDIG above its 5% band until 1.47 µs after EN, an efficiency of 54.13% at ss_hot and a VANA excursion under the VDIG step of 16.86 mV at ss_hot, with VANA in two-cell pulses for 27% of its post-step pulses. The three-level quantum brings the start at tt to 0.47 µs, the VDIG ripple at nominal load at tt from 84.8 to 53.8 mV, and the VANA excursion at ss_hot to 6.43 mV with no two-cell pulse to VANA.
 
@@ -109,7 +109,7 @@ The figures that the plan aims at are gathered below from the same CI run.
 | VDIG low after the 0.2 to 1.2 mA step | recorded | 0.917 V (tt 0.974, ss_cold 0.969, ff_hot 0.973) | ss_hot |
 | charge of one cell at 1.5 mA | recorded | 19.9 pC (tt 28.7, ss_cold 26.0, ff_hot 29.5) | ss_hot |
 | switching energy of one cell's pulse | recorded | 12.4 pJ (tt 11.8, ss_hot 12.1, ff_hot 11.8) | ss_cold |
-| arbiter power at 100 MHz, requests of the mean testbench at tt | ≤ 100 µW at 1.2 V | 84.4 µW (slow 67.9, fast 104.4 µW) | typical Liberty |
+| arbiter power at 100 MHz, requests of the mean testbench at tt (make power) | ≤ 100 µW at 1.2 V | 84.4 µW (slow 67.9, fast 104.4 µW) | typical Liberty |
 
 ## 5. Blocks
 
@@ -149,9 +149,9 @@ signoff/power_core.toml holds the core to zero DRC errors in the kit's deck and 
 
 ## 7. Arbiter
 
-tests/arbiter/arbiter_bench.sv runs rtl/arbiter.sv against model/scsido_model.sv, a cycle-level load model with real-valued outputs. Each cell's pulse carries Q = C·(VIN − 2·VOUT)·tanh(t/2τ), starts one drive delay after the grant and lands exponentially with the loop time constant, the loads draw their current at 1.0 V and act as resistors below it, and each comparator compares its output at the rising edge with VREF plus an offset. Each corner takes the loop resistance and drive delay of the block testbenches and a conduction time fitted to the drawn core's cell charge (16.85, 12.92, 28.28 and 38.96 pC at ss_cold, ss_hot, tt and ff_hot, from the row cell_charge). Every cycle is checked against a second, separately written reading of the rules, and 14,110 cycles of random requests with EN dropped in mid-pulse are run as well. `make arbiter` runs it in Icarus and fails unless it ends with `bench_failures = 0`. On the present RTL it passed 304 checks and listed 11 misses, which are kept as cases and do not count (design failures, sections 11, 14 and 15).
+tests/arbiter/arbiter_bench.sv runs rtl/arbiter.sv against model/scsido_model.sv, a cycle-level load model with real-valued outputs. Each cell's pulse carries Q = C·(VIN − 2·VOUT)·tanh(t/2τ), starts one drive delay after the grant and lands exponentially with the loop time constant, the loads draw their current at 1.0 V and act as resistors below it, and each comparator compares its output at the rising edge with VREF plus an offset. Each corner takes the loop resistance and drive delay of the block testbenches and a conduction time fitted to the drawn core's cell charge (16.85, 12.92, 28.28 and 38.96 pC at ss_cold, ss_hot, tt and ff_hot, from the row cell_charge). Every cycle is checked against a second, separately written reading of the rules, and 14,110 cycles of random requests with EN dropped in mid-pulse are run as well. `make arbiter` runs it in Icarus and fails unless it ends with `bench_failures = 0`. In the CI run of commit 277c4aa it passed 304 checks and listed 11 misses, which are kept as cases and do not count (design failures, sections 11, 14 and 15).
 
-The testbench gives the figures below, with VDIG's comparator offset at −10.5 and +10.5 mV (the 3σ budget and 3 mV of coupling) in the load grid.
+The testbench gives the figures below in the same run, with VDIG's comparator offset at −10.5 and +10.5 mV (the 3σ budget and 3 mV of coupling) in the load grid.
 
 | Figure | ss_cold | ss_hot | tt | ff_hot |
 |---|---|---|---|---|
@@ -164,7 +164,7 @@ The testbench gives the figures below, with VDIG's comparator offset at −10.5 
 
 At ss_hot the duty at 2.0 mA exceeds 80% and VANA rises above level 1 after the VDIG step, because one cell carries only 12.92 pC there. Both stand as listed misses of the testbench, and the cell charge at ss_hot is on the pending list.
 
-The arbiter holds 24 flip-flops and one gate latch. Every register takes its edge from the falling clock through a gate. The outputs and the wait bit share a latch-based gate that opens only when a pulse is granted or under way or the wait bit changes. Each group of an output's level state has a NAND2 gate whose enable reads registers only, and the counts above level 1 step through a Gray sequence, so that most edges clock one or two bits. The start counter rests once no output is held at level 1. `make power` maps the RTL with Yosys to the kit's cells, simulates the mapped netlist in Icarus with the requests of the mean testbench at tt (VANA 0.8 mA, VDIG 1.2 mA, tests/cases/mean_requests_tt.txt, written by flow/mean_requests.py) and reads the switching into OpenSTA's report_power at the kit's three Liberty corners. The table gives its figures, beside those of the two-gear arbiter of commit 558f8b4 under a stand-in trace of similar load.
+The arbiter holds 24 flip-flops and one gate latch. Every register takes its edge from the falling clock through a gate. The outputs and the wait bit share a latch-based gate that opens only when a pulse is granted or under way or the wait bit changes. Each group of an output's level state has a NAND2 gate whose enable reads registers only, and the counts above level 1 step through a Gray sequence, so that most edges clock one or two bits. The start counter rests once no output is held at level 1. `make power` maps the RTL with Yosys to the kit's cells, simulates the mapped netlist in Icarus with the requests of the mean testbench at tt (VANA 0.8 mA, VDIG 1.2 mA, tests/cases/mean_requests_tt.txt, written by flow/mean_requests.py) and reads the switching into OpenSTA's report_power at the kit's three Liberty corners. The table gives its figures from the CI run of commit 277c4aa, beside those of the two-gear arbiter of commit 558f8b4, which flow/arbiter_power.py gave on that RTL under a stand-in trace of similar load.
 
 | Figure | two-gear arbiter | three-level arbiter |
 |---|---|---|
@@ -172,7 +172,7 @@ The arbiter holds 24 flip-flops and one gate latch. Every register takes its edg
 | power at slow 1.08 V, typical 1.2 V and fast 1.32 V | 217, 265 and 324 µW | 67.9, 84.4 and 104.4 µW |
 | power with no requests, typical | 223 µW | 4.7 µW |
 
-The budget of 100 µW at 1.2 V is met with the requests at tt. With the busier requests of the mean testbench at ss_hot the figure is 115 µW at typical, because the six output and wait flip-flops then change in nearly every cycle. OpenSTA charges no power to the clock input's own net, which drives 14 gates, and about 5 µW of it is missing from these figures. The efficiency and idle testbenches read build/power/power.txt and print the efficiency and the no-load current with the arbiter's power added, named logic_included_pct and logic_included_ua, which the project's rows efficiency_logic and idle_logic hold (section 4). They are estimates, because d_cosim draws no current.
+The budget of 100 µW at 1.2 V is met with the requests at tt. With the busier requests of the mean testbench at ss_hot (VANA 0.8 mA, sample 1, from a signoff sim run with the circuits of commit 71eb9b4), flow/arbiter_power.py gives 116.6 µW at typical on the RTL of commit 277c4aa, because the six output and wait flip-flops then change in nearly every cycle. OpenSTA charges no power to the clock input's own net, which drives 14 gates, and about 5 µW of it is missing from these figures. The efficiency and idle testbenches read build/power/power.txt and print the efficiency and the no-load current with the arbiter's power added, named logic_included_pct and logic_included_ua, which the project's rows efficiency_logic and idle_logic hold (section 4). They are estimates, because d_cosim draws no current.
 
 ## 8. Run time
 
