@@ -200,7 +200,7 @@ The extracted core was measured on a 0.3 µs slice of the mean testbench at tt w
 | function, step up to 100 ps | 20,791 | 64 s |
 | function, step up to 50 ps | 24,182 | 73 s |
 
-The CI run of commit 277c4aa took 3127 s (52.1 minutes) on 8 cores with nothing else on the machine. The testbenches of signoff/scsido.toml took 2796 s, its planted fault 157 s, signoff/power_core.toml with its DRC, LVS, cell charge and layout fault about 1.5 minutes, and the unit tests, the arbiter testbench, the co-simulation library, the power estimate and the drawn core the rest. The whole-circuit runs took 349 core-minutes for 87.9 simulated µs, 4.0 core-minutes a simulated µs, read from the times of each run's files. The table gives the share of each testbench.
+The last complete `.ci/run`, of commit be5f42d on a fresh clone with an empty HOME and nothing else on the machine, took 3166 s (52.8 minutes) on 8 cores, with figures identical to those of the CI run of commit 277c4aa. That clone had no copy of the locked limits beside it, so its lock check was not applicable, and `signoff lock` passes in the project. The CI run of commit 277c4aa took 3127 s (52.1 minutes) on 8 cores with nothing else on the machine. The testbenches of signoff/scsido.toml took 2796 s, its planted fault 157 s, signoff/power_core.toml with its DRC, LVS, cell charge and layout fault about 1.5 minutes, and the unit tests, the arbiter testbench, the co-simulation library, the power estimate and the drawn core the rest. The whole-circuit runs took 349 core-minutes for 87.9 simulated µs, 4.0 core-minutes a simulated µs, read from the times of each run's files. The table gives the share of each testbench.
 
 | Testbench | Runs | Core-minutes | Share |
 |---|---|---|---|
