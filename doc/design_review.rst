@@ -249,9 +249,10 @@ not built yet is named as such, and the part stands on the pending list.
        back to back, then both cells. The transistors then showed two
        two-cell pulses in a row carrying VDIG to 1.058 V in the step
        testbench at tt, so a pulse that follows one to the same output
-       uses one cell at level 3 too (design failures, section 15). That
-       costs capacity, and the arbiter duty at 2.0 mA reached 87.5% at
-       ss_cold in one mismatch sample, which stands on the pending list.
+       used one cell at level 3. Those pulses rested on comparisons made
+       while the pulse before landed, and took the arbiter duty at
+       2.0 mA to 87.5% at ss_cold in one mismatch sample. Level 3 now
+       keeps the landing rule (design failures, section 15).
      - The arbiter testbench at the four corners, and the rows
        function_vdig_peak, step_vdig_peak and startup_vdig_peak, which
        hold VDIG at 1.045 V at every corner in CI.
@@ -270,8 +271,11 @@ not built yet is named as such, and the part stands on the pending list.
        guard, and the arbiter duty at 2.0 mA reached 90% in one mismatch
        sample.
      - Major
-     - The landing rule stays out of level 2 and 3, and the cell charge
-       at ss_hot is to be raised to 15 pC or more.
+     - The landing rule stays out of level 2, and the cell charge at
+       ss_hot is to be raised to 15 pC or more. Level 3 keeps the landing
+       rule (R21), which leaves VDIG one pulse in three cycles at ss_hot
+       when VANA requests every third cycle (design failures, section
+       15), so the priority after VDIG's landing cycle is open as well.
      - cell_charge at ss_hot in signoff/power_core.toml and arbiter_duty
        at ss_hot, both on the pending list, and the blocked-cycle counts
        that the mean testbench prints for each output.

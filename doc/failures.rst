@@ -491,8 +491,35 @@ run at tt 1.0500 V with settling at 1.09 µs, while the duty at ss_cold
 came back to 74.5, 73.5 and 78.5%. Both rules together gave 1.0486 V in
 the step testbench at tt again (signoff sim of the step, function,
 startup and mean testbenches at tt and ss_cold on the tree of commit
-277c4aa with each rule in place). The arbiter duty at ss_cold stays on
-the pending list with its figure.
+277c4aa with each rule in place).
+
+The one-cell pulses that followed a two-cell pulse were themselves the
+cost. Each was granted on a comparison made while the two-cell pulse
+before it was landing, so it carried charge that the output did not
+need and took a cycle. In the mean testbench at ss_cold with VANA at
+0.8 mA, VDIG took 55 to 57 such pulses in 200 cycles and VANA 21 to 25
+(signoff sim of the mean testbench at ss_cold, three samples, on the
+tree of commit 6c4b995). Level 3 now keeps the landing rule, so that no
+pulse follows one to the same output there, and only the pulse that
+raises an output from level 2 may follow one, with one cell. The
+arbiter testbench gave a duty at 2.0 mA of 55.5% at ss_cold and 68.5%
+at ss_hot, where the one-cell rule had given 70.5% and 87.0%. On the
+transistors the duty at ss_cold became 57.5 to 66% and at ss_hot 70 to
+78%, the VDIG peak in the step testbench at tt 1.0318 V, and VANA's
+excursion under the VDIG step 0.76 mV at ss_cold and 0.24 mV at ss_hot
+(signoff sim of the mean, step, function and startup testbenches at
+tt, ss_cold and ss_hot on the tree that followed commit 6c4b995).
+
+At ss_hot the rule leaves VDIG short of charge at 2.0 mA. Under the
+landing rule an output takes at most every second cycle, and when VANA
+requests every third cycle, its priority takes the cycle in which VDIG
+is free again, so both settle into one pulse in three cycles. Two cells
+of 12.92 pC every third cycle carry 8.6 pC a cycle against VDIG's
+12 pC, and in the same runs VDIG requested in every cycle, its mean was
+0.977 to 0.984 V and its low 0.931 to 0.950 V. A cell charge of 15 pC
+still gives only 10 pC a cycle in that pattern, so the slow corner at
+85 °C needs either more charge a pulse or a priority that lets VDIG
+take the cycle after its landing cycle.
 
 16. Arbiter power above its budget
 ==================================

@@ -59,6 +59,10 @@ endmodule
 // to VANA, after which VANA's landing rule at level 1 closes the cycle. VDIG
 // loses cycles only to VANA's priority. Every level-1 pulse is therefore
 // granted at its first request, and no state is kept for it.
+//
+// Level 3 keeps the landing rule. Two cells granted in consecutive cycles
+// rest the second grant on a comparison made while the first pulse was
+// landing, which lifted VDIG above its band at tt.
 module arbiter_level (
   input  logic clk,
   input  logic en,
@@ -114,7 +118,7 @@ module arbiter_level (
              || count == QUIET_FOUR;
 
     held       = level == HELD;
-    blocked    = served && (lowest || pending);
+    blocked    = served && (lowest || pending || level == THREE);
     both_cells = level == THREE || (level == TWO && count == RUN_THREE);
     shortfall  = lowest && req && pending && !served;
 
@@ -305,9 +309,9 @@ module arbiter (
     grant_dig    = eligible_dig && (passed_dig || !eligible_ana);
     grant_ana    = eligible_ana && !grant_dig;
 
-    // Quantum, single cells taking turns. A pulse that follows one to the
-    // same output uses one cell at level 3 too, because its grant rests on a
-    // comparison made while the pulse before it was still landing.
+    // Quantum, single cells taking turns. The pulse that raises an output
+    // from level 2 to 3 uses one cell if it follows one to that output,
+    // because its grant rests on a comparison made while that pulse landed.
     both        = grant_dig ? both_dig && !served_dig : both_ana && !served_ana;
     turn_b      = phase_a ^ phase_b;
     go_a_next   = (grant_dig || grant_ana) && (both || !turn_b);

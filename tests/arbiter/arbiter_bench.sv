@@ -62,30 +62,20 @@ module arbiter_bench;
   endtask
 
   task automatic list_misses();
-    list_miss("start_noload/ss_cold/ramp ends at level 1",
-              "VANA needs about 37 gear-1 pulses from 0 V and gets one cycle in two, so the 64-cycle limit releases gear 2 at 0.96 V");
     list_miss("start_noload_hi/ss_cold/ramp ends at level 1",
               "VANA is at 0.9995 V at cycle 64, below its 1.0105 V threshold, so the limit releases it and its last ramp pulses, one cell each, come at level 2");
     list_miss("start_full/ss_cold/level 2 by cycle 65",
               "VDIG had a pulse at cycle 64, so its first landed shortfall after the limit comes at cycle 66");
-    list_miss("step/ss_cold/VDIG low",
-              "the first edge after the step samples a comparison made before it and VANA takes the cycle of the first shortfall, so gear 2 starts 7 edges after the step and VDIG is at 0.944 V when that pulse begins");
     list_miss("function/tt/levels stable",
               "one 28.3 pC cell every second cycle nearly carries VDIG's 1.0 mA at level 1, so its second shortfall within 8 edges first comes at edge 21, 6 edges into the window, and VDIG stays at level 2 from then on");
-    list_miss("grid_D1.2_A0.8/ss_cold/VDIG within 45 mV",
-              "1.2 mA falls 13.3 mV a cycle on 0.9 nF, and a crossing of the 0.9895 V threshold just after a comparison that meets VANA's request waits one cycle more, so the two-cell pulse starts 2.7 cycles after the crossing, 35 mV below it");
     list_miss("start_noload/ss_hot/ramp ends at level 1",
               "VANA needs about 2 nC from 0 V and gets one 12.9 to 30 pC pulse every second cycle, so the 64-cycle limit releases it at 0.92 V and its ramp ends at level 3, peak 1.011 V");
     list_miss("start_noload_hi/ss_hot/ramp ends at level 1",
               "same VANA ramp as start_noload at ss_hot, released at 0.92 V and ended at level 3");
     list_miss("step/ss_hot/VDIG low",
               "one cell of 12.92 pC, below the 15 pC guard, carries less than the new 1.2 mA at level 1, and level 3 comes 11 edges after the step (level 2 after 7, then 4 requests), so VDIG falls to 0.927 V");
-    list_miss("mean_heavy/ss_hot/duty",
-              "one cell carries 12.92 pC, below the 15 pC guard, so 2.0 mA takes more pulses than at the other corners");
-    list_miss("mean_heavy_lo/ss_hot/duty",
-              "the same charge shortfall as mean_heavy at ss_hot");
     list_miss("grid_D1.2_A0.8/ss_hot/VDIG within 45 mV",
-              "12.92 pC a cell leaves VDIG at 1.2 mA short of pulses while VANA takes cycles at 0.8 mA, so its low reaches 0.955 V");
+              "12.92 pC a cell leaves VDIG at 1.2 mA short of pulses while VANA takes cycles at 0.8 mA, so its low reaches 0.952 V");
     list_miss("step/ss_hot/VANA stays at level 1",
               "while VDIG recovers with 12.92 pC a cell, VANA's landed pulses fall short twice within 8 edges at its first request, so VANA rises to level 2, and its excursion reaches 3.84 mV");
     list_miss("step/tt/VDIG level 2 within 8 cycles",
@@ -424,7 +414,7 @@ module arbiter_bench;
       ref_change[out][n] = ref_level[out][n] != prior;
 
       blocked[out] = ref_who[n - 1] == target(out)
-                     && (ref_level[out][n - 1] == 1 || first_of_level(out, n - 1));
+                     && (ref_level[out][n - 1] != 2 || first_of_level(out, n - 1));
       ref_eligible[out][n] = ref_req[out][n] && !blocked[out];
 
       if (ref_change[out][n] && ref_level[out][n] == 2 && prior == 1) coverage[RISES]++;

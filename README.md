@@ -1,6 +1,6 @@
 # scsido
 
-scsido is a dual-output switched-capacitor step-down converter IP on IHP SG13G2. Two interleaved 2:1 series-parallel cells, each with a 105 pF cap_cmim flying capacitor and sg13_hv switches, are shared in time between two 1.0 V rails: VDIG for the digital core and VANA for the sensor front end. Two clocked StrongARM comparators ask for charge, and a SystemVerilog arbiter grants at most one pulse per 10 ns cycle, steered by eight demultiplexing switches to the rail that asked. Each cell has its own phase and conduction bit, so a pulse uses one cell or both. Each output has its own quantum level: at level 1 its pulses use one cell, the cells taking turns, and never come in consecutive cycles, at level 2 one cell may follow another, and at level 3 a pulse uses both cells. The arbiter raises an output from level 1 when its landed pulses keep falling short, and to level 3 when it requests at four comparisons in a row, and lowers it one level after five quiet comparisons, so the charge of a pulse follows the load of its own output and not the corner. VANA is served first, and VDIG's load steps never change the size of VANA's pulses.
+scsido is a dual-output switched-capacitor step-down converter IP on IHP SG13G2. Two interleaved 2:1 series-parallel cells, each with a 105 pF cap_cmim flying capacitor and sg13_hv switches, are shared in time between two 1.0 V rails: VDIG for the digital core and VANA for the sensor front end. Two clocked StrongARM comparators ask for charge, and a SystemVerilog arbiter grants at most one pulse per 10 ns cycle, steered by eight demultiplexing switches to the rail that asked. Each cell has its own phase and conduction bit, so a pulse uses one cell or both. Each output has its own quantum level: at level 1 its pulses use one cell, the cells taking turns, and never come in consecutive cycles, at level 2 one cell may follow another, and at level 3 a pulse uses both cells and again never follows one to the same output. The arbiter raises an output from level 1 when its landed pulses keep falling short, and to level 3 when it requests at four comparisons in a row, and lowers it one level after five quiet comparisons, so the charge of a pulse follows the load of its own output and not the corner. VANA is served first, and VDIG's load steps never change the size of VANA's pulses.
 
 ## 1. Block diagram
 
@@ -45,11 +45,11 @@ Both comparators evaluate on the rising edge of CLK and hold their decision in a
 | Rule | Content |
 |---|---|
 | priority | VANA is served first, but never takes two cycles in a row from a VDIG request that could be served, so a pending VDIG request is served after at most 2 cycles. No pulse goes to an output that did not request it. |
-| quantum | Each output has a level. At level 1 a pulse uses one cell, the cells taking turns across both outputs, under the landing rule. At level 2 it uses one cell and may follow a pulse to the same output. At level 3 it uses both cells, except that a pulse following one to the same output uses one cell. |
+| quantum | Each output has a level. At level 1 a pulse uses one cell, the cells taking turns across both outputs, under the landing rule. At level 2 it uses one cell and may follow a pulse to the same output. At level 3 it uses both cells under the landing rule. The pulse that raises an output to level 3 uses one cell if it follows one to the same output. |
 | rise | An output rises from level 1 to 2 when, twice within 8 cycles, its comparison two cycles after a pulse to it (with none between) still requests, counting only pulses granted at its first request. It rises from level 2 to 3 when it requests at 4 comparisons in a row. |
 | fall | An output falls one level after 5 comparisons in a row without a request. |
 | start | After EN rises each output stays at level 1 until one of its comparisons is satisfied or 64 cycles have passed. |
-| landing | At level 1, and until the first pulse of a new level has been served, an output served in one cycle is not served in the next. |
+| landing | At levels 1 and 3, and until the first pulse of a new level has been served, an output served in one cycle is not served in the next. |
 
 A pulse counts as granted at the output's first request when no earlier cycle, back to the output's last pulse or the start of its run of requests, was open to it under its landing rule and its priority and went to the other output. Contention from VDIG therefore cannot raise VANA's level.
 
@@ -155,14 +155,14 @@ The testbench gives the figures below in the same run, with VDIG's comparator of
 
 | Figure | ss_cold | ss_hot | tt | ff_hot |
 |---|---|---|---|---|
-| VDIG range, VDIG 0.1 to 1.2 mA, VANA 0.2 and 0.8 mA | 0.962 to 1.032 V | 0.955 to 1.030 V | 0.959 to 1.036 V | 0.962 to 1.043 V |
-| duty at 2.0 mA (VANA 0.8 mA, VDIG 1.2 mA) | 70.5% | 87.0% | 66.0% | 48.5% |
-| VDIG low after its 0.2 to 1.2 mA step, VANA 0.5 mA | 0.968 V | 0.927 V | 0.970 V | 0.977 V |
+| VDIG range, VDIG 0.1 to 1.2 mA, VANA 0.2 and 0.8 mA | 0.956 to 1.032 V | 0.952 to 1.030 V | 0.959 to 1.035 V | 0.962 to 1.043 V |
+| duty at 2.0 mA (VANA 0.8 mA, VDIG 1.2 mA) | 55.5% | 68.5% | 66.0% | 48.5% |
+| VDIG low after its 0.2 to 1.2 mA step, VANA 0.5 mA | 0.965 V | 0.927 V | 0.970 V | 0.977 V |
 | VANA excursion under that step | 0.03 mV | 3.84 mV | 0.16 mV | 0.07 mV |
-| VANA at level 2 and 3 after the step | 0 and 0% | 63 and 37% | 0 and 0% | 0 and 0% |
+| VANA at level 2 and 3 after the step | 0 and 0% | 66 and 34% | 0 and 0% | 0 and 0% |
 | VDIG peak, no-load start | 1.014 V | 1.011 V | 1.007 V | 1.017 V |
 
-At ss_hot the duty at 2.0 mA exceeds 80% and VANA rises above level 1 after the VDIG step, because one cell carries only 12.92 pC there. Both stand as listed misses of the testbench, and the cell charge at ss_hot is on the pending list.
+At ss_hot VANA rises above level 1 after the VDIG step and VDIG falls to 0.927 V, because one cell carries only 12.92 pC there. Both stand as listed misses of the testbench, and the cell charge at ss_hot is on the pending list.
 
 The arbiter holds 24 flip-flops and one gate latch. Every register takes its edge from the falling clock through a gate. The outputs and the wait bit share a latch-based gate that opens only when a pulse is granted or under way or the wait bit changes. Each group of an output's level state has a NAND2 gate whose enable reads registers only, and the counts above level 1 step through a Gray sequence, so that most edges clock one or two bits. The start counter rests once no output is held at level 1. `make power` maps the RTL with Yosys to the kit's cells, simulates the mapped netlist in Icarus with the requests of the mean testbench at tt (VANA 0.8 mA, VDIG 1.2 mA, tests/cases/mean_requests_tt.txt, written by flow/mean_requests.py) and reads the switching into OpenSTA's report_power at the kit's three Liberty corners. The table gives its figures from the CI run of commit 277c4aa, beside those of the two-gear arbiter of commit 558f8b4, which flow/arbiter_power.py gave on that RTL under a stand-in trace of similar load.
 
