@@ -276,9 +276,11 @@ not built yet is named as such, and the part stands on the pending list.
        rule (R21), which leaves VDIG one pulse in three cycles at ss_hot
        when VANA requests every third cycle (design failures, section
        15), so the priority after VDIG's landing cycle is open as well.
-     - cell_charge at ss_hot in signoff/power_core.toml and arbiter_duty
-       at ss_hot, both on the pending list, and the blocked-cycle counts
-       that the mean testbench prints for each output.
+     - cell_charge at ss_hot in signoff/power_core.toml, on the pending
+       list, arbiter_duty at ss_hot, met at 78% in the CI run of commit
+       faf2b91, and the blocked-cycle counts that the mean testbench
+       prints for each output. VDIG's shortfall at ss_hot stands on the
+       pending list as well.
    * - R27
      - The arbiter's 37 flip-flops, each with its own clock inverter,
        drew about 265 µW at typical in OpenSTA and were counted in no
@@ -302,7 +304,9 @@ not built yet is named as such, and the part stands on the pending list.
        while VDIG recovered, and its excursion reached 16.86 mV.
      - Major
      - A shortfall counts toward an output's rise only when its pulse was
-       granted at the output's first request.
+       granted at the output's first request, and level 3 keeps the
+       landing rule (R21). The excursion at ss_hot is 0.24 mV in the CI
+       run of commit faf2b91.
      - The step rows at ss_hot, with VANA's two-cell share and
        back-to-back count printed by the step testbench, and the step
        case at ss_hot in the arbiter testbench.

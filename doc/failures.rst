@@ -467,14 +467,14 @@ first, which is the case of the design review's R21 at level 3. The
 cycle-level model did not show it, because its comparators see the
 landed charge without the drive delay's share of the pulse.
 
-A pulse that follows one to the same output now uses one cell at level
-3 too. The step testbench then gave a VDIG peak of 1.0387 V at tt, and
-the function and startup testbenches at tt gave 1.0277 and 1.0369 V. The
-startup run at tt settles 0.47 µs after EN, where it had settled at
-1.47 µs. VANA's excursion under the VDIG step at ss_hot is 6.43 mV, where
-it was 16.86 mV with the two-gear arbiter (CI run of commit 558f8b4), and
-1.03 mV at ss_cold, above the 1 mV aimed at, where the quantum without
-this rule gave 0.05 mV.
+A pulse that followed one to the same output was then given one cell
+at level 3 too (commit 277c4aa). The step testbench gave a VDIG peak of
+1.0387 V at tt, and the function and startup testbenches at tt gave
+1.0277 and 1.0369 V. The startup run at tt settled 0.47 µs after EN,
+where it had settled at 1.47 µs. VANA's excursion under the VDIG step at
+ss_hot was 6.43 mV, where it had been 16.86 mV with the two-gear arbiter
+(CI run of commit 558f8b4), and 1.03 mV at ss_cold, above the 1 mV aimed
+at, where the quantum without this rule gave 0.05 mV.
 
 The rule costs capacity where both cells are needed in most cycles. In
 the CI run of commit 277c4aa the arbiter duty at 2.0 mA reached 100, 97
@@ -508,7 +508,8 @@ transistors the duty at ss_cold became 57.5 to 66% and at ss_hot 70 to
 78%, the VDIG peak in the step testbench at tt 1.0318 V, and VANA's
 excursion under the VDIG step 0.76 mV at ss_cold and 0.24 mV at ss_hot
 (signoff sim of the mean, step, function and startup testbenches at
-tt, ss_cold and ss_hot on the tree that followed commit 6c4b995).
+tt, ss_cold and ss_hot on the tree that followed commit 6c4b995, and
+the same figures in the CI run of commit faf2b91).
 
 At ss_hot the rule leaves VDIG short of charge at 2.0 mA. Under the
 landing rule an output takes at most every second cycle, and when VANA

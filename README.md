@@ -57,59 +57,62 @@ The power switches are held open by the VIN domain itself. A detector of sg13_hv
 
 ## 4. Results
 
-The whole-circuit testbenches simulate the comparators and kit buffers from their schematics and power_core as extracted from its drawn layout (capacitance only, fingers merged, section 6). The rows run at the four locked corners: tt, ss_cold, ss_hot (ss, VIN 2.3 V, 85 °C, 0.9× capacitance, VDD12 1.08 V) and ff_hot. The figures come from one complete `.ci/run` of commit 277c4aa on a clean clone with an empty HOME ("the CI run"), read from its testbench outputs. signoff's own table labels every figure of signoff/scsido.toml "on the schematic", although the netlist of every run begins "power_core, extracted by the project". Why signoff labels the project's merged extraction that way was not resolved. A worst figure is the worst over the runs of its row, and the margin is its distance to the nearer limit.
+The whole-circuit testbenches simulate the comparators and kit buffers from their schematics and power_core as extracted from its drawn layout (capacitance only, fingers merged, section 6). The rows run at the four locked corners: tt, ss_cold, ss_hot (ss, VIN 2.3 V, 85 °C, 0.9× capacitance, VDD12 1.08 V) and ff_hot. The figures come from one complete `.ci/run` of commit faf2b91 on a clean clone with an empty HOME ("the CI run"), read from its testbench outputs. signoff's own table labels every figure of signoff/scsido.toml "on the schematic", although the netlist of every run begins "power_core, extracted by the project". Why signoff labels the project's merged extraction that way was not resolved. A worst figure is the worst over the runs of its row, and the margin is its distance to the nearer limit.
 
 | Row | Limit | Worst figure | Corner | Margin | From | Run |
 |---|---|---|---|---|---|---|
 | function_tt | ≤ 30 mV | 3.28 mV (VDIG 1.0008 V, VANA 1.0033 V) | tt | 26.7 mV | extracted core | CI run |
-| function | ≤ 30 mV | 6.63 mV (tt 3.28, ss_cold 1.28, ff_hot 5.57) | ss_hot | 23.4 mV | extracted core | CI run |
-| vana_step | ≤ 20 mV | 6.43 mV (tt 0.68, ss_cold 1.03, ff_hot 0.38) | ss_hot | 13.6 mV | extracted core | CI run |
-| vana_step_stretch | ≤ 10 mV (stretch) | 6.43 mV | ss_hot | 3.6 mV | extracted core | CI run |
-| vana_mean | 0.970 to 1.030 V | 1.0244 V, lowest 1.0004 V | ss_hot, 0.2 mA, sample 3 | 5.6 mV | extracted core | CI run, 24 of 24 runs |
-| vana_ripple | ≤ 60 mV | 17.4 mV (tt 14.9, ss_cold 10.6, ss_hot 15.0) | ff_hot | 42.6 mV | extracted core | CI run |
-| vin_rejection | ≤ 5 mV | 2.10 mV (tt 1.47, ss_cold 1.00, ff_hot 1.03) | ss_hot | 2.9 mV | extracted core | CI run |
-| efficiency | ≥ 55% | 53.75% (tt 59.72, ss_cold 58.16, ff_hot 59.44) | ss_hot, VIN 2.4 V | missed by 1.25 points, pending | extracted core | CI run |
+| function | ≤ 30 mV | 8.46 mV (tt 3.28, ss_cold 4.03, ff_hot 5.57) | ss_hot | 21.5 mV | extracted core | CI run |
+| vana_step | ≤ 20 mV | 0.76 mV (tt 0.68, ss_hot 0.24, ff_hot 0.38) | ss_cold | 19.2 mV | extracted core | CI run |
+| vana_step_stretch | ≤ 10 mV (stretch) | 0.76 mV | ss_cold | 9.2 mV | extracted core | CI run |
+| vana_mean | 0.970 to 1.030 V | 1.0247 V, lowest 1.0000 V | ss_hot, 0.2 mA, sample 3 | 5.3 mV | extracted core | CI run, 24 of 24 runs |
+| vana_ripple | ≤ 60 mV | 17.4 mV (tt 14.9, ss_cold 9.8, ss_hot 8.7) | ff_hot | 42.6 mV | extracted core | CI run |
+| vin_rejection | ≤ 5 mV | 1.75 mV (tt 1.47, ss_cold 1.17, ff_hot 1.03) | ss_hot | 3.2 mV | extracted core | CI run |
+| efficiency | ≥ 55% | 54.17% (tt 59.72, ss_cold 58.16, ff_hot 59.44) | ss_hot, VIN 2.4 V | missed by 0.83 points, pending | extracted core | CI run |
 | efficiency_stretch | ≥ 70% (stretch) | 59.72% | tt, VIN 2.4 V | missed by 10.3 points | extracted core | CI run |
-| startup | ≤ 3 µs | 0.782 µs (tt 0.472, ss_cold 0.742, ff_hot 0.430) | ss_hot | 2.22 µs | extracted core | CI run |
+| startup | ≤ 3 µs | 0.752 µs (tt 0.472, ss_cold 0.730, ff_hot 0.430) | ss_hot | 2.25 µs | extracted core | CI run |
 | idle_current | ≤ 200 µA | 36.7 µA (VIN 2.4 µA, VDD12 34.3 µA) | tt | 163 µA | extracted core | CI run |
 | model_agreement | ≤ 3 pp | not measured | | | | the model is not built |
 | logic_bench, logic_reset | 0 | not measured | | | | not built |
 | flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns | not measured | | | | not built |
-| arbiter_duty (own) | ≤ 80% | 100% at ss_hot (97 and 98% in samples 2 and 3), 87.5% at ss_cold, sample 3 (80.0 and 79.5%) | ss_hot, 0.8 mA, sample 1 | missed by 20 points, pending | extracted core | CI run |
+| arbiter_duty (own) | ≤ 80% | 78% at ss_hot (70 and 70% in samples 1 and 2), 66% at ss_cold, sample 3 (57.5 and 57.5%) | ss_hot, 0.8 mA, sample 3 | 2 points | extracted core | CI run |
 | startup_noload (own) | ≤ 3 µs | 0.368 µs, VDIG peak 1.025 V | ff_hot | 2.63 µs | extracted core | CI run |
-| function_vdig_peak (own) | ≤ 1.045 V | 1.0277 V (ss_cold 1.0201, ss_hot 1.0119, ff_hot 1.0212) | tt | 17.3 mV | extracted core | CI run |
-| step_vdig_peak (own) | ≤ 1.045 V | 1.0387 V (ss_cold 1.0166, ss_hot 1.0114, ff_hot 1.0315) | tt | 6.3 mV | extracted core | CI run |
-| startup_vdig_peak (own) | ≤ 1.045 V | 1.0369 V (ss_cold 1.0144, ss_hot 1.0079, ff_hot 1.0172) | tt | 8.1 mV | extracted core | CI run |
-| efficiency_logic (own, estimate) | ≥ 55% | 52.49% (tt 57.77, ss_cold 56.69, ff_hot 57.05) | ss_hot, VIN 2.4 V | missed by 2.51 points, pending | extracted core and make power | CI run |
+| function_vdig_peak (own) | ≤ 1.045 V | 1.0277 V (ss_cold 1.0173, ss_hot 1.0112, ff_hot 1.0212) | tt | 17.3 mV | extracted core | CI run |
+| step_vdig_peak (own) | ≤ 1.045 V | 1.0318 V (ss_cold 1.0147, ss_hot 1.0114, ff_hot 1.0315) | tt | 13.2 mV | extracted core | CI run |
+| startup_vdig_peak (own) | ≤ 1.045 V | 1.0351 V (ss_cold 1.0139, ss_hot 1.0029, ff_hot 1.0172) | tt | 9.9 mV | extracted core | CI run |
+| efficiency_logic (own, estimate) | ≥ 55% | 52.88% (tt 57.78, ss_cold 56.69, ff_hot 57.05) | ss_hot, VIN 2.4 V | missed by 2.12 points, pending | extracted core and make power | CI run |
 | idle_logic (own, estimate) | ≤ 200 µA | 40.6 µA, of which the arbiter 3.9 µA | tt | 159 µA | extracted core and make power | CI run |
 | startup_hold_current (own) | ≤ 50 µA | 0.316 µA (tt 0.269, ss_cold 0.235, ss_hot 0.304) | ff_hot | 49.7 µA | extracted core | CI run |
 | startup_enable_current (own) | ≤ 50 µA | 2.45 µA (tt 2.38, ss_cold 2.25, ss_hot 1.64) | ff_hot | 47.6 µA | extracted core | CI run |
 | startup_hold_outputs (own) | ≤ 0.1 V | 62 µV | ss_cold | 0.1 V | extracted core | CI run |
-| supply_loss_current (own) | ≤ 50 µA | 0.036 µA | ss_hot | 50 µA | extracted core | CI run |
+| supply_loss_current (own) | ≤ 50 µA | 0.037 µA | ss_cold | 50 µA | extracted core | CI run |
 | supply_loss_outputs (own) | ≤ 1.05 V | 0.9938 V | ff_hot | 56 mV | extracted core | CI run |
 | cell_charge (own, signoff/power_core.toml) | ≥ 15 pC | 12.92 pC (tt 28.28, ss_cold 16.85, ff_hot 38.96) | ss_hot | missed by 2.08 pC, pending | extracted core | CI run |
 
-Four rows miss and stand on the pending list with their figures: the efficiency, the efficiency with the arbiter's power, the arbiter duty and the cell charge. The switches' resistance rises with temperature, so at ss_hot the loop reaches 71.4 Ω and the drive delay 2.65 ns (make crossed of commit 7ad1e14), and a cell pulse carries 19.9 pC at 1.5 mA against 26.0 pC at ss_cold for about the same 12 pJ of switching energy. The arbiter duty at 2.0 mA also misses at ss_cold, in mismatch sample 3 (87.5%), where it was 74.5% with the two-gear arbiter of commit 558f8b4. At level 3 a pulse that follows one to the same output uses one cell, which keeps VDIG below 1.045 V at tt (design failures, section 15) but takes more pulses where both cells are needed in most cycles. Three other rules that kept more of that capacity let VDIG reach 1.0486 V at tt in the step testbench and were not kept, although one of them brought the duty at ss_cold back to at most 78.5% (signoff sim on the tree of commit 277c4aa with each rule in place, design failures, section 15).
+Three rows miss and stand on the pending list with their figures: the efficiency, the efficiency with the arbiter's power and the cell charge. The switches' resistance rises with temperature, so at ss_hot the loop reaches 71.4 Ω and the drive delay 2.65 ns (make crossed of commit 7ad1e14), and a cell pulse carries 20.3 pC at 1.5 mA against 26.0 pC at ss_cold for about the same 12 pJ of switching energy.
 
-With the two-gear arbiter, the CI run of commit 558f8b4 had given a VDIG peak of 1.0554 V after a full-load start at tt, which held VDIG above its 5% band until 1.47 µs after EN, an efficiency of 54.13% at ss_hot and a VANA excursion under the VDIG step of 16.86 mV at ss_hot, with VANA in two-cell pulses for 27% of its post-step pulses. The three-level quantum brings the start at tt to 0.47 µs, the VDIG ripple at nominal load at tt from 84.8 to 53.8 mV, and the VANA excursion at ss_hot to 6.43 mV with no two-cell pulse to VANA.
+Level 3 keeps the landing rule. Earlier, a pulse that followed one to the same output at level 3 used one cell and was granted on a comparison made while the pulse before it landed, and such pulses took the arbiter duty at 2.0 mA to 80.0, 79.5 and 87.5% at ss_cold and 100, 97 and 98% at ss_hot in the CI run of commit 277c4aa (design failures, section 15). With the landing rule the duty is at most 66% at ss_cold and 78% at ss_hot, and VANA's excursion under the VDIG step at ss_hot fell from 6.43 to 0.24 mV. At ss_hot the rule leaves VDIG short of charge at 2.0 mA. It requested in every cycle of the three mean runs there, its mean was 0.977 to 0.984 V and its low 0.931 to 0.950 V, because two cells of 12.92 pC every third cycle, the pattern that VANA's priority sets when VANA requests every third cycle, carry less than its 1.2 mA. The cell charge at ss_hot on the pending list, and the priority after VDIG's landing cycle, are the levers for that.
+
+With the two-gear arbiter, the CI run of commit 558f8b4 had given a VDIG peak of 1.0554 V after a full-load start at tt, which held VDIG above its 5% band until 1.47 µs after EN, an efficiency of 54.13% at ss_hot and a VANA excursion under the VDIG step of 16.86 mV at ss_hot, with VANA in two-cell pulses for 27% of its post-step pulses. The three-level quantum brings the start at tt to 0.47 µs and the VDIG ripple at nominal load at tt from 84.8 to 53.8 mV.
 
 The figures that the plan aims at are gathered below from the same CI run.
 
 | Figure | Aim | Worst | Corner |
 |---|---|---|---|
-| VANA mean | 1.000 ± 0.020 V | 1.0244 V, missed by 4.4 mV (ff_hot 1.0237 V) | ss_hot, 0.2 mA, sample 3 |
-| efficiency | ≥ 58% on the extracted core | 53.75%, missed by 4.25 points (ss_cold 58.16%) | ss_hot |
+| VANA mean | 1.000 ± 0.020 V | 1.0247 V, missed by 4.7 mV (ff_hot 1.0237 V) | ss_hot, 0.2 mA, sample 3 |
+| efficiency | ≥ 58% on the extracted core | 54.17%, missed by 3.83 points (ss_cold 58.16%) | ss_hot |
 | VANA ripple | ≤ 45 mV | 17.4 mV | ff_hot |
-| VANA excursion under the VDIG step | ≤ 10 mV | 6.43 mV | ss_hot |
-| VANA excursion under the VDIG step, other corners | ≤ 1 mV | 1.03 mV, missed by 0.03 mV (tt 0.68, ff_hot 0.38) | ss_cold |
-| arbiter duty at 2.0 mA | ≤ 80% | 100%, missed by 20 points (ss_cold 87.5%) | ss_hot, sample 1 |
-| VDIG peak once its load is steady | ≤ 1.045 V | 1.0387 V | tt, step testbench |
+| VANA excursion under the VDIG step | ≤ 10 mV | 0.24 mV | ss_hot |
+| VANA excursion under the VDIG step, other corners | ≤ 1 mV | 0.76 mV (tt 0.68, ff_hot 0.38) | ss_cold |
+| arbiter duty at 2.0 mA | ≤ 80% | 78% (ss_cold 66%) | ss_hot, sample 3 |
+| VDIG peak once its load is steady | ≤ 1.045 V | 1.0318 V | tt, step testbench |
 | VDIG peak after a no-load start | ≤ 1.045 V | 1.025 V | ff_hot |
-| VDIG ripple at nominal load | recorded | 53.8 mV (ss_cold 50.7, ss_hot 43.8, ff_hot 45.8) | tt |
-| VDIG low after the 0.2 to 1.2 mA step | recorded | 0.917 V (tt 0.974, ss_cold 0.969, ff_hot 0.973) | ss_hot |
-| charge of one cell at 1.5 mA | recorded | 19.9 pC (tt 28.7, ss_cold 26.0, ff_hot 29.5) | ss_hot |
-| switching energy of one cell's pulse | recorded | 12.4 pJ (tt 11.8, ss_hot 12.1, ff_hot 11.8) | ss_cold |
-| arbiter power at 100 MHz, requests of the mean testbench at tt (make power) | ≤ 100 µW at 1.2 V | 84.4 µW (slow 67.9, fast 104.4 µW) | typical Liberty |
+| VDIG ripple at nominal load | recorded | 53.8 mV (ss_cold 47.3, ss_hot 42.5, ff_hot 45.8) | tt |
+| VDIG low after the 0.2 to 1.2 mA step | recorded | 0.917 V (tt 0.974, ss_cold 0.963, ff_hot 0.973) | ss_hot |
+| VDIG mean at 2.0 mA | recorded | 0.977 V, low 0.931 V (ss_cold 0.988 V) | ss_hot |
+| charge of one cell at 1.5 mA | recorded | 20.3 pC (tt 28.7, ss_cold 26.0, ff_hot 29.5) | ss_hot |
+| switching energy of one cell's pulse | recorded | 12.4 pJ (tt 11.8, ss_hot 12.0, ff_hot 11.8) | ss_cold |
+| arbiter power at 100 MHz, requests of the mean testbench at tt (make power) | ≤ 100 µW at 1.2 V | 84.1 µW (slow 67.6, fast 104.2 µW) | typical Liberty |
 
 ## 5. Blocks
 
@@ -149,7 +152,7 @@ signoff/power_core.toml holds the core to zero DRC errors in the kit's deck and 
 
 ## 7. Arbiter
 
-tests/arbiter/arbiter_bench.sv runs rtl/arbiter.sv against model/scsido_model.sv, a cycle-level load model with real-valued outputs. Each cell's pulse carries Q = C·(VIN − 2·VOUT)·tanh(t/2τ), starts one drive delay after the grant and lands exponentially with the loop time constant, the loads draw their current at 1.0 V and act as resistors below it, and each comparator compares its output at the rising edge with VREF plus an offset. Each corner takes the loop resistance and drive delay of the block testbenches and a conduction time fitted to the drawn core's cell charge (16.85, 12.92, 28.28 and 38.96 pC at ss_cold, ss_hot, tt and ff_hot, from the row cell_charge). Every cycle is checked against a second, separately written reading of the rules, and 14,110 cycles of random requests with EN dropped in mid-pulse are run as well. `make arbiter` runs it in Icarus and fails unless it ends with `bench_failures = 0`. In the CI run of commit 277c4aa it passed 304 checks and listed 11 misses, which are kept as cases and do not count (design failures, sections 11, 14 and 15).
+tests/arbiter/arbiter_bench.sv runs rtl/arbiter.sv against model/scsido_model.sv, a cycle-level load model with real-valued outputs. Each cell's pulse carries Q = C·(VIN − 2·VOUT)·tanh(t/2τ), starts one drive delay after the grant and lands exponentially with the loop time constant, the loads draw their current at 1.0 V and act as resistors below it, and each comparator compares its output at the rising edge with VREF plus an offset. Each corner takes the loop resistance and drive delay of the block testbenches and a conduction time fitted to the drawn core's cell charge (16.85, 12.92, 28.28 and 38.96 pC at ss_cold, ss_hot, tt and ff_hot, from the row cell_charge). Every cycle is checked against a second, separately written reading of the rules, and 14,110 cycles of random requests with EN dropped in mid-pulse are run as well. `make arbiter` runs it in Icarus and fails unless it ends with `bench_failures = 0`. In the CI run of commit faf2b91 it passed 306 checks and listed 9 misses, which are kept as cases and do not count (design failures, sections 11, 14 and 15).
 
 The testbench gives the figures below in the same run, with VDIG's comparator offset at −10.5 and +10.5 mV (the 3σ budget and 3 mV of coupling) in the load grid.
 
@@ -164,15 +167,15 @@ The testbench gives the figures below in the same run, with VDIG's comparator of
 
 At ss_hot VANA rises above level 1 after the VDIG step and VDIG falls to 0.927 V, because one cell carries only 12.92 pC there. Both stand as listed misses of the testbench, and the cell charge at ss_hot is on the pending list.
 
-The arbiter holds 24 flip-flops and one gate latch. Every register takes its edge from the falling clock through a gate. The outputs and the wait bit share a latch-based gate that opens only when a pulse is granted or under way or the wait bit changes. Each group of an output's level state has a NAND2 gate whose enable reads registers only, and the counts above level 1 step through a Gray sequence, so that most edges clock one or two bits. The start counter rests once no output is held at level 1. `make power` maps the RTL with Yosys to the kit's cells, simulates the mapped netlist in Icarus with the requests of the mean testbench at tt (VANA 0.8 mA, VDIG 1.2 mA, tests/cases/mean_requests_tt.txt, written by flow/mean_requests.py) and reads the switching into OpenSTA's report_power at the kit's three Liberty corners. The table gives its figures from the CI run of commit 277c4aa, beside those of the two-gear arbiter of commit 558f8b4, which flow/arbiter_power.py gave on that RTL under a stand-in trace of similar load.
+The arbiter holds 24 flip-flops and one gate latch. Every register takes its edge from the falling clock through a gate. The outputs and the wait bit share a latch-based gate that opens only when a pulse is granted or under way or the wait bit changes. Each group of an output's level state has a NAND2 gate whose enable reads registers only, and the counts above level 1 step through a Gray sequence, so that most edges clock one or two bits. The start counter rests once no output is held at level 1. `make power` maps the RTL with Yosys to the kit's cells, simulates the mapped netlist in Icarus with the requests of the mean testbench at tt (VANA 0.8 mA, VDIG 1.2 mA, tests/cases/mean_requests_tt.txt, written by flow/mean_requests.py) and reads the switching into OpenSTA's report_power at the kit's three Liberty corners. The table gives its figures from the CI run of commit faf2b91, beside those of the two-gear arbiter of commit 558f8b4, which flow/arbiter_power.py gave on that RTL under a stand-in trace of similar load.
 
 | Figure | two-gear arbiter | three-level arbiter |
 |---|---|---|
-| flip-flops, latches, cells | 37, 0, 131 | 24, 1, 199 |
-| power at slow 1.08 V, typical 1.2 V and fast 1.32 V | 217, 265 and 324 µW | 67.9, 84.4 and 104.4 µW |
+| flip-flops, latches, cells | 37, 0, 131 | 24, 1, 200 |
+| power at slow 1.08 V, typical 1.2 V and fast 1.32 V | 217, 265 and 324 µW | 67.6, 84.1 and 104.2 µW |
 | power with no requests, typical | 223 µW | 4.7 µW |
 
-The budget of 100 µW at 1.2 V is met with the requests at tt. With the busier requests of the mean testbench at ss_hot (VANA 0.8 mA, sample 1, from a signoff sim run with the circuits of commit 71eb9b4), flow/arbiter_power.py gives 116.6 µW at typical on the RTL of commit 277c4aa, because the six output and wait flip-flops then change in nearly every cycle. OpenSTA charges no power to the clock input's own net, which drives 14 gates, and about 5 µW of it is missing from these figures. The efficiency and idle testbenches read build/power/power.txt and print the efficiency and the no-load current with the arbiter's power added, named logic_included_pct and logic_included_ua, which the project's rows efficiency_logic and idle_logic hold (section 4). They are estimates, because d_cosim draws no current.
+The budget of 100 µW at 1.2 V is met with the requests at tt. With the busier requests of the mean testbench at ss_hot (VANA 0.8 mA, sample 1, CI run of commit faf2b91), in which VDIG requests in every cycle, flow/arbiter_power.py gives 103.0 µW at typical on the same RTL, because the six output and wait flip-flops then change in most cycles. OpenSTA charges no power to the clock input's own net, which drives 14 gates, and about 5 µW of it is missing from these figures. The efficiency and idle testbenches read build/power/power.txt and print the efficiency and the no-load current with the arbiter's power added, named logic_included_pct and logic_included_ua, which the project's rows efficiency_logic and idle_logic hold (section 4). They are estimates, because d_cosim draws no current.
 
 ## 8. Run time
 
@@ -200,21 +203,21 @@ The extracted core was measured on a 0.3 µs slice of the mean testbench at tt w
 | function, step up to 100 ps | 20,791 | 64 s |
 | function, step up to 50 ps | 24,182 | 73 s |
 
-The last complete `.ci/run`, of commit be5f42d on a fresh clone with an empty HOME and nothing else on the machine, took 3166 s (52.8 minutes) on 8 cores, with figures identical to those of the CI run of commit 277c4aa. That clone had no copy of the locked limits beside it, so its lock check was not applicable, and `signoff lock` passes in the project. The CI run of commit 277c4aa took 3127 s (52.1 minutes) on 8 cores with nothing else on the machine. The testbenches of signoff/scsido.toml took 2796 s, its planted fault 157 s, signoff/power_core.toml with its DRC, LVS, cell charge and layout fault about 1.5 minutes, and the unit tests, the arbiter testbench, the co-simulation library, the power estimate and the drawn core the rest. The whole-circuit runs took 349 core-minutes for 87.9 simulated µs, 4.0 core-minutes a simulated µs, read from the times of each run's files. The table gives the share of each testbench.
+The CI run of commit faf2b91, on a fresh clone with an empty HOME and nothing else on the machine, took 3389 s (56.5 minutes) on 8 cores. The testbenches of signoff/scsido.toml took 3009 s, its planted fault 224 s, signoff/power_core.toml with its DRC, LVS, cell charge and layout fault about 2 minutes, and the unit tests, the arbiter testbench, the co-simulation library, the power estimate and the drawn core the rest. The whole-circuit runs took 368 core-minutes for 87.9 simulated µs, 4.2 core-minutes a simulated µs, read from the times of each run's files. The table gives the share of each testbench.
 
 | Testbench | Runs | Core-minutes | Share |
 |---|---|---|---|
-| mean | 24 | 219.8 | 63% |
-| supply | 4 | 34.0 | 10% |
-| startup | 5 | 27.9 | 8% |
-| step | 4 | 23.4 | 7% |
-| function | 4 | 21.2 | 6% |
-| efficiency | 4 | 17.2 | 5% |
-| hold and idle | 5 | 5.6 | 2% |
+| mean | 24 | 218.5 | 59% |
+| startup | 5 | 38.5 | 10% |
+| supply | 4 | 35.4 | 10% |
+| step | 4 | 25.8 | 7% |
+| function | 4 | 23.2 | 6% |
+| efficiency | 4 | 18.4 | 5% |
+| hold and idle | 5 | 8.4 | 2% |
 
-The longest run, the mean testbench at ss_cold with VANA at 0.8 mA, sample 3, took 15.7 minutes. The CI run of commit 558f8b4, with the two-gear arbiter and the same windows, took 3102 s beside short Icarus, Yosys and OpenSTA runs of the arbiter, and the CI run of commit 9fd2eb1, with three corners and sweeps alongside at nice 15, had taken 5163 s. Both configurations ended SIGNOFF OPEN, with the rows of the model, the logic bench and the flow, and the rows of section 4 that miss, on the pending list.
+The longest run, the mean testbench at ss_cold with VANA at 0.8 mA, sample 3, took 15.2 minutes. The CI run of commit 277c4aa, with a pulse that followed one at level 3 in one cell, took 3127 s with the same windows and nothing else on the machine. The CI run of commit 558f8b4, with the two-gear arbiter and the same windows, took 3102 s beside short Icarus, Yosys and OpenSTA runs of the arbiter, and the CI run of commit 9fd2eb1, with three corners and sweeps alongside at nice 15, had taken 5163 s. Both configurations ended SIGNOFF OPEN, with the rows of the model, the logic bench and the flow, and the rows of section 4 that miss, on the pending list.
 
-The planted circuit fault, the VDIG comparator with its inputs swapped, aims at idle_current. With it the idle testbench at tt drew 429.4 µA against at most 200 µA, with 25 pulses in its window (signoff sim of the idle testbench at tt on a copy of the tree of commit 277c4aa with the patch applied), and the CI run caught it in 157 s, against 243 s for the function_tt run of commit 558f8b4.
+The planted circuit fault, the VDIG comparator with its inputs swapped, aims at idle_current. With it the idle testbench at tt drew 429.4 µA against at most 200 µA, with 25 pulses in its window (signoff sim of the idle testbench at tt on a copy of the tree of commit 277c4aa with the patch applied), and the CI run of commit faf2b91 caught it in 224 s, against 157 s in the CI run of commit 277c4aa with the same testbench.
 
 ## 9. Sweeps outside CI
 
