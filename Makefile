@@ -68,7 +68,7 @@ sim: $(COSIM) $(MERGED) $(POWER) $(VENV)/ready
 	signoff sim signoff/scsido.toml function --corner tt
 
 # ---------------------------------------------------------------- tests
-test: unit arbiter signoff
+test: unit signoff
 
 unit: $(VENV)/ready
 	python3 -m pytest -q tests

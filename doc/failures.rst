@@ -562,3 +562,37 @@ with the requests of the mean testbench at tt (VDIG 1.2 mA, VANA
 output and wait flip-flops busy in nearly every cycle. OpenSTA charges
 no power to the clock input's own net, which now drives 14 gates, about
 5 µW by hand.
+
+17. Model parameters from block runs
+====================================
+
+The first cell pulse testbench measured its eight pulses in the second
+period of its pattern. At ss_hot the plates had not reached their
+periodic swing by then, and the voltage across cell A fell from 1.234 to
+1.101 V over the window, so the energy they gave back hid part of the
+switching energy, which read 8.31 pJ against 11.99 pJ in the whole
+circuit, and the model's efficiency stood 6.8 points above the
+transistors' (signoff sim of the efficiency command at the four corners
+with a configuration that was not kept). From the fourth period on the
+voltage holds to 2 mV, and the testbench now measures there, which gave
+11.70 pJ.
+
+The model first fitted the conduction time to the block run's charge
+with τ from the loop testbench's resistance. At ss_cold and VIN 2.4 V the
+block run's 28.4 pC needed 9.7 ns of conduction with 52.8 Ω, more than
+the cycle leaves after the drive delay, so the model stopped. It now
+takes the conduction time from the drive delay to the next edge and fits
+τ to the charge.
+
+The core at rest floats its plates between open switches, and the block
+run found no operating point at tt until every node got 1 TΩ to ground
+(rshunt), as in the gate drive testbench.
+
+A pulse charge that took half of the output's rise during the pulse into
+account, n·Q0/(1 + n·C·tanh(t/2τ)/Cout) for n cells, brought the model
+within 0.5 to 1.5 points of the transistors. It also lowered the charge
+in the arbiter testbench, where VDIG's low after its step at ss_cold fell
+to 0.936 V against 0.963 V on the transistors (CI run of commit faf2b91),
+and four of its cases failed, so it was not kept. Without it the model
+reads 1.4 to 2.9 points high, within the 3 points of the row
+model_agreement.

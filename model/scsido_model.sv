@@ -28,6 +28,7 @@ module scsido_model (
   localparam real STEP         = 0.25e-9;
   localparam real COUPLING_MAX = 3e-3;
   localparam real SETTLE_BAND  = 0.05;
+  localparam real EDGE_MARGIN  = 0.1e-9;
 
   // --------------------------------------------------------------- corner
   real   v_in;
@@ -54,12 +55,21 @@ module scsido_model (
   real pulse_start;
   real pulse_stop;
 
+  // energy terms, from block runs
+  real cell_energy;
+  real logic_energy;
+  real quiescent_power;
+
   // statistics since stats_clear
   real t_stats;
   real area      [2];
   real low       [2];
   real high      [2];
   real t_outside [2];
+  real energy_out;
+  real energy_ideal;
+  real energy_switching;
+  int  cell_pulses;
 
   // --------------------------------------------------------------- equations
   function automatic real now();
@@ -116,6 +126,7 @@ module scsido_model (
         charge = pulse_landed(out, t + dt) - pulse_landed(out, t)
                - load_current(out, v[out], t + 0.5 * dt) * dt;
         v_next = v[out] + charge / c_out[out];
+        energy_out += (pulse_landed(out, t + dt) - pulse_landed(out, t)) * 0.5 * (v[out] + v_next);
 
         area[out] += 0.5 * (v[out] + v_next) * dt;
         if (v_next < low[out])  low[out]  = v_next;
@@ -147,6 +158,11 @@ module scsido_model (
       pulse_charge = (int'(go_a) + int'(go_b)) * cell_charge(v[pulse_output]);
       pulse_start  = t_now;
       pulse_stop   = t_now + t_cond;
+
+      // An ideal 2:1 cell draws half its output charge from VIN.
+      cell_pulses      += int'(go_a) + int'(go_b);
+      energy_ideal     += 0.5 * v_in * pulse_charge;
+      energy_switching += (int'(go_a) + int'(go_b)) * (cell_energy + logic_energy);
     end
   end
 
@@ -184,6 +200,27 @@ module scsido_model (
     c_out[ANA] = C_ANA * cap_scale;
   endtask
 
+  // Block runs at the same corner give the charge of a cell pulse into
+  // 1.0 V, its energy from VIN and VDD12 and the power that does not depend
+  // on pulses. A pulse then conducts from the drive delay to the next edge,
+  // and the loop's time constant is fitted to the charge.
+  task automatic set_blocks(input real volts_in, input real charge, input real energy_vin,
+                            input real energy_logic, input real quiescent);
+    real most;
+
+    v_in            = volts_in;
+    measured_charge = charge;
+    cell_energy     = energy_vin;
+    logic_energy    = energy_logic;
+    quiescent_power = quiescent;
+
+    most = C_FLY * cap_scale * (v_in - 2.0 * V_REF);
+    if (measured_charge <= 0.0 || measured_charge >= most)
+      $fatal(1, "scsido_model: block charge %g C outside 0 to %g C", measured_charge, most);
+    t_cond = PERIOD - drive_delay - EDGE_MARGIN;
+    tau    = t_cond / (2.0 * $atanh(measured_charge / most));
+  endtask
+
   task automatic preset(input real v_dig, input real v_ana);
     advance(now());
     v[DIG]       = v_dig;
@@ -216,10 +253,24 @@ module scsido_model (
       high[out]      = v[out];
       t_outside[out] = v[out] < V_REF - SETTLE_BAND || v[out] > V_REF + SETTLE_BAND ? t_now : -1.0;
     end
+    energy_out       = 0.0;
+    energy_ideal     = 0.0;
+    energy_switching = 0.0;
+    cell_pulses      = 0;
   endtask
 
   function automatic real mean(int out);
     return area[out] / (t_now - t_stats);
+  endfunction
+
+  // Output energy over input energy since stats_clear. A pulse's input
+  // energy is booked when it starts, so the window should hold many pulses.
+  function automatic real efficiency();
+    real spent;
+    spent = energy_ideal + energy_switching + quiescent_power * (t_now - t_stats);
+    if (spent <= 0.0)
+      $fatal(1, "scsido_model: no input energy in the window");
+    return energy_out / spent;
   endfunction
 
   // --------------------------------------------------------------- start
@@ -232,6 +283,9 @@ module scsido_model (
     pulse_stop   = 0.0;
     req_dig      = 1'b0;
     req_ana      = 1'b0;
+    cell_energy     = 0.0;
+    logic_energy    = 0.0;
+    quiescent_power = 0.0;
     for (int out = DIG; out <= ANA; out++) begin
       v[out]         = 0.0;
       load_from[out] = 0.0;

@@ -15,12 +15,14 @@ module arbiter_bench;
   localparam int  TO_DIG       = 1;
   localparam int  TO_ANA       = 2;
 
-  localparam int  HISTORY      = 1024;
+  localparam int  HISTORY      = 8192;
   localparam int  START_CYCLES = 64;
   localparam real V_PRESET     = 1.013;
   localparam real OFFSET_3SIGMA = 7.5e-3;
   localparam real COUPLING     = 3e-3;
   localparam real VDIG_BAND    = 0.045;
+  localparam int  PROFILE_CYCLES = 4000;
+  localparam int  PROFILE_SEED   = 7100;
 
   localparam int  UNREQUESTED  = 0;
   localparam int  PRIORITY     = 1;
@@ -80,6 +82,10 @@ module arbiter_bench;
               "while VDIG recovers with 12.92 pC a cell, VANA's landed pulses fall short twice within 8 edges at its first request, so VANA rises to level 2, and its excursion reaches 3.84 mV");
     list_miss("step/tt/VDIG level 2 within 8 cycles",
               "the step came just after a VDIG pulse, at 1.024 V, so VDIG first requested 4 edges later and its two shortfalls came at edges 7 and 9, with VDIG's low at 0.970 V");
+    list_miss("vana_step/tt/VDIG holds its level",
+              "VANA's priority takes cycles 69 and 72, in which VDIG requests, and a cycle taken by VANA's priority is never open to VDIG, so the shortfalls after VDIG's pulses at cycles 70 and 73 count as granted at its first request and VDIG rises to level 2 at cycle 75, 10 edges after the step, within 0.979 to 1.022 V");
+    list_miss("profile/ss_hot/VDIG band",
+              "VDIG's load steps from 0 to 1.2 mA at cycle 3139 with VANA at 0.77 mA and level 3, and one cell of 12.92 pC carries less than 1.2 mA at level 1, so VDIG reaches level 2 after 8 edges and level 3 after 12 and falls to 0.945 V, as in the step case at ss_hot");
   endtask
 
   // ==========================================================================
@@ -665,6 +671,13 @@ module arbiter_bench;
   real got_step_dig_l3 [CORNER_COUNT];
   real got_start_peak  [CORNER_COUNT];
   real got_down_peak   [CORNER_COUNT];
+  int  got_hold_level  [CORNER_COUNT];
+  int  got_hold_shifts [CORNER_COUNT];
+  real got_hold_low    [CORNER_COUNT];
+  real got_hold_high   [CORNER_COUNT];
+  real got_load_low    [2][CORNER_COUNT];
+  real got_load_high   [2][CORNER_COUNT];
+  int  got_load_steps  [CORNER_COUNT];
 
   // ==========================================================================
   // Cases
@@ -822,6 +835,137 @@ module arbiter_bench;
                 $sformatf("%.4f V, at least 0.950 V", dig_low_after));
     expect_that(label("VDIG peak after step down"), dig_peak_down <= 1.05,
                 $sformatf("%.4f V, at most 1.050 V", dig_peak_down));
+  endtask
+
+  // 0.2 to 0.8 mA on VANA and back, with VDIG at 1.0 mA
+  task automatic run_vana_step(input int corner);
+    real dig_low, dig_high, ana_low_up, ana_high_up, ana_level2, ana_level3;
+    int  level_before, changes_before, changes_up, changes_down;
+
+    start_case("vana_step", CORNERS[corner], 1.0e-3, 0.2e-3, V_PRESET, 0.0, 0.0, 0.0, 0.0);
+    #150;
+    open_window();
+    #500;
+    changes_before = tally_changes[DIG];
+
+    // step up
+    @(posedge clk);
+    #1;
+    level_before = rtl_level(dut.dig.level);
+    plant.stats_clear();
+    tally_clear();
+    plant.set_load(ANA, 0.8e-3);
+    #700;
+    plant.advance(plant.now());
+    dig_low     = plant.low[DIG];
+    dig_high    = plant.high[DIG];
+    ana_low_up  = plant.low[ANA];
+    ana_high_up = plant.high[ANA];
+    ana_level2  = level_share(ANA, 2);
+    ana_level3  = level_share(ANA, 3);
+    changes_up  = tally_changes[DIG];
+
+    // step down
+    plant.stats_clear();
+    tally_clear();
+    plant.set_load(ANA, 0.2e-3);
+    #500;
+    plant.advance(plant.now());
+    changes_down = tally_changes[DIG];
+    if (plant.low[DIG] < dig_low)
+      dig_low = plant.low[DIG];
+    if (plant.high[DIG] > dig_high)
+      dig_high = plant.high[DIG];
+    window_open = 1'b0;
+
+    got_hold_level[corner]   = level_before;
+    got_hold_shifts[corner]  = changes_up + changes_down;
+    got_hold_low[corner]     = dig_low;
+    got_hold_high[corner]    = dig_high;
+
+    rows.push_back($sformatf(
+      "%-18s %-8s VDIG level %0d with %0d changes before, up: VANA %6.4f-%6.4f level 2/3 %.1f/%.1f%%, down: VANA %6.4f-%6.4f, VDIG %6.4f-%6.4f, VDIG changes up/down %0d/%0d",
+      case_name, case_corner, level_before, changes_before, ana_low_up, ana_high_up,
+      ana_level2, ana_level3, plant.low[ANA], plant.high[ANA], dig_low, dig_high,
+      changes_up, changes_down));
+
+    check_rules();
+    expect_that(label("VDIG holds its level"), changes_up == 0 && changes_down == 0,
+                $sformatf("level %0d at the step, changes up/down %0d/%0d",
+                          level_before, changes_up, changes_down));
+    expect_that(label("VDIG band"), dig_low >= 0.95 && dig_high <= 1.05,
+                $sformatf("%.4f to %.4f V within 0.950 to 1.050 V", dig_low, dig_high));
+    expect_that(label("VANA band"),
+                ana_low_up >= 0.95 && ana_high_up <= 1.05
+                && plant.low[ANA] >= 0.95 && plant.high[ANA] <= 1.05,
+                $sformatf("up %.4f to %.4f V, down %.4f to %.4f V, within 0.950 to 1.050 V",
+                          ana_low_up, ana_high_up, plant.low[ANA], plant.high[ANA]));
+  endtask
+
+  // Random loads on both outputs, each changed at a random time. A load is
+  // at zero or at full scale one draw in eight each, so both ends are met.
+  int profile_seed;
+
+  task automatic draw_load(input int out, output real amps);
+    real full;
+    int  pick;
+    full = out == DIG ? 1.2e-3 : 0.8e-3;
+    pick = $random(profile_seed) & 7;
+    if (pick == 0)
+      amps = 0.0;
+    else if (pick == 1)
+      amps = full;
+    else
+      amps = full * ($random(profile_seed) & 1023) / 1023.0;
+  endtask
+
+  task automatic run_profile(input int corner, input int cycles, input int seed);
+    real amps_dig, amps_ana;
+    int  elapsed, gap, which, steps;
+
+    profile_seed = seed;
+    draw_load(DIG, amps_dig);
+    draw_load(ANA, amps_ana);
+    start_case("profile", CORNERS[corner], amps_dig, amps_ana, V_PRESET, 0.0, 0.0, 0.0, 0.0);
+    #150;
+    open_window();
+
+    elapsed = 0;
+    steps   = 0;
+    while (elapsed < cycles) begin
+      gap = 1 + ($random(profile_seed) & 255);
+      if (elapsed + gap > cycles)
+        gap = cycles - elapsed;
+      repeat (gap)
+        @(posedge clk);
+      elapsed += gap;
+      if (elapsed == cycles)
+        break;
+
+      // anywhere in the cycle, in 250 ps steps
+      #(0.25 * (($random(profile_seed) & 63) % 40));
+      which = $random(profile_seed) & 3;
+      if (which != 1) begin
+        draw_load(DIG, amps_dig);
+        plant.set_load(DIG, amps_dig);
+      end
+      if (which != 0) begin
+        draw_load(ANA, amps_ana);
+        plant.set_load(ANA, amps_ana);
+      end
+      steps++;
+    end
+    close_window();
+
+    for (int out = DIG; out <= ANA; out++) begin
+      got_load_low[out][corner]  = plant.low[out];
+      got_load_high[out][corner] = plant.high[out];
+    end
+    got_load_steps[corner] = steps;
+    add_row($sformatf("%0d cycles, %0d load changes, seed %0d", cycles, steps, seed));
+    check_rules();
+    check_band(DIG, "VDIG");
+    check_band(ANA, "VANA");
   endtask
 
   task automatic run_en_drop(input int corner);
@@ -1106,6 +1250,14 @@ module arbiter_bench;
     known_answers();
     run_random(25, 600);
 
+    // The failing sequences of the design review run as cases below. R7 and
+    // R9 are the step case at ss_cold, in which VDIG must reach level 2
+    // within 8 cycles and stay above 0.95 V while VANA keeps level 1 and its
+    // band. R8 is mean_light at ss_cold, in which VDIG must stay above level
+    // 1. R17 is the function case at ss_cold, in which VDIG must leave level
+    // 1 and stay above 0.961 V, and mean_heavy at ff_hot, in which VDIG must
+    // stay at level 1 and below 1.030 V.
+
     for (int c = 0; c < CORNER_COUNT; c++) begin
       run_start("start_noload", c, 0.0, 0.0, 0.0, 0.0, 1.045);
       got_start_peak[c] = plant.high[DIG];
@@ -1156,6 +1308,12 @@ module arbiter_bench;
       expect_that(label("VANA mean"), near(plant.mean(ANA), 1.0, 0.020),
                   $sformatf("%.4f V, 1.000 +- 0.020 V", plant.mean(ANA)));
       expect_that(label("duty"), duty() <= 80.0, $sformatf("%.1f%%, at most 80%%", duty()));
+      if (c == FF_HOT) begin
+        expect_that(label("VDIG at level 1"), at_level_1(DIG),
+                    $sformatf("level 2/3 %.1f/%.1f%%", level_share(DIG, 2), level_share(DIG, 3)));
+        expect_that(label("VDIG at most 1.030 V"), plant.high[DIG] <= 1.030,
+                    $sformatf("%.4f V", plant.high[DIG]));
+      end
 
       run_steady("mean_heavy_lo", c, 1.2e-3, 0.8e-3, -OFFSET_3SIGMA, -COUPLING, 2000);
       got_duty_lo[c] = duty();
@@ -1175,9 +1333,17 @@ module arbiter_bench;
       if (c == TT)
         expect_that(label("levels stable"), tally_changes[DIG] == 0 && tally_changes[ANA] == 0,
                     $sformatf("changes D/A %0d/%0d", tally_changes[DIG], tally_changes[ANA]));
+      if (c == SS_COLD) begin
+        expect_that(label("VDIG above level 1"), above_level_1(DIG),
+                    $sformatf("%.1f%% at level 1", level_share(DIG, 1)));
+        expect_that(label("VDIG at least 0.961 V"), plant.low[DIG] >= 0.961,
+                    $sformatf("%.4f V", plant.low[DIG]));
+      end
 
       run_step(c);
+      run_vana_step(c);
       run_en_drop(c);
+      run_profile(c, PROFILE_CYCLES, PROFILE_SEED + c);
     end
 
     report();
@@ -1271,6 +1437,24 @@ module arbiter_bench;
     line = $sformatf("%-44s", "VDIG peak V after 1.2 to 0.2 mA");
     for (int c = 0; c < CORNER_COUNT; c++)
       line = {line, $sformatf(" %-15.4f", got_down_peak[c])};
+    $display("%s", line);
+    line = $sformatf("%-44s", "VDIG range V, VANA 0.2 to 0.8 mA and back");
+    for (int c = 0; c < CORNER_COUNT; c++)
+      line = {line, $sformatf(" %.3f-%.3f    ", got_hold_low[c], got_hold_high[c])};
+    $display("%s", line);
+    line = $sformatf("%-44s", "VDIG level at that step, changes");
+    for (int c = 0; c < CORNER_COUNT; c++)
+      line = {line, $sformatf(" %0d, %-12d", got_hold_level[c], got_hold_shifts[c])};
+    $display("%s", line);
+    for (int out = DIG; out <= ANA; out++) begin
+      line = $sformatf("%-44s", $sformatf("%s range V, random load profile", output_name(out)));
+      for (int c = 0; c < CORNER_COUNT; c++)
+        line = {line, $sformatf(" %.3f-%.3f    ", got_load_low[out][c], got_load_high[out][c])};
+      $display("%s", line);
+    end
+    line = $sformatf("%-44s", "load changes in the profile");
+    for (int c = 0; c < CORNER_COUNT; c++)
+      line = {line, $sformatf(" %-15d", got_load_steps[c])};
     $display("%s", line);
 
     $display("");

@@ -72,9 +72,12 @@ The whole-circuit testbenches simulate the comparators and kit buffers from thei
 | efficiency_stretch | ≥ 70% (stretch) | 59.72% | tt, VIN 2.4 V | missed by 10.3 points | extracted core | CI run |
 | startup | ≤ 3 µs | 0.752 µs (tt 0.472, ss_cold 0.730, ff_hot 0.430) | ss_hot | 2.25 µs | extracted core | CI run |
 | idle_current | ≤ 200 µA | 36.7 µA (VIN 2.4 µA, VDD12 34.3 µA) | tt | 163 µA | extracted core | CI run |
-| model_agreement | ≤ 3 pp | not measured | | | | the model is not built |
-| logic_bench, logic_reset | 0 | not measured | | | | not built |
-| flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns | not measured | | | | not built |
+| model_agreement | ≤ 3 pp | 2.86 pp (tt 1.75, ss_cold 2.52, ff_hot 1.37) | ss_hot, VIN 2.4 V | 0.14 pp | model from block runs on the extracted core | CI run |
+| logic_bench | 0 | 0 failures in 347 checks, 11 listed misses | | met | arbiter RTL and load model | CI run |
+| logic_reset | 0 | 0 unknown outputs in 1918 sampled edges | | met | arbiter RTL | CI run |
+| flow_violations | 0 | 0 | slow and fast | met | stock OpenROAD flow | CI run |
+| flow_setup | ≥ 0 ns | 0.071 ns (fast 0.93 ns) | slow | 0.071 ns | stock OpenROAD flow | CI run |
+| flow_hold | ≥ 0 ns | 0.124 ns (slow 0.37 ns) | fast | 0.124 ns | stock OpenROAD flow | CI run |
 | arbiter_duty (own) | ≤ 80% | 78% at ss_hot (70 and 70% in samples 1 and 2), 66% at ss_cold, sample 3 (57.5 and 57.5%) | ss_hot, 0.8 mA, sample 3 | 2 points | extracted core | CI run |
 | startup_noload (own) | ≤ 3 µs | 0.368 µs, VDIG peak 1.025 V | ff_hot | 2.63 µs | extracted core | CI run |
 | function_vdig_peak (own) | ≤ 1.045 V | 1.0277 V (ss_cold 1.0173, ss_hot 1.0112, ff_hot 1.0212) | tt | 17.3 mV | extracted core | CI run |
@@ -152,7 +155,7 @@ signoff/power_core.toml holds the core to zero DRC errors in the kit's deck and 
 
 ## 7. Arbiter
 
-tests/arbiter/arbiter_bench.sv runs rtl/arbiter.sv against model/scsido_model.sv, a cycle-level load model with real-valued outputs. Each cell's pulse carries Q = C·(VIN − 2·VOUT)·tanh(t/2τ), starts one drive delay after the grant and lands exponentially with the loop time constant, the loads draw their current at 1.0 V and act as resistors below it, and each comparator compares its output at the rising edge with VREF plus an offset. Each corner takes the loop resistance and drive delay of the block testbenches and a conduction time fitted to the drawn core's cell charge (16.85, 12.92, 28.28 and 38.96 pC at ss_cold, ss_hot, tt and ff_hot, from the row cell_charge). Every cycle is checked against a second, separately written reading of the rules, and 14,110 cycles of random requests with EN dropped in mid-pulse are run as well. `make arbiter` runs it in Icarus and fails unless it ends with `bench_failures = 0`. In the CI run of commit faf2b91 it passed 306 checks and listed 9 misses, which are kept as cases and do not count (design failures, sections 11, 14 and 15).
+tests/arbiter/arbiter_bench.sv runs rtl/arbiter.sv against model/scsido_model.sv, the real-number model of section 8, with each corner's loop resistance and drive delay from the block testbenches and a conduction time fitted to the drawn core's cell charge (16.85, 12.92, 28.28 and 38.96 pC at ss_cold, ss_hot, tt and ff_hot, from the row cell_charge). Every cycle is checked against a second, separately written reading of the rules. The directed cases hold the design review's R7 and R9 (the VDIG step at ss_cold), R8 (VANA at 0.2 mA and VDIG at 1.2 mA at ss_cold) and R17 (the function loads at ss_cold and full load at ff_hot), no-load and full-load starts, load steps on VDIG and on VANA, EN dropped in mid-pulse and a grid of steady loads. Seeded random load profiles run 4000 cycles at each corner with about 30 load changes, and 14,110 cycles of random requests with EN dropped in mid-pulse run as well. An Icarus reset test, tests/arbiter/reset_test.sv, starts the arbiter with every register unknown, holds EN low with the requests at 0, 1 and unknown, and counts every output bit that is unknown at a clock edge after reset. benches/logic.py runs both as the command testbench `logic`, which prints bench_failures and reset_unknowns for the rows logic_bench and logic_reset. In the CI run the testbench passed 336 checks and listed 11 misses, which are kept as cases and do not count (design failures, sections 11, 14 and 15), and the reset test counted no unknown in 1918 sampled edges. The reset test does not catch a missing reset of the pending bit, the count bits or the start counter, because Icarus takes the else branch of an if whose condition is unknown, and that stands on the pending list. The planted logic fault wait_bound_dropped lets VANA hold off a waiting VDIG without bound, and the testbench counted 31 failures with it.
 
 The testbench gives the figures below in the same run, with VDIG's comparator offset at −10.5 and +10.5 mV (the 3σ budget and 3 mV of coupling) in the load grid.
 
@@ -177,7 +180,42 @@ The arbiter holds 24 flip-flops and one gate latch. Every register takes its edg
 
 The budget of 100 µW at 1.2 V is met with the requests at tt. With the busier requests of the mean testbench at ss_hot (VANA 0.8 mA, sample 1, CI run of commit faf2b91), in which VDIG requests in every cycle, flow/arbiter_power.py gives 103.0 µW at typical on the same RTL, because the six output and wait flip-flops then change in most cycles. OpenSTA charges no power to the clock input's own net, which drives 14 gates, and about 5 µW of it is missing from these figures. The efficiency and idle testbenches read build/power/power.txt and print the efficiency and the no-load current with the arbiter's power added, named logic_included_pct and logic_included_ua, which the project's rows efficiency_logic and idle_logic hold (section 4). They are estimates, because d_cosim draws no current.
 
-## 8. Run time
+flow/arbiter_flow.sh takes rtl/arbiter.sv through the kit's stock OpenROAD flow for ihp-sg13g2 (flow/config.mk, constraints in flow/arbiter.sdc) at 100 MHz, with the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners and a 5% derate, and flow/flow_figures.py reads the router's violations and the worst setup and hold slack of every timed register at either corner from the flow's final reports. It fails if a register goes untimed. The requests arrive 3.2 ns after the rising edge, the comparator's decision at the slowest corner with its buffer, and the outputs must settle within 1.5 ns of the falling edge that launches them. It runs as the command testbench `flow` in about 100 s on 2 cores. The table gives its figures from the CI run.
+
+| Figure | Value |
+|---|---|
+| router violations | 0 |
+| worst setup slack | 0.071 ns at slow (req_ana to the level register of VANA), 0.93 ns at fast |
+| worst hold slack | 0.124 ns at fast (start counter), 0.37 ns at slow |
+| cell area | 4126 µm², 44% of a 100 µm core |
+| registers timed at both corners | 24 flip-flops and the gate latch |
+| power at 100 MHz, the flow's default switching activity | 620 µW at fast, 403 µW at slow |
+
+The flow's power report uses its default switching activity on every net, far above the requests of a converter at 1.5 mA, so it is not comparable with the 84.1 µW that `make power` gives from the requests of the mean testbench. The efficiency figures with the arbiter count the latter (section 4). The setup slack of the slowest path is thin, and the gate latch borrows 4.25 ns of its transparent phase, so its own setup check reads zero and the margin appears on the path out of it.
+
+## 8. Model
+
+model/scsido_model.sv is a real-number model of the converter at cycle level. model/scsido_converter.sv joins it to the arbiter of rtl/arbiter.sv, the same file that the transistor testbenches co-simulate. Each comparator compares its output with VREF plus its offset at the rising edge, and each conducting cell moves
+
+Q = C·(VIN − 2·VOUT)·tanh(t/2τ)
+
+into the output that the arbiter selects, landing exponentially with the loop's time constant τ from one drive delay after the falling edge for a conduction time t. The loads are real-valued currents, resistive below 1.0 V. The model books the energy drawn from VIN and VDD12 as the ideal 2:1 charge VIN·Q/2 of every pulse, the switching energy of every cell pulse and a quiescent power, and reports the efficiency as the output energy over that input energy, with the output means, ranges and the VANA excursion under a VDIG step.
+
+The efficiency testbench is the command testbench benches/efficiency.py. At each corner it runs the whole circuit at 1.5 mA (VDIG 1.0 mA, VANA 0.5 mA) for transistor_pct, then two block runs on the same netlists. benches/cell_pulse.sp drives the extracted core with one-cell pulses in every second cycle, the cells taking turns between VDIG and VANA held at 1.0 V, and gives the charge of a cell pulse, its energy from VIN above the ideal 2:1 charge and from VDD12, and the core's power at rest. benches/quiescent.sp gives the VDD12 power of the two comparators, their request buffers and the clock and EN buffers while both outputs cross VREF. The model takes that charge, fits τ to it over the conduction time from the drive delay to the next edge, runs 20 µs at the same loads and prints model_pct and model_error_pp, the distance between the two efficiencies. The table gives the figures of the CI run at VIN 2.4 V.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| charge of a cell pulse into 1.0 V, block run | 29.65 pC | 27.19 pC | 21.65 pC | 30.51 pC |
+| switching energy of a cell pulse from VIN, block run | 11.53 pJ | 11.47 pJ | 11.70 pJ | 11.97 pJ |
+| VDD12 energy of a cell pulse, block run | 0.80 pJ | 0.64 pJ | 0.64 pJ | 1.00 pJ |
+| quiescent power, block runs | 46.1 µW | 36.7 µW | 36.3 µW | 58.2 µW |
+| efficiency, transistors | 59.72% | 58.16% | 54.17% | 59.44% |
+| efficiency, model | 61.47% | 60.69% | 57.03% | 60.81% |
+| model_error_pp (row model_agreement, at most 3) | 1.75 | 2.52 | 2.86 | 1.37 |
+
+The model reads high at every corner. Its pulse charge takes VOUT at the start of the pulse, while the output rises by Q/Cout during it, so a cell pulse of the whole circuit carries 7 to 11% less than the model's (28.67 against 30.8 pC at tt, 20.34 against 22.97 pC at ss_hot). The VDD12 power of the whole circuit is also 13 to 29 µW above the model's sum, which leaves out the wire loads of the top level and the comparators' response to the ripple. The margin at ss_hot is 0.14 points. Figures that come from the model are named so wherever they appear.
+
+## 9. Run time
 
 Every steady-state testbench starts from the settled state, with both outputs 12 mV above 1.0 V and each flying capacitor half a swing below VIN/2 with its bottom plate at VSS, so the first comparisons are satisfied and both outputs enter their window at level 1. It opens its window 0.15 µs later. The windows are 1 µs for function and efficiency, 2 µs for mean and supply, 0.5 µs before and 0.7 µs after the load step, 0.5 µs for idle and 0.4 µs after VDD12 is lost for hold. The startup testbench raises the rails and EN in its first 0.4 µs and ends 1.6 µs after EN. The decks use trapezoidal integration at reltol=1e-3 and trtol 2, abstol at 10 nA, the default sparse solver and a time step of at most 100 ps, which ended the solver stops of earlier CI runs (design failures, section 7). No run of the CI run stopped.
 
@@ -219,7 +257,7 @@ The longest run, the mean testbench at ss_cold with VANA at 0.8 mA, sample 3, to
 
 The planted circuit fault, the VDIG comparator with its inputs swapped, aims at idle_current. With it the idle testbench at tt drew 429.4 µA against at most 200 µA, with 25 pulses in its window (signoff sim of the idle testbench at tt on a copy of the tree of commit 277c4aa with the patch applied), and the CI run of commit faf2b91 caught it in 224 s, against 157 s in the CI run of commit 277c4aa with the same testbench.
 
-## 9. Sweeps outside CI
+## 10. Sweeps outside CI
 
 Three make targets run the sweeps that are too long for CI and keep their printouts in build/sweeps. `make blocks` runs the block testbenches (section 5). `make mismatch` runs 30 mismatch samples of the mean testbench at ff_hot with VANA at 0.2 mA and at ss_cold with VANA at 0.8 mA, and 10 samples of a no-load start at ff_hot. `make crossed` runs each block testbench and the function testbench at the crossings of the specification's ranges in benches/crossed.toml: sf and fs at tt conditions, ss at 85 °C (now the locked corner ss_hot), ff at −20 °C, ff at VIN 2.3 V, ss at VIN 2.5 V, and ss and ff with the flying capacitance crossed (cap wcs at ss, bcs at ff).
 
@@ -241,13 +279,13 @@ Every sample meets the vana_mean row and the arbiter_duty row. At ss_cold the 3�
 
 `make crossed` ran on commit 7ad1e14. Its block testbenches finished at all eight crossings, and its function runs, which got no processor time beside the CI run, were stopped by their time limit and rerun alone with `signoff sim benches/crossed.toml function --corner sf,fs,ss_hot,ff_cold,ff_hot_low,ss_cold_high,ss_cold_cap,ff_hot_cap` on the same commit. The function testbench met its row at every crossing, with a worst output error of 9.47 mV at ss_cold_high. The loop resistance reaches 71.4 Ω at ss_hot, the drive delay 2.65 ns at ss_hot and the switching energy 8.93 pJ at ff_hot_cap, and the loop testbench found no operating point at sf and fs. These cases are listed on the pending list under crossed_corners, and the design review's section 4 gives the worst figure of every testbench at the crossings. make crossed has not run again since the cells grew to 105 pF. With its detector and hold seeded and rshunt set, the loop testbench gives 42.7 Ω at fs and 47.2 Ω at sf (`signoff sim benches/crossed.toml loop --corner fs` and `--corner sf,ss_hot`, with the circuits of commit 9fd2eb1), and still 71.4 Ω at ss_hot.
 
-## 10. Use
+## 11. Use
 
-Two commands do all the set-up on a fresh machine with the ihp-sg13g2 kit, ngspice, Verilator, Icarus, Yosys, OpenSTA and signoff installed. `make sim` builds the arbiter's co-simulation library and its power estimate, draws and extracts the power core, and runs the function testbench at the typical corner, printing both output means and ripples. `make layout` draws the core alone and writes its merged extraction. `make test` runs the unit tests of the measurement code and the finger merge, the arbiter testbench and then `signoff run` on each configuration in signoff/ (power_core.toml, then scsido.toml). `.ci/run` installs the packages that these need and calls `make test`. KLayout and Magic come with the machine, as signoff does. `make blocks`, `make mismatch` and `make crossed` run the sweeps of section 8 and keep their printouts in build/sweeps.
+Two commands do all the set-up on a fresh machine with the ihp-sg13g2 kit, ngspice, Verilator, Icarus, Yosys, OpenSTA, OpenROAD with its flow scripts and signoff installed. `make sim` builds the arbiter's co-simulation library and its power estimate, draws and extracts the power core, and runs the function testbench at the typical corner, printing both output means and ripples. `make layout` draws the core alone and writes its merged extraction. `make test` runs the unit tests of the measurement and report code and the finger merge, and then `signoff run` on each configuration in signoff/ (power_core.toml, then scsido.toml), whose testbenches include the arbiter testbench, the reset test and the OpenROAD flow. `make arbiter` runs the arbiter testbench alone. `.ci/run` installs the packages that these need and calls `make test`. KLayout and Magic come with the machine, as signoff does. `make blocks`, `make mismatch` and `make crossed` run the sweeps of section 10 and keep their printouts in build/sweeps.
 
 `signoff` is a tool that the project needs: it runs the testbenches at the corners and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, signoff/pending, which CI prints.
 
-## 11. Files
+## 12. Files
 
 The repository holds the directories below.
 
@@ -256,10 +294,10 @@ The repository holds the directories below.
 | spice/ | one hand-written subcircuit a block, power_core and the top level |
 | layout/ | the KLayout script that draws power_core, its plot script and the finger merge of its extraction |
 | rtl/ | the arbiter and its d_cosim wrapper |
-| flow/ | the arbiter's power estimate (Yosys, Icarus on the mapped netlist, OpenSTA) and the request trace writer |
-| model/ | the cycle-level load model used by the arbiter testbench |
-| benches/ | the ngspice testbenches, their harness, measure.py, which turns waveforms into figures, and the crossed-corner configuration |
+| flow/ | the arbiter's OpenROAD flow (configuration, constraints, hooks and the reader of its reports), its power estimate (Yosys, Icarus on the mapped netlist, OpenSTA) and the request trace writer |
+| model/ | the real-number model of the converter and its top level with the arbiter RTL |
+| benches/ | the ngspice testbenches, their harness, measure.py, which turns waveforms into figures, the command testbenches for efficiency (with its block runs and the model) and logic, and the crossed-corner configuration |
 | benches/blocks/ | block testbenches and their configuration for signoff sim |
 | signoff/ | the configurations of the converter and of the drawn core, the locked limits and the pending list |
-| tests/ | unit tests of the measurement code, the arbiter testbench, planted faults and test cases |
+| tests/ | unit tests of the measurement and report code, the arbiter testbench and reset test, planted faults and test cases |
 | doc/ | the design review, the design failures and the layout plot |
