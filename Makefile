@@ -17,7 +17,7 @@ RTL     := $(filter-out rtl/arbiter_cosim.v,$(wildcard rtl/*.sv))
 # first on PATH for signoff too.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all cosim layout sim test unit arbiter signoff power blocks mismatch crossed clean
+.PHONY: all cosim layout sim test unit arbiter signoff power blocks mismatch crossed profiles curves plots clean
 
 all: cosim layout
 
@@ -130,6 +130,52 @@ crossed: $(COSIM) $(MERGED) $(POWER) $(VENV)/ready
 	mkdir -p $(SWEEPS)
 	signoff sim benches/crossed.toml comparator gate_drive loop function \
 	    --corner $(CROSSED) -j 8 --out $(SWEEPS)/crossed | tee $(SWEEPS)/crossed.txt
+
+# ---------------------------------------------------------------- model records
+# Long load profiles and load curves on the model, with the block figures
+# of the efficiency testbench. Run with -j 4 for one corner a core.
+RECORDS       := build/records
+RECORD_SOURCE := rtl/arbiter.sv model/scsido_model.sv model/scsido_converter.sv \
+                 benches/model_records.sv
+RECORD_CORNERS := tt ss_cold ss_hot ff_hot
+
+$(RECORDS)/model_records.vvp: $(RECORD_SOURCE)
+	mkdir -p $(RECORDS)
+	iverilog -g2012 -o $@ $^
+
+$(RECORDS)/profile_%.txt: $(RECORDS)/model_records.vvp
+	vvp -n $< +corner=$* +mode=profile > $@.part
+	mv $@.part $@
+
+$(RECORDS)/curve_%.txt: $(RECORDS)/model_records.vvp
+	vvp -n $< +corner=$* +mode=curve > $@.part
+	mv $@.part $@
+
+profiles: $(foreach corner,$(RECORD_CORNERS),$(RECORDS)/profile_$(corner).txt)
+	cat $^
+
+curves: $(foreach corner,$(RECORD_CORNERS),$(RECORDS)/curve_$(corner).txt)
+	cat $^
+
+# ---------------------------------------------------------------- datasheet plots
+# The step and start-up plots take their waveforms from signoff sim runs of
+# the two testbenches, and the efficiency plot from make curves.
+PLOT_VENV := build/plotvenv
+PLOT_RUNS := build/plots
+
+$(PLOT_VENV)/ready:
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install -q numpy matplotlib
+	touch $@
+
+plots: curves $(COSIM) $(MERGED) $(POWER) $(VENV)/ready $(PLOT_VENV)/ready
+	signoff sim signoff/scsido.toml step --corner tt,ss_hot -j 2 --out $(PLOT_RUNS)/step
+	signoff sim signoff/scsido.toml startup --corner tt,ss_cold -j 4 --out $(PLOT_RUNS)/startup
+	$(PLOT_VENV)/bin/python doc/plots.py --out doc \
+	    --curves $(foreach corner,$(RECORD_CORNERS),$(RECORDS)/curve_$(corner).txt) \
+	    --step tt=$(PLOT_RUNS)/step/spec/step/tt/step.dat ss_hot=$(PLOT_RUNS)/step/spec/step/ss_hot/step.dat \
+	    --startup tt=$(PLOT_RUNS)/startup/spec/startup/tt/startup.dat \
+	              ss_cold=$(PLOT_RUNS)/startup/spec/startup/ss_cold/startup.dat
 
 clean:
 	rm -rf build

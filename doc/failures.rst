@@ -596,3 +596,17 @@ to 0.936 V against 0.963 V on the transistors (CI run of commit faf2b91),
 and four of its cases failed, so it was not kept. Without it the model
 reads 1.4 to 2.9 points high, within the 3 points of the row
 model_agreement.
+
+18. VDIG above its band in the model's load profile
+===================================================
+
+make profiles on the tree that followed commit 5d38413 ran the model
+for 1.2 ms with the block figures of the CI run of that commit at VIN
+2.4 V. At ss_cold VDIG reached 1.0511 V at 1120 µs, as its load fell
+from 1.2 to 0.1 mA at the end of a burst while it was at level 3. A
+cell pulse there carries 27.2 pC into 1.0 V at VIN 2.4 V, against
+16.85 pC at the corner's own 2.3 V, so a two-cell pulse granted on the
+last comparison before the load fell lifted VDIG by about 60 mV. The
+step testbench at ss_cold, at VIN 2.3 V on the transistors, peaks at
+1.0147 V, and no transistor testbench runs the slow process cold at VIN
+2.4 V. The case is not mended and stands on the pending list.

@@ -57,7 +57,7 @@ The power switches are held open by the VIN domain itself. A detector of sg13_hv
 
 ## 4. Results
 
-The whole-circuit testbenches simulate the comparators and kit buffers from their schematics and power_core as extracted from its drawn layout (capacitance only, fingers merged, section 6). The rows run at the four locked corners: tt, ss_cold, ss_hot (ss, VIN 2.3 V, 85 °C, 0.9× capacitance, VDD12 1.08 V) and ff_hot. The figures come from one complete `.ci/run` of commit faf2b91 on a clean clone with an empty HOME ("the CI run"), read from its testbench outputs. signoff's own table labels every figure of signoff/scsido.toml "on the schematic", although the netlist of every run begins "power_core, extracted by the project". Why signoff labels the project's merged extraction that way was not resolved. A worst figure is the worst over the runs of its row, and the margin is its distance to the nearer limit.
+The whole-circuit testbenches simulate the comparators and kit buffers from their schematics and power_core as extracted from its drawn layout (capacitance only, fingers merged, section 6). The rows run at the four locked corners: tt, ss_cold, ss_hot (ss, VIN 2.3 V, 85 °C, 0.9× capacitance, VDD12 1.08 V) and ff_hot. The figures come from one complete `.ci/run` of commit 5d38413 on a clean clone with an empty HOME ("the CI run"), read from its testbench outputs. signoff's own table labels every figure of signoff/scsido.toml "on the schematic", although the netlist of every run begins "power_core, extracted by the project". Why signoff labels the project's merged extraction that way was not resolved. A worst figure is the worst over the runs of its row, and the margin is its distance to the nearer limit.
 
 | Row | Limit | Worst figure | Corner | Margin | From | Run |
 |---|---|---|---|---|---|---|
@@ -215,6 +215,29 @@ The efficiency testbench is the command testbench benches/efficiency.py. At each
 
 The model reads high at every corner. Its pulse charge takes VOUT at the start of the pulse, while the output rises by Q/Cout during it, so a cell pulse of the whole circuit carries 7 to 11% less than the model's (28.67 against 30.8 pC at tt, 20.34 against 22.97 pC at ss_hot). The VDD12 power of the whole circuit is also 13 to 29 µW above the model's sum, which leaves out the wire loads of the top level and the comparators' response to the ripple. The margin at ss_hot is 0.14 points. Figures that come from the model are named so wherever they appear.
 
+`make profiles` runs the model for 1.2 ms at each corner with the block figures of the CI run at VIN 2.4 V (benches/model_records.sv). VDIG bursts to 1.2 mA for 20 µs in every 100 µs and rests at 0.1 mA, with an idle span at no load from 800 to 1000 µs, and VANA draws 0.3 mA, 0.8 mA from 600 to 800 µs and 0.1 mA after it. The table gives its figures, which are model figures.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| efficiency over the profile | 59.61% | 59.33% | 55.45% | 58.52% |
+| VDIG mean, range | 1.0101 V, 0.9768 to 1.0277 V | 1.0137 V, 0.9738 to 1.0511 V | 1.0073 V, 0.9583 to 1.0403 V | 1.0119 V, 0.9787 to 1.0349 V |
+| VANA mean, range | 1.0049 V, 0.9963 to 1.0138 V | 1.0050 V, 0.9963 to 1.0140 V | 1.0034 V, 0.9956 to 1.0109 V | 1.0049 V, 0.9965 to 1.0130 V |
+| worst VANA excursion in the 2 µs after a VDIG burst starts | 2.45 mV | 2.03 mV | 2.74 mV | 2.36 mV |
+
+At ss_cold VDIG reached 1.0511 V, above its 5% band, when its load fell from 1.2 to 0.1 mA at the end of the burst at 1100 µs. With VIN at 2.4 V a cell pulse carries 27.2 pC at ss_cold, against 16.85 pC at the corner's own 2.3 V, so a two-cell pulse granted as the load falls lifts VDIG by about 60 mV. No transistor testbench runs ss_cold at VIN 2.4 V, and the case stands on the pending list. At ss_hot VDIG's low of 0.9583 V came at 600 µs, where VANA's load rose to 0.8 mA at the start of a VDIG burst.
+
+`make curves` gives the efficiency and the output means against total load from 0.1 to 2.0 mA, two thirds of it on VDIG, at each corner, each point from a 20 µs window after 2 µs of settling. The table gives some of its points, and the datasheet plots them all.
+
+| Total load | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 0.1 mA | 48.6% | 50.4% | 47.3% | 45.9% |
+| 0.5 mA | 59.3% | 58.9% | 54.9% | 58.1% |
+| 1.0 mA | 60.9% | 60.3% | 56.0% | 60.1% |
+| 1.5 mA | 61.5% | 60.7% | 57.0% | 60.8% |
+| 2.0 mA | 62.5% | 61.7% | 57.3% | 61.8% |
+
+The output means stay within 1.000 to 1.014 V over the whole range. The efficiency falls at light load, where the quiescent power of 36 to 58 µW is a large share of the output power.
+
 ## 9. Run time
 
 Every steady-state testbench starts from the settled state, with both outputs 12 mV above 1.0 V and each flying capacitor half a swing below VIN/2 with its bottom plate at VSS, so the first comparisons are satisfied and both outputs enter their window at level 1. It opens its window 0.15 µs later. The windows are 1 µs for function and efficiency, 2 µs for mean and supply, 0.5 µs before and 0.7 µs after the load step, 0.5 µs for idle and 0.4 µs after VDD12 is lost for hold. The startup testbench raises the rails and EN in its first 0.4 µs and ends 1.6 µs after EN. The decks use trapezoidal integration at reltol=1e-3 and trtol 2, abstol at 10 nA, the default sparse solver and a time step of at most 100 ps, which ended the solver stops of earlier CI runs (design failures, section 7). No run of the CI run stopped.
@@ -241,21 +264,23 @@ The extracted core was measured on a 0.3 µs slice of the mean testbench at tt w
 | function, step up to 100 ps | 20,791 | 64 s |
 | function, step up to 50 ps | 24,182 | 73 s |
 
-The CI run of commit faf2b91, on a fresh clone with an empty HOME and nothing else on the machine, took 3389 s (56.5 minutes) on 8 cores. The testbenches of signoff/scsido.toml took 3009 s, its planted fault 224 s, signoff/power_core.toml with its DRC, LVS, cell charge and layout fault about 2 minutes, and the unit tests, the arbiter testbench, the co-simulation library, the power estimate and the drawn core the rest. The whole-circuit runs took 368 core-minutes for 87.9 simulated µs, 4.2 core-minutes a simulated µs, read from the times of each run's files. The table gives the share of each testbench.
+The CI run of commit 5d38413, on a fresh clone with an empty HOME and nothing else on the machine, took 2112 s (35.2 minutes) on 8 cores. The testbenches of signoff/scsido.toml took 1920 s, its two planted faults 121 s, signoff/power_core.toml about 1 minute, and the unit tests, the co-simulation library, the power estimate and the drawn core the rest. The whole-circuit runs and the command testbenches took 235 core-minutes, read from the times of each run's files. The table gives the share of each testbench.
 
 | Testbench | Runs | Core-minutes | Share |
 |---|---|---|---|
-| mean | 24 | 218.5 | 59% |
-| startup | 5 | 38.5 | 10% |
-| supply | 4 | 35.4 | 10% |
-| step | 4 | 25.8 | 7% |
-| function | 4 | 23.2 | 6% |
-| efficiency | 4 | 18.4 | 5% |
-| hold and idle | 5 | 8.4 | 2% |
+| mean | 24 | 141.8 | 60% |
+| startup | 5 | 23.0 | 10% |
+| supply | 4 | 22.9 | 10% |
+| efficiency, with its block runs and the model | 4 | 14.1 | 6% |
+| step | 4 | 13.1 | 6% |
+| function | 4 | 11.8 | 5% |
+| hold and idle | 5 | 5.1 | 2% |
+| flow, on 2 cores | 1 | 1.9 | 1% |
+| logic | 1 | 0.9 | 0% |
 
-The longest run, the mean testbench at ss_cold with VANA at 0.8 mA, sample 3, took 15.2 minutes. The CI run of commit 277c4aa, with a pulse that followed one at level 3 in one cell, took 3127 s with the same windows and nothing else on the machine. The CI run of commit 558f8b4, with the two-gear arbiter and the same windows, took 3102 s beside short Icarus, Yosys and OpenSTA runs of the arbiter, and the CI run of commit 9fd2eb1, with three corners and sweeps alongside at nice 15, had taken 5163 s. Both configurations ended SIGNOFF OPEN, with the rows of the model, the logic bench and the flow, and the rows of section 4 that miss, on the pending list.
+The longest run, the mean testbench at ss_cold with VANA at 0.8 mA, sample 1, took 10.2 minutes. The CI run of commit faf2b91 ran the same whole-circuit testbenches with the same windows and nothing else on the machine, and took 3389 s, its mean runs 218.5 core-minutes against 141.8 here, so the machine's own speed moves a run by a third. The CI run of commit 277c4aa took 3127 s, and the CI run of commit 558f8b4, with the two-gear arbiter, 3102 s beside short Icarus, Yosys and OpenSTA runs of the arbiter. The CI run of commit 9fd2eb1, with three corners and sweeps alongside at nice 15, had taken 5163 s. Every configuration ended SIGNOFF OPEN, with the rows of section 4 that miss on the pending list.
 
-The planted circuit fault, the VDIG comparator with its inputs swapped, aims at idle_current. With it the idle testbench at tt drew 429.4 µA against at most 200 µA, with 25 pulses in its window (signoff sim of the idle testbench at tt on a copy of the tree of commit 277c4aa with the patch applied), and the CI run of commit faf2b91 caught it in 224 s, against 157 s in the CI run of commit 277c4aa with the same testbench.
+The planted circuit fault, the VDIG comparator with its inputs swapped, aims at idle_current. With it the idle testbench at tt drew 429.4 µA against at most 200 µA, with 25 pulses in its window (signoff sim of the idle testbench at tt on a copy of the tree of commit 277c4aa with the patch applied), and the CI run of commit 5d38413 caught it, with the planted logic fault of section 7, in 121 s for both.
 
 ## 10. Sweeps outside CI
 
@@ -281,7 +306,7 @@ Every sample meets the vana_mean row and the arbiter_duty row. At ss_cold the 3�
 
 ## 11. Use
 
-Two commands do all the set-up on a fresh machine with the ihp-sg13g2 kit, ngspice, Verilator, Icarus, Yosys, OpenSTA, OpenROAD with its flow scripts and signoff installed. `make sim` builds the arbiter's co-simulation library and its power estimate, draws and extracts the power core, and runs the function testbench at the typical corner, printing both output means and ripples. `make layout` draws the core alone and writes its merged extraction. `make test` runs the unit tests of the measurement and report code and the finger merge, and then `signoff run` on each configuration in signoff/ (power_core.toml, then scsido.toml), whose testbenches include the arbiter testbench, the reset test and the OpenROAD flow. `make arbiter` runs the arbiter testbench alone. `.ci/run` installs the packages that these need and calls `make test`. KLayout and Magic come with the machine, as signoff does. `make blocks`, `make mismatch` and `make crossed` run the sweeps of section 10 and keep their printouts in build/sweeps.
+Two commands do all the set-up on a fresh machine with the ihp-sg13g2 kit, ngspice, Verilator, Icarus, Yosys, OpenSTA, OpenROAD with its flow scripts and signoff installed. `make sim` builds the arbiter's co-simulation library and its power estimate, draws and extracts the power core, and runs the function testbench at the typical corner, printing both output means and ripples. `make layout` draws the core alone and writes its merged extraction. `make test` runs the unit tests of the measurement and report code and the finger merge, and then `signoff run` on each configuration in signoff/ (power_core.toml, then scsido.toml), whose testbenches include the arbiter testbench, the reset test and the OpenROAD flow. `make arbiter` runs the arbiter testbench alone. `.ci/run` installs the packages that these need and calls `make test`. KLayout and Magic come with the machine, as signoff does. `make blocks`, `make mismatch` and `make crossed` run the sweeps of section 10 and keep their printouts in build/sweeps. `make profiles` and `make curves` run the model records of section 8 in build/records, and `make plots` runs the step and start-up testbenches at two corners and draws the datasheet's plots into doc/ with doc/plots.py, in a venv of its own with matplotlib.
 
 `signoff` is a tool that the project needs: it runs the testbenches at the corners and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, signoff/pending, which CI prints.
 
@@ -300,4 +325,4 @@ The repository holds the directories below.
 | benches/blocks/ | block testbenches and their configuration for signoff sim |
 | signoff/ | the configurations of the converter and of the drawn core, the locked limits and the pending list |
 | tests/ | unit tests of the measurement and report code, the arbiter testbench and reset test, planted faults and test cases |
-| doc/ | the design review, the design failures and the layout plot |
+| doc/ | the datasheet, the design review, the design failures, the plots written by doc/plots.py and layout/plot.py, and doc/plots.py |
