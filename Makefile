@@ -136,7 +136,7 @@ crossed: $(COSIM) $(MERGED) $(POWER) $(VENV)/ready
 # of the efficiency testbench. Run with -j 4 for one corner a core.
 RECORDS       := build/records
 RECORD_SOURCE := rtl/arbiter.sv model/scsido_model.sv model/scsido_converter.sv \
-                 benches/model_records.sv
+                 benches/profile_meter.sv benches/model_records.sv
 RECORD_CORNERS := tt ss_cold ss_hot ff_hot
 
 $(RECORDS)/model_records.vvp: $(RECORD_SOURCE)

@@ -302,6 +302,38 @@ def process_of_run():
     return process
 
 
+# ---------------------------------------------------------------- model records
+CURVE_FIELDS = 8
+
+
+def read_curves(path):
+    """Rows of one corner's curve record from benches/model_records.sv:
+    corner, total load in mA, efficiency in %, VDIG and VANA means, VDIG low
+    and high, in rising load."""
+    rows = []
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields or fields[0] != "curve":
+                continue
+            if len(fields) != CURVE_FIELDS:
+                raise MeasureError(f"{path}: {line.strip()}: {CURVE_FIELDS} fields expected")
+            try:
+                values = [float(field) for field in fields[2:]]
+            except ValueError:
+                raise MeasureError(f"{path}: {line.strip()}: not a number") from None
+            if not all(math.isfinite(value) for value in values):
+                raise MeasureError(f"{path}: {line.strip()}: not finite")
+            if rows and fields[1] != rows[0][0]:
+                raise MeasureError(f"{path}: corners {rows[0][0]} and {fields[1]} in one record")
+            if rows and values[0] <= rows[-1][1]:
+                raise MeasureError(f"{path}: load {values[0]} mA does not rise")
+            rows.append((fields[1], *values))
+    if not rows:
+        raise MeasureError(f"{path}: no curve rows")
+    return rows
+
+
 # ---------------------------------------------------------------- benches
 # Every steady-state bench opens its window 0.15 us after its settled start,
 # once the gears have settled, on a rising clock edge.

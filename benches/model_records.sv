@@ -37,6 +37,8 @@ module model_records;
     .en  (en)
   );
 
+  profile_meter meter ();
+
   // ==========================================================================
   // Block figures
   // ==========================================================================
@@ -81,9 +83,9 @@ module model_records;
   // ==========================================================================
   // Total load from 0.1 to 2.0 mA, two thirds on VDIG as at the nominal
   // 1.0 and 0.5 mA.
-  task automatic run_curve(input string corner);
+  task automatic run_curve(input string corner, input int points);
     real total;
-    for (int point = 1; point <= CURVE_POINTS; point++) begin
+    for (int point = 1; point <= points; point++) begin
       total = 0.1e-3 * point;
       restart(total * 2.0 / 3.0, total / 3.0);
       #(CURVE_SETTLE);
@@ -120,34 +122,24 @@ module model_records;
   endfunction
 
   task automatic run_profile(input string corner);
-    real t, t_start, volts_dig, volts_ana;
-    real dig_low, dig_high, ana_low, ana_high, t_dig_low, t_dig_high;
-    real band_low, band_high, excursion, worst_excursion;
-    real load_dig, load_ana;
+    real t, t_start, load_dig, load_ana;
+    bit  outside_idle;
     int  bursts;
 
     restart(dig_load(0.0), ana_load(0.0));
     t_start  = $realtime;
-    dig_low  = 10.0;
-    dig_high = -10.0;
-    ana_low  = 10.0;
-    ana_high = -10.0;
-    band_low  = 10.0;
-    band_high = -10.0;
-    worst_excursion = 0.0;
     bursts   = 0;
     load_dig = dig_load(0.0);
     load_ana = ana_load(0.0);
     #(PROFILE_SKIP);
     converter.plant.stats_clear();
+    meter.clear();
 
     // one comparison a cycle
     while ($realtime - t_start < PROFILE_END) begin
       @(posedge clk);
       t = $realtime - t_start;
       converter.plant.advance(converter.plant.now());
-      volts_dig = converter.plant.v[DIG];
-      volts_ana = converter.plant.v[ANA];
 
       if (dig_load(t) != load_dig) begin
         if (dig_load(t) > load_dig)
@@ -160,39 +152,22 @@ module model_records;
         converter.plant.set_load(ANA, load_ana);
       end
 
-      if (volts_dig < dig_low)  begin dig_low  = volts_dig; t_dig_low  = t; end
-      if (volts_dig > dig_high) begin dig_high = volts_dig; t_dig_high = t; end
-      if (volts_ana < ana_low)  ana_low  = volts_ana;
-      if (volts_ana > ana_high) ana_high = volts_ana;
-
-      // VANA's band in the 2 us before each VDIG burst, and its excursion
-      // beyond that band in the 2 us after the burst starts
-      if (t < IDLE_START || t >= IDLE_STOP) begin
-        if (dig_load(t + BAND_BEFORE) > 1e-3 && dig_load(t) < 1e-3) begin
-          if (volts_ana < band_low)  band_low  = volts_ana;
-          if (volts_ana > band_high) band_high = volts_ana;
-        end else if (dig_load(t) > 1e-3 && dig_load(t - BAND_AFTER) < 1e-3
-                     && band_high >= band_low) begin
-          excursion = volts_ana > band_high ? volts_ana - band_high
-                    : volts_ana < band_low  ? band_low - volts_ana : 0.0;
-          if (excursion > worst_excursion)
-            worst_excursion = excursion;
-        end else if (dig_load(t) > 1e-3) begin
-          band_low  = 10.0;
-          band_high = -10.0;
-        end
-      end
+      outside_idle = t < IDLE_START || t >= IDLE_STOP;
+      meter.sample(t, converter.plant.v[DIG], converter.plant.v[ANA],
+                   outside_idle && dig_load(t + BAND_BEFORE) > 1e-3 && dig_load(t) < 1e-3,
+                   outside_idle && dig_load(t) > 1e-3 && dig_load(t - BAND_AFTER) < 1e-3,
+                   outside_idle && dig_load(t) > 1e-3);
     end
     converter.plant.advance(converter.plant.now());
 
     $display("profile %s efficiency_pct = %.3f", corner, 100.0 * converter.plant.efficiency());
     $display("profile %s vdig_mean_v = %.5f", corner, converter.plant.mean(DIG));
     $display("profile %s vana_mean_v = %.5f", corner, converter.plant.mean(ANA));
-    $display("profile %s vdig_range_v = %.4f %.4f", corner, dig_low, dig_high);
-    $display("profile %s vdig_low_at_us = %.2f", corner, 1e-3 * t_dig_low);
-    $display("profile %s vdig_high_at_us = %.2f", corner, 1e-3 * t_dig_high);
-    $display("profile %s vana_range_v = %.4f %.4f", corner, ana_low, ana_high);
-    $display("profile %s vana_burst_excursion_mv = %.3f", corner, 1e3 * worst_excursion);
+    $display("profile %s vdig_range_v = %.4f %.4f", corner, meter.dig_low, meter.dig_high);
+    $display("profile %s vdig_low_at_us = %.2f", corner, 1e-3 * meter.t_dig_low);
+    $display("profile %s vdig_high_at_us = %.2f", corner, 1e-3 * meter.t_dig_high);
+    $display("profile %s vana_range_v = %.4f %.4f", corner, meter.ana_low, meter.ana_high);
+    $display("profile %s vana_burst_excursion_mv = %.3f", corner, 1e3 * meter.worst_excursion);
     $display("profile %s vdig_bursts = %0d", corner, bursts);
     $display("profile %s cell_pulses = %0d", corner, converter.plant.cell_pulses);
   endtask
@@ -201,13 +176,19 @@ module model_records;
   // Run
   // ==========================================================================
   string corner, mode;
+  int    points;
 
+  // +points shortens the curve for the unit tests.
   initial begin
     if (!$value$plusargs("corner=%s", corner) || !$value$plusargs("mode=%s", mode))
       $fatal(1, "model_records: +corner and +mode (curve or profile) are needed");
+    if (!$value$plusargs("points=%d", points))
+      points = CURVE_POINTS;
+    if (points < 1 || points > CURVE_POINTS)
+      $fatal(1, "model_records: +points must lie from 1 to %0d", CURVE_POINTS);
     load_blocks(corner);
     if (mode == "curve")
-      run_curve(corner);
+      run_curve(corner, points);
     else if (mode == "profile")
       run_profile(corner);
     else

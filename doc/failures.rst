@@ -610,3 +610,20 @@ last comparison before the load fell lifted VDIG by about 60 mV. The
 step testbench at ss_cold, at VIN 2.3 V on the transistors, peaks at
 1.0147 V, and no transistor testbench runs the slow process cold at VIN
 2.4 V. The case is not mended and stands on the pending list.
+
+19. Reset test blind to unset count registers
+=============================================
+
+The reset test counts unknown arbiter outputs after EN has been held low.
+On the RTL, Icarus takes the else branch of an if whose condition is
+unknown, so a count bit or the start counter left without its reset was
+read as a known value at every later decision, and a copy of the RTL
+with either reset dropped passed with no unknown output. The logic
+testbench now also maps the RTL to kit cells with the Yosys script of
+the arbiter's power estimate and runs the same reset test on that
+netlist with the kit's cell models, whose gates carry the unknown. With
+the count bits' reset dropped the mapped netlist gave 2930 unknown
+outputs, and with the start counter's reset dropped 8980 (runs by hand,
+kept as unit tests). A pending bit without its reset gives no unknown
+output on either view, because the count's reset holds off the rise
+that reads it and the first grant writes it.

@@ -26,27 +26,10 @@ class PlotError(Exception):
 
 
 # ---------------------------------------------------------------- curves
-def read_curves(path):
-    """Rows of a model curve record: corner, total mA, efficiency %, VDIG
-    and VANA means, VDIG low and high."""
-    rows = []
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if not fields or fields[0] != "curve":
-                continue
-            if len(fields) != 8:
-                raise PlotError(f"{path}: {line.strip()}: 8 fields expected")
-            rows.append((fields[1], *[float(field) for field in fields[2:]]))
-    if not rows:
-        raise PlotError(f"{path}: no curve rows")
-    return rows
-
-
 def plot_curves(paths, out):
     figure, (left, right) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.5, SIZE[1]))
     for path in paths:
-        rows = read_curves(path)
+        rows = measure.read_curves(path)
         corner = rows[0][0]
         load = [row[1] for row in rows]
         left.plot(load, [row[2] for row in rows], marker=".", label=corner)

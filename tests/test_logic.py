@@ -15,7 +15,7 @@ import logic  # noqa: E402
 from logic import LogicError  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
-BENCH, RESET = logic.SIMULATIONS
+BENCH, RESET, RESET_CELLS = logic.SIMULATIONS
 
 
 def case(name):
@@ -85,39 +85,57 @@ def test_crash_fails(tmp_path, simulation, name, code):
 
 
 # ---------------------------------------------------------------- command
-def test_main_prints_both_figures(tmp_path, monkeypatch, capsys):
-    logs = {BENCH.name: ("logic_bench_failing.log", 0), RESET.name: ("logic_reset_good.log", 0)}
+LOGS = {BENCH.name: ("logic_bench_failing.log", 0), RESET.name: ("logic_reset_good.log", 0),
+        RESET_CELLS.name: ("logic_reset_unknowns.log", 1)}
 
+
+def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
     def simulate(simulation, folder):
-        name, code = logs[simulation.name]
+        name, code = LOGS[simulation.name]
         placed(folder, simulation, name)
         return code
 
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(logic, "simulate", simulate)
+    monkeypatch.setattr(logic, "map_cells", lambda folder: None)
     assert logic.main(["logic.py"]) == 0
-    assert capsys.readouterr().out.splitlines() == ["bench_failures = 3", "reset_unknowns = 0"]
+    assert capsys.readouterr().out.splitlines() == [
+        "bench_failures = 3", "reset_unknowns_rtl = 0", "reset_unknowns_cells = 7",
+        "reset_unknowns = 7"]
 
 
 def test_main_prints_nothing_for_a_missing_log(tmp_path, monkeypatch, capsys):
     def simulate(simulation, folder):
-        if simulation is RESET:
+        if simulation is not BENCH:
             placed(folder, simulation, "logic_reset_good.log")
         return 0
 
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(logic, "simulate", simulate)
+    monkeypatch.setattr(logic, "map_cells", lambda folder: None)
     assert logic.main(["logic.py"]) == 1
     captured = capsys.readouterr()
-    assert captured.out.splitlines() == ["reset_unknowns = 0"]
+    assert captured.out.splitlines() == ["reset_unknowns_rtl = 0", "reset_unknowns_cells = 0",
+                                         "reset_unknowns = 0"]
     assert "arbiter_bench.log" in captured.err
 
 
-def test_failed_build_leaves_no_old_log(tmp_path):
-    placed(tmp_path, RESET, "logic_reset_good.log")
-    with pytest.raises(LogicError):
-        logic.simulate(RESET, str(tmp_path), [str(tmp_path / "absent.sv")])
-    assert not (tmp_path / "reset_test.log").exists()
+def test_main_gives_no_reset_figure_without_the_cells(tmp_path, monkeypatch, capsys):
+    def simulate(simulation, folder):
+        name, code = LOGS[simulation.name]
+        placed(folder, simulation, name)
+        return code
+
+    def map_cells(folder):
+        raise LogicError("mapping to kit cells: yosys failed")
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic, "simulate", simulate)
+    monkeypatch.setattr(logic, "map_cells", map_cells)
+    assert logic.main(["logic.py"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out.splitlines() == ["bench_failures = 3", "reset_unknowns_rtl = 0"]
+    assert "yosys failed" in captured.err
 
 
 # ---------------------------------------------------------------- planted reset fault
@@ -144,3 +162,56 @@ def test_reset_test_catches_a_missing_reset(tmp_path):
     code = logic.simulate(RESET, str(tmp_path), [str(planted), logic.RESET_TEST])
     assert code != 0
     assert logic.measure(RESET, str(tmp_path), code) > 0
+
+
+# ---------------------------------------------------------------- reset test on kit cells
+# Without its reset, a count bit or the start counter stays unknown, but the
+# RTL run takes the else branch of each if on it and shows no unknown output.
+# The mapped netlist carries the unknown to the outputs.
+COUNT_RESET = """    always_ff @(posedge count_clk[i] or negedge en)
+      if (!en)
+        value <= 1'b0;
+      else
+        value <= count_next[i];"""
+START_RESET = """  always_ff @(posedge start_clk or negedge en)
+    if (!en)
+      start_count <= 6'd0;
+    else
+      start_count <= start_count + 6'd1;"""
+UNRESET = {
+    "count": (COUNT_RESET, """    always_ff @(posedge count_clk[i])
+      value <= count_next[i];"""),
+    "start": (START_RESET, """  always_ff @(posedge start_clk)
+    start_count <= start_count + 6'd1;"""),
+}
+
+
+def cells_of(tmp_path, rtl):
+    library = logic.arbiter_power.cell_library()
+    logic.arbiter_power.synthesize([str(rtl)], library, str(tmp_path))
+
+
+def test_reset_test_passes_on_the_cells(tmp_path):
+    cells_of(tmp_path, os.path.join(ROOT, logic.RTL))
+    code = logic.simulate(RESET_CELLS, str(tmp_path))
+    assert logic.measure(RESET_CELLS, str(tmp_path), code) == 0
+
+
+@pytest.mark.parametrize("register", sorted(UNRESET))
+def test_cells_catch_a_reset_that_the_rtl_misses(tmp_path, register):
+    with open(os.path.join(ROOT, logic.RTL)) as handle:
+        text = handle.read()
+    reset, bare = UNRESET[register]
+    assert text.count(reset) == 1
+    planted = tmp_path / "arbiter.sv"
+    planted.write_text(text.replace(reset, bare))
+
+    rtl_folder = tmp_path / "rtl_run"
+    rtl_folder.mkdir()
+    code = logic.simulate(RESET, str(rtl_folder), [str(planted), logic.RESET_TEST])
+    assert logic.measure(RESET, str(rtl_folder), code) == 0
+
+    cells_of(tmp_path, planted)
+    code = logic.simulate(RESET_CELLS, str(tmp_path))
+    assert code != 0
+    assert logic.measure(RESET_CELLS, str(tmp_path), code) > 0

@@ -4,6 +4,11 @@
 
 `timescale 1ns / 1ps
 
+// ARBITER names the arbiter's RTL or its netlist of kit cells.
+`ifndef ARBITER
+`define ARBITER arbiter
+`endif
+
 module reset_test;
 
   // ==========================================================================
@@ -33,7 +38,7 @@ module reset_test;
   logic req_dig, req_ana;
   logic phase_a, phase_b, go_a, go_b, sel_dig;
 
-  arbiter dut (
+  `ARBITER dut (
     .clk     (clk),
     .en      (en),
     .req_dig (req_dig),

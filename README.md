@@ -155,7 +155,7 @@ signoff/power_core.toml holds the core to zero DRC errors in the kit's deck and 
 
 ## 7. Arbiter
 
-tests/arbiter/arbiter_bench.sv runs rtl/arbiter.sv against model/scsido_model.sv, the real-number model of section 8, with each corner's loop resistance and drive delay from the block testbenches and a conduction time fitted to the drawn core's cell charge (16.85, 12.92, 28.28 and 38.96 pC at ss_cold, ss_hot, tt and ff_hot, from the row cell_charge). Every cycle is checked against a second, separately written reading of the rules. The directed cases hold the design review's R7 and R9 (the VDIG step at ss_cold), R8 (VANA at 0.2 mA and VDIG at 1.2 mA at ss_cold) and R17 (the function loads at ss_cold and full load at ff_hot), no-load and full-load starts, load steps on VDIG and on VANA, EN dropped in mid-pulse and a grid of steady loads. Seeded random load profiles run 4000 cycles at each corner with about 30 load changes, and 14,110 cycles of random requests with EN dropped in mid-pulse run as well. An Icarus reset test, tests/arbiter/reset_test.sv, starts the arbiter with every register unknown, holds EN low with the requests at 0, 1 and unknown, and counts every output bit that is unknown at a clock edge after reset. benches/logic.py runs both as the command testbench `logic`, which prints bench_failures and reset_unknowns for the rows logic_bench and logic_reset. In the CI run the testbench passed 336 checks and listed 11 misses, which are kept as cases and do not count (design failures, sections 11, 14 and 15), and the reset test counted no unknown in 1918 sampled edges. The reset test does not catch a missing reset of the pending bit, the count bits or the start counter, because Icarus takes the else branch of an if whose condition is unknown, and that stands on the pending list. The planted logic fault wait_bound_dropped lets VANA hold off a waiting VDIG without bound, and the testbench counted 31 failures with it.
+tests/arbiter/arbiter_bench.sv runs rtl/arbiter.sv against model/scsido_model.sv, the real-number model of section 8, with each corner's loop resistance and drive delay from the block testbenches and a conduction time fitted to the drawn core's cell charge (16.85, 12.92, 28.28 and 38.96 pC at ss_cold, ss_hot, tt and ff_hot, from the row cell_charge). Every cycle is checked against a second, separately written reading of the rules. The directed cases hold the design review's R7 and R9 (the VDIG step at ss_cold), R8 (VANA at 0.2 mA and VDIG at 1.2 mA at ss_cold) and R17 (the function loads at ss_cold and full load at ff_hot), no-load and full-load starts, load steps on VDIG and on VANA, EN dropped in mid-pulse and a grid of steady loads. Seeded random load profiles run 4000 cycles at each corner with about 30 load changes, and 14,110 cycles of random requests with EN dropped in mid-pulse run as well. An Icarus reset test, tests/arbiter/reset_test.sv, starts the arbiter with every register unknown, holds EN low with the requests at 0, 1 and unknown, and counts every output bit that is unknown at a clock edge after reset. benches/logic.py runs both as the command testbench `logic`, which prints bench_failures and reset_unknowns for the rows logic_bench and logic_reset. In the CI run the testbench passed 336 checks and listed 11 misses, which are kept as cases and do not count (design failures, sections 11, 14 and 15), and the reset test counted no unknown in 1918 sampled edges. Icarus takes the else branch of an if whose condition is unknown, so on the RTL the reset test does not see a missing reset of the count bits or of the start counter. benches/logic.py therefore also maps the RTL to kit cells with the Yosys script of `make power` and runs the reset test on that netlist with the kit's cell models, and reset_unknowns is the sum of the two runs. With the reset of the count bits or of the start counter dropped from a copy of the RTL, the mapped netlist showed 2930 and 8980 unknown outputs where the RTL showed none (runs by hand, kept as unit tests). With the pending bit's reset dropped, the mapped netlist showed no unknown output, because the count's reset holds off the rise that reads the bit and the first grant writes it. The planted logic fault wait_bound_dropped lets VANA hold off a waiting VDIG without bound, and the testbench counted 31 failures with it.
 
 The testbench gives the figures below in the same run, with VDIG's comparator offset at −10.5 and +10.5 mV (the 3σ budget and 3 mV of coupling) in the load grid.
 
@@ -214,6 +214,8 @@ The efficiency testbench is the command testbench benches/efficiency.py. At each
 | model_error_pp (row model_agreement, at most 3) | 1.75 | 2.52 | 2.86 | 1.37 |
 
 The model reads high at every corner. Its pulse charge takes VOUT at the start of the pulse, while the output rises by Q/Cout during it, so a cell pulse of the whole circuit carries 7 to 11% less than the model's (28.67 against 30.8 pC at tt, 20.34 against 22.97 pC at ss_hot). The VDD12 power of the whole circuit is also 13 to 29 µW above the model's sum, which leaves out the wire loads of the top level and the comparators' response to the ripple. The margin at ss_hot is 0.14 points. Figures that come from the model are named so wherever they appear.
+
+tests/model/model_test.sv holds the model's arithmetic to known answers, and tests/test_model.py runs it with the unit tests. A cell fitted to 20 pC at 1.0 V must carry 30 pC at 0.9 V and 10 pC at 1.1 V. One cell pulse must lift VDIG by Q/C to 1.020 V and leave VANA where it was, two cells must lift VANA by the same 20 mV on its 2 nF, and a pulse started from 1.02 V must carry 18 pC. The test checks the output energy of 20.2 pJ against the ideal input energy of 24 pJ and the switching energy, the efficiency with and without a quiescent power, the charge landed half a time constant into a pulse, a pulse cut by EN, the discharge and mean at 0.1 mA above 1.0 V and the resistive decay below it, and the sign of the comparator's offset and kick. The same test feeds the profile meter of `make profiles` (benches/profile_meter.sv) short sequences with known extremes and excursions, in both orders. The curve reader of doc/plots.py (read_curves in benches/measure.py) is tested on a recorded curve, on one point that benches/model_records.sv writes at tt, and on garbled, empty and mixed records, which must fail.
 
 `make profiles` runs the model for 1.2 ms at each corner with the block figures of the CI run at VIN 2.4 V (benches/model_records.sv). VDIG bursts to 1.2 mA for 20 µs in every 100 µs and rests at 0.1 mA, with an idle span at no load from 800 to 1000 µs, and VANA draws 0.3 mA, 0.8 mA from 600 to 800 µs and 0.1 mA after it. The table gives its figures, which are model figures.
 
@@ -280,7 +282,7 @@ The CI run of commit 5d38413, on a fresh clone with an empty HOME and nothing el
 
 The longest run, the mean testbench at ss_cold with VANA at 0.8 mA, sample 1, took 10.2 minutes. The CI run of commit faf2b91 ran the same whole-circuit testbenches with the same windows and nothing else on the machine, and took 3389 s, its mean runs 218.5 core-minutes against 141.8 here, so the machine's own speed moves a run by a third. The CI run of commit 277c4aa took 3127 s, and the CI run of commit 558f8b4, with the two-gear arbiter, 3102 s beside short Icarus, Yosys and OpenSTA runs of the arbiter. The CI run of commit 9fd2eb1, with three corners and sweeps alongside at nice 15, had taken 5163 s. Every configuration ended SIGNOFF OPEN, with the rows of section 4 that miss on the pending list.
 
-The planted circuit fault, the VDIG comparator with its inputs swapped, aims at idle_current. With it the idle testbench at tt drew 429.4 µA against at most 200 µA, with 25 pulses in its window (signoff sim of the idle testbench at tt on a copy of the tree of commit 277c4aa with the patch applied), and the CI run of commit 5d38413 caught it, with the planted logic fault of section 7, in 121 s for both.
+The first planted circuit fault, the VDIG comparator with its inputs swapped, aims at idle_current. With it the idle testbench at tt drew 429.4 µA against at most 200 µA, with 25 pulses in its window (signoff sim of the idle testbench at tt on a copy of the tree of commit 277c4aa with the patch applied), and the CI run of commit 5d38413 caught it, with the planted logic fault of section 7, in 121 s for both. The second, comparator_tail_on, gives the comparator's tail switch its gate from VDD12, so that it conducts in the reset phase as well, and aims at model_agreement. On a copy of the tree with the patch applied, the efficiency testbench at tt gave a quiescent power of 236.7 µW from its block runs, against 46.1 µW in the CI run of commit 5d38413, which took the model's efficiency from 61.47 to 57.02%, while in the whole circuit VDIG settled at 1.136 V and VANA at 1.062 V and the efficiency fell to 45.33%, so model_error_pp reached 11.69 points against at most 3 (signoff sim of the efficiency testbench at tt, VIN 2.4 V). The comparator is the only block of the project's own in the model's block runs that is simulated from its schematic. A fault drawn into the core's layout does not reach the block runs, because the extraction that they simulate stops at the LVS mismatch.
 
 ## 10. Sweeps outside CI
 
@@ -321,8 +323,8 @@ The repository holds the directories below.
 | rtl/ | the arbiter and its d_cosim wrapper |
 | flow/ | the arbiter's OpenROAD flow (configuration, constraints, hooks and the reader of its reports), its power estimate (Yosys, Icarus on the mapped netlist, OpenSTA) and the request trace writer |
 | model/ | the real-number model of the converter and its top level with the arbiter RTL |
-| benches/ | the ngspice testbenches, their harness, measure.py, which turns waveforms into figures, the command testbenches for efficiency (with its block runs and the model) and logic, and the crossed-corner configuration |
+| benches/ | the ngspice testbenches, their harness, measure.py, which turns waveforms and model records into figures, the command testbenches for efficiency (with its block runs and the model) and logic, the model records with their profile meter, and the crossed-corner configuration |
 | benches/blocks/ | block testbenches and their configuration for signoff sim |
 | signoff/ | the configurations of the converter and of the drawn core, the locked limits and the pending list |
-| tests/ | unit tests of the measurement and report code, the arbiter testbench and reset test, planted faults and test cases |
+| tests/ | unit tests of the measurement and report code, the known-answer test of the model, the arbiter testbench and reset test, planted faults and test cases |
 | doc/ | the datasheet, the design review, the design failures, the plots written by doc/plots.py and layout/plot.py, and doc/plots.py |
