@@ -114,6 +114,8 @@ blocks: $(VENV)/ready
 	    --out $(SWEEPS)/blocks | tee $(SWEEPS)/blocks.txt
 	signoff sim $(BLOCKS) comparator_offset --corner $(CORNERS) -j 8 \
 	    --samples 30 --seed 1 --out $(SWEEPS)/offset | tee $(SWEEPS)/offset.txt
+	signoff sim $(BLOCKS) energy_split --corner tt,ss_cold,ss_hot,ff_hot --at vdd=2.4 -j 4 \
+	    --out $(SWEEPS)/energy_split | tee $(SWEEPS)/energy_split.txt
 
 mismatch: $(COSIM) $(MERGED) $(POWER) $(VENV)/ready
 	mkdir -p $(SWEEPS)

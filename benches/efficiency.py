@@ -167,7 +167,7 @@ def main():
                                  ["rest_vin_uw", "rest_logic_uw", "pulse_charge_pc",
                                   "pulse_vin_pj", "pulse_logic_pj"])
         blocks.update(printed_figures(run_spice("quiescent", folder, header, netlist),
-                                      ["clock_logic_uw"]))
+                                      ["clock_logic_uw", "comparators_uw"]))
         figures.update(blocks)
         figures["quiescent_uw"] = quiescent_power(blocks)
 

@@ -627,3 +627,18 @@ outputs, and with the start counter's reset dropped 8980 (runs by hand,
 kept as unit tests). A pending bit without its reset gives no unknown
 output on either view, because the count's reset holds off the rise
 that reads it and the first grant writes it.
+
+20. Planted model fault too slow for CI
+=======================================
+
+The first planted fault for the model gave the comparator's tail switch
+its gate from VDD12, so that it conducted in the reset phase too. The
+quiescent block run carried the extra power into the model, but in the
+whole circuit both outputs settled above 1.0 V (VDIG 1.136 V at tt), so
+the fault was aimed at model_agreement, which runs at four corners. The
+CI run of commit 2ea5599 caught it at three of them (12.50 points at
+ss_cold), but its four faulted efficiency runs took the planted faults
+from 121 to 949 s and the whole run to 5085 s. The fault now puts the
+second clock inverter's nmos on CLK, which draws a crowbar current that
+the model's quiescent power follows within 1.96 points at tt, and the
+idle testbench at tt catches it at 215.6 µA against 200 µA.

@@ -134,6 +134,35 @@ Each block budget of the architecture is held by a row of benches/blocks/blocks.
 
 The comparator offset and the drive delay miss their budgets after three attempts each, and the switching energy misses its budget at tt and ff_hot. The three stand on the pending list (design failures, sections 8 and 10). The third drive attempt reached 1.80 ns at ss_cold but raised the switching energy so far that the efficiency at ff_hot on the extracted core fell to 49.97%, and it was not kept. The switching energy of the block testbench leaves out the extracted wiring, which in the whole circuit brings a cell's pulse to about 12 pJ (section 4).
 
+### 5.1 Energy of a cell pulse by cause
+
+benches/blocks/energy_split.sp runs the cell pulse pattern of the efficiency testbench on the schematics of the gate drive, the power stage and the demultiplexer, each switch gate through a meter of its own, the drive and the stage on separate VIN meters and the kit buffers on their own VDD12 meter. A switch gate takes its charge from VIN once for each pulse it serves, so its energy is VIN times the charge that flows into it. One phase and one conduction level shifter of the drive's sizes run alone beside the core with 10 fF on each output, and a pulse is charged one toggle of the first and two of the second, which makes that term an estimate. The extracted core's excess over the schematic is the gate-drive wiring and the plate parasitics together, from the block run of the efficiency testbench. The table gives the VIN energy of a cell pulse at VIN 2.4 V, from `signoff sim benches/blocks/blocks.toml energy_split --corner ss_hot,ss_cold --at vdd=2.4` on the circuits of commit 2ea5599 and the efficiency testbench of its CI run.
+
+| Term, VIN energy of a cell pulse | ss_hot | ss_cold |
+|---|---|---|
+| switch gates (S1, S2, S3, S4) | 3.58 pJ (1.32, 0.96, 0.81, 0.49) | 3.56 pJ (1.31, 0.95, 0.81, 0.49) |
+| drivers and non-overlap gates | 2.81 pJ | 2.64 pJ |
+| level shifters, estimate | 0.82 pJ | 0.77 pJ |
+| switch junctions in the power stage | 0.36 pJ | 0.37 pJ |
+| gate-drive wiring and plate parasitics, extracted core | 4.13 pJ | 4.12 pJ |
+| whole pulse on the extracted core | 11.70 pJ | 11.47 pJ |
+| charge of the pulse, schematic and extracted | 23.39 and 21.65 pC | 28.70 and 27.19 pC |
+
+The extracted core's wiring costs about a third of a pulse's energy and 7% of its charge at ss_hot, because the slower gate edges shorten the conduction. Summed by hand from the merged extraction, the capacitance that the layout adds lies on the drive's internal nets (2.52 pF), the plates (2.28 pF), the level shifters' outputs, which run along the drive row (1.68 pF), the switch gate lines (1.14 pF) and the input lines (0.32 pF). The drive row and its tracks therefore come before the switches' own gates.
+
+The same runs give the timing of cell A's series pulse into VDIG on the schematic. The switches of the pulse turn on 2.83 ns after the input edge at ss_hot and 2.48 ns at ss_cold, and turn off 1.56 and 1.41 ns after the next edge, so the pulse conducts for 8.73 and 8.93 ns. The loop resistance is 71.4 Ω at ss_hot and 52.8 Ω at ss_cold (section 10).
+
+The VDD12 power of the whole circuit at 1.5 mA is 90.3 µW at ss_hot and 77.8 µW at ss_cold (efficiency testbench of the CI run). The table splits it from the block runs, with the pulse terms charged at the whole circuit's pulse rate (74.1 and 58.2 million pulses a second).
+
+| Term, VDD12 power at 1.5 mA | ss_hot | ss_cold |
+|---|---|---|
+| two comparators | 21.4 µW | 20.2 µW |
+| clock, EN and request buffers | 10.6 µW | 10.5 µW |
+| VDD12 gates of the drive | 11.0 µW | 8.5 µW |
+| kit buffers of the phase, conduction and select lines | 11.6 µW | 9.1 µW |
+| wiring of the drive's VDD12 side, extracted core | 24.8 µW | 19.6 µW |
+| not in the block runs (top-level wires, comparators under ripple) | 10.9 µW | 10.0 µW |
+
 ## 6. Drawn core
 
 power_core is drawn by layout/power_core.py, one KLayout script that places the kit's PCells and draws every wire as a rectangle, and `make layout` writes build/layout/power_core.gds. Cells A and B mirror each other about the core's vertical axis. Each cell's fifteen 7 pF units form a block of five by three with merged Metal5 bottom plates, and TopMetal2 straps join the top plates. The two cells are mirrored, not interleaved, so the flying capacitors are not common-centroid. Below each block, the switches of its cell sit in one row (S4, S2D, S2A, S3D, S3A and S1 from the axis outwards), with their sources dropped to four TopMetal2 rails (VIN, VSS, VDIG and VANA) that carry the port labels, and the three VIN decoupling units sit beside the switch rows. The gate drive lies in one row under the switches. The script reads the gate_drive subcircuit, places its transistors subcircuit by subcircuit, with the final drivers under the switches they drive, and runs each net on a Metal4 track of a channel above the row. Nets whose spans do not overlap share a track.
@@ -282,11 +311,11 @@ The CI run of commit 5d38413, on a fresh clone with an empty HOME and nothing el
 
 The longest run, the mean testbench at ss_cold with VANA at 0.8 mA, sample 1, took 10.2 minutes. The CI run of commit faf2b91 ran the same whole-circuit testbenches with the same windows and nothing else on the machine, and took 3389 s, its mean runs 218.5 core-minutes against 141.8 here, so the machine's own speed moves a run by a third. The CI run of commit 277c4aa took 3127 s, and the CI run of commit 558f8b4, with the two-gear arbiter, 3102 s beside short Icarus, Yosys and OpenSTA runs of the arbiter. The CI run of commit 9fd2eb1, with three corners and sweeps alongside at nice 15, had taken 5163 s. Every configuration ended SIGNOFF OPEN, with the rows of section 4 that miss on the pending list.
 
-The first planted circuit fault, the VDIG comparator with its inputs swapped, aims at idle_current. With it the idle testbench at tt drew 429.4 µA against at most 200 µA, with 25 pulses in its window (signoff sim of the idle testbench at tt on a copy of the tree of commit 277c4aa with the patch applied), and the CI run of commit 5d38413 caught it, with the planted logic fault of section 7, in 121 s for both. The second, comparator_tail_on, gives the comparator's tail switch its gate from VDD12, so that it conducts in the reset phase as well, and aims at model_agreement. On a copy of the tree with the patch applied, the efficiency testbench at tt gave a quiescent power of 236.7 µW from its block runs, against 46.1 µW in the CI run of commit 5d38413, which took the model's efficiency from 61.47 to 57.02%, while in the whole circuit VDIG settled at 1.136 V and VANA at 1.062 V and the efficiency fell to 45.33%, so model_error_pp reached 11.69 points against at most 3 (signoff sim of the efficiency testbench at tt, VIN 2.4 V). The comparator is the only block of the project's own in the model's block runs that is simulated from its schematic. A fault drawn into the core's layout does not reach the block runs, because the extraction that they simulate stops at the LVS mismatch.
+The first planted circuit fault, the VDIG comparator with its inputs swapped, aims at idle_current. With it the idle testbench at tt drew 429.4 µA against at most 200 µA, with 25 pulses in its window (signoff sim of the idle testbench at tt on a copy of the tree of commit 277c4aa with the patch applied), and the CI run of commit 5d38413 caught it, with the planted logic fault of section 7, in 121 s for both. The second, comparator_clock_crowbar, gives the nmos of the comparator's second clock inverter its gate from CLK instead of CLKB, so that it conducts against the inverter's pmos while CLK is high, and aims at idle_current as well. On a copy of the tree with the patch applied, the idle testbench at tt drew 215.6 µA with no pulse in its window, and the efficiency testbench at tt gave a quiescent power of 259.9 µW from its block runs, against 46.1 µW in the CI run of commit 5d38413, which took the model's efficiency from 61.47 to 56.52% while the transistors gave 54.57%, so the model followed the fault within 1.96 points (signoff sim of the idle and efficiency testbenches at tt, VIN 2.4 V for the latter). The comparator is the only block of the project's own in the model's block runs that is simulated from its schematic. A fault drawn into the core's layout does not reach the block runs, because the extraction that they simulate stops at the LVS mismatch.
 
 ## 10. Sweeps outside CI
 
-Three make targets run the sweeps that are too long for CI and keep their printouts in build/sweeps. `make blocks` runs the block testbenches (section 5). `make mismatch` runs 30 mismatch samples of the mean testbench at ff_hot with VANA at 0.2 mA and at ss_cold with VANA at 0.8 mA, and 10 samples of a no-load start at ff_hot. `make crossed` runs each block testbench and the function testbench at the crossings of the specification's ranges in benches/crossed.toml: sf and fs at tt conditions, ss at 85 °C (now the locked corner ss_hot), ff at −20 °C, ff at VIN 2.3 V, ss at VIN 2.5 V, and ss and ff with the flying capacitance crossed (cap wcs at ss, bcs at ff).
+Three make targets run the sweeps that are too long for CI and keep their printouts in build/sweeps. `make blocks` runs the block testbenches and the energy split (section 5). `make mismatch` runs 30 mismatch samples of the mean testbench at ff_hot with VANA at 0.2 mA and at ss_cold with VANA at 0.8 mA, and 10 samples of a no-load start at ff_hot. `make crossed` runs each block testbench and the function testbench at the crossings of the specification's ranges in benches/crossed.toml: sf and fs at tt conditions, ss at 85 °C (now the locked corner ss_hot), ff at −20 °C, ff at VIN 2.3 V, ss at VIN 2.5 V, and ss and ff with the flying capacitance crossed (cap wcs at ss, bcs at ff).
 
 The three parts of `make mismatch` were run on commit 9fd2eb1, whose circuits and testbenches are those of the CI run, with the commands of the make target, started by hand in another order so that the half at ss_cold, which no earlier run had finished, came first. The 30 samples at ss_cold with VANA at 0.8 mA ran alongside the CI run and after it, and the 10 samples of a no-load start at ff_hot followed. The 30 samples at ff_hot with VANA at 0.2 mA ran on two cores beside them (`-j 2`) and were stopped after 16 of its 30 samples had finished, to end the sweeps in the time available, so that half is incomplete. No run stopped with a solver error. The table gives the figures.
 
