@@ -111,7 +111,7 @@ every corner.
 =============================
 
 Each figure below is the worst of its runs over the four corners, from
-the CI run of commit 5d38413 on a clean clone. The transistor figures simulate
+the CI run of commit cace151 on a clean clone. The transistor figures simulate
 the comparators and kit buffers from their schematics and the power
 core as extracted from its layout, capacitance only. The column Source
 names what gives the figure.
@@ -192,7 +192,7 @@ names what gives the figure.
      - 0
      -
      - met
-     - arbiter RTL
+     - arbiter RTL and its kit cells
    * - arbiter router violations, setup and hold slack, 5% derate
      - 0, ≥ 0 ns, ≥ 0 ns
      - 0, 0.071 ns, 0.124 ns

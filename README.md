@@ -57,7 +57,7 @@ The power switches are held open by the VIN domain itself. A detector of sg13_hv
 
 ## 4. Results
 
-The whole-circuit testbenches simulate the comparators and kit buffers from their schematics and power_core as extracted from its drawn layout (capacitance only, fingers merged, section 6). The rows run at the four locked corners: tt, ss_cold, ss_hot (ss, VIN 2.3 V, 85 °C, 0.9× capacitance, VDD12 1.08 V) and ff_hot. The figures come from one complete `.ci/run` of commit 5d38413 on a clean clone with an empty HOME ("the CI run"), read from its testbench outputs. signoff's own table labels every figure of signoff/scsido.toml "on the schematic", although the netlist of every run begins "power_core, extracted by the project". Why signoff labels the project's merged extraction that way was not resolved. A worst figure is the worst over the runs of its row, and the margin is its distance to the nearer limit.
+The whole-circuit testbenches simulate the comparators and kit buffers from their schematics and power_core as extracted from its drawn layout (capacitance only, fingers merged, section 6). The rows run at the four locked corners: tt, ss_cold, ss_hot (ss, VIN 2.3 V, 85 °C, 0.9× capacitance, VDD12 1.08 V) and ff_hot. The figures come from one complete `.ci/run` of commit cace151 on a clean clone with an empty HOME ("the CI run"), read from its testbench outputs. signoff's own table labels every figure of signoff/scsido.toml "on the schematic", although the netlist of every run begins "power_core, extracted by the project". Why signoff labels the project's merged extraction that way was not resolved. A worst figure is the worst over the runs of its row, and the margin is its distance to the nearer limit.
 
 | Row | Limit | Worst figure | Corner | Margin | From | Run |
 |---|---|---|---|---|---|---|
@@ -74,7 +74,7 @@ The whole-circuit testbenches simulate the comparators and kit buffers from thei
 | idle_current | ≤ 200 µA | 36.7 µA (VIN 2.4 µA, VDD12 34.3 µA) | tt | 163 µA | extracted core | CI run |
 | model_agreement | ≤ 3 pp | 2.86 pp (tt 1.75, ss_cold 2.52, ff_hot 1.37) | ss_hot, VIN 2.4 V | 0.14 pp | model from block runs on the extracted core | CI run |
 | logic_bench | 0 | 0 failures in 347 checks, 11 listed misses | | met | arbiter RTL and load model | CI run |
-| logic_reset | 0 | 0 unknown outputs in 1918 sampled edges | | met | arbiter RTL | CI run |
+| logic_reset | 0 | 0 unknown outputs in 1918 sampled edges, on the RTL and on its kit cells | | met | arbiter RTL and its Yosys netlist | CI run |
 | flow_violations | 0 | 0 | slow and fast | met | stock OpenROAD flow | CI run |
 | flow_setup | ≥ 0 ns | 0.071 ns (fast 0.93 ns) | slow | 0.071 ns | stock OpenROAD flow | CI run |
 | flow_hold | ≥ 0 ns | 0.124 ns (slow 0.37 ns) | fast | 0.124 ns | stock OpenROAD flow | CI run |
@@ -136,7 +136,7 @@ The comparator offset and the drive delay miss their budgets after three attempt
 
 ### 5.1 Energy of a cell pulse by cause
 
-benches/blocks/energy_split.sp runs the cell pulse pattern of the efficiency testbench on the schematics of the gate drive, the power stage and the demultiplexer, each switch gate through a meter of its own, the drive and the stage on separate VIN meters and the kit buffers on their own VDD12 meter. A switch gate takes its charge from VIN once for each pulse it serves, so its energy is VIN times the charge that flows into it. One phase and one conduction level shifter of the drive's sizes run alone beside the core with 10 fF on each output, and a pulse is charged one toggle of the first and two of the second, which makes that term an estimate. The extracted core's excess over the schematic is the gate-drive wiring and the plate parasitics together, from the block run of the efficiency testbench. The table gives the VIN energy of a cell pulse at VIN 2.4 V, from `signoff sim benches/blocks/blocks.toml energy_split --corner ss_hot,ss_cold --at vdd=2.4` on the circuits of commit 2ea5599 and the efficiency testbench of its CI run.
+benches/blocks/energy_split.sp runs the cell pulse pattern of the efficiency testbench on the schematics of the gate drive, the power stage and the demultiplexer, each switch gate through a meter of its own, the drive and the stage on separate VIN meters and the kit buffers on their own VDD12 meter. A switch gate takes its charge from VIN once for each pulse it serves, so its energy is VIN times the charge that flows into it. One phase and one conduction level shifter of the drive's sizes run alone beside the core with 10 fF on each output, and a pulse is charged one toggle of the first and two of the second, which makes that term an estimate. The extracted core's excess over the schematic is the gate-drive wiring and the plate parasitics together, from the block run of the efficiency testbench. The table gives the VIN energy of a cell pulse at VIN 2.4 V, from `signoff sim benches/blocks/blocks.toml energy_split --corner ss_hot,ss_cold --at vdd=2.4` on commit cace151 and the efficiency testbench of the CI run.
 
 | Term, VIN energy of a cell pulse | ss_hot | ss_cold |
 |---|---|---|
@@ -295,23 +295,23 @@ The extracted core was measured on a 0.3 µs slice of the mean testbench at tt w
 | function, step up to 100 ps | 20,791 | 64 s |
 | function, step up to 50 ps | 24,182 | 73 s |
 
-The CI run of commit 5d38413, on a fresh clone with an empty HOME and nothing else on the machine, took 2112 s (35.2 minutes) on 8 cores. The testbenches of signoff/scsido.toml took 1920 s, its two planted faults 121 s, signoff/power_core.toml about 1 minute, and the unit tests, the co-simulation library, the power estimate and the drawn core the rest. The whole-circuit runs and the command testbenches took 235 core-minutes, read from the times of each run's files. The table gives the share of each testbench.
+The CI run of commit cace151, on a fresh clone with an empty HOME and nothing else on the machine, took 4592 s (76.5 minutes) on 8 cores. The testbenches of signoff/scsido.toml took 4242 s, its three planted faults 223 s, signoff/power_core.toml about 1 minute, and the unit tests, the co-simulation library, the power estimate and the drawn core the rest. The whole-circuit runs and the command testbenches took 539 core-minutes, read from the times of each run's files. The table gives the share of each testbench.
 
 | Testbench | Runs | Core-minutes | Share |
 |---|---|---|---|
-| mean | 24 | 141.8 | 60% |
-| startup | 5 | 23.0 | 10% |
-| supply | 4 | 22.9 | 10% |
-| efficiency, with its block runs and the model | 4 | 14.1 | 6% |
-| step | 4 | 13.1 | 6% |
-| function | 4 | 11.8 | 5% |
-| hold and idle | 5 | 5.1 | 2% |
-| flow, on 2 cores | 1 | 1.9 | 1% |
-| logic | 1 | 0.9 | 0% |
+| mean | 24 | 324.5 | 60% |
+| supply | 4 | 52.4 | 10% |
+| startup | 5 | 49.4 | 9% |
+| step | 4 | 33.5 | 6% |
+| efficiency, with its block runs and the model | 4 | 33.1 | 6% |
+| function | 4 | 29.0 | 5% |
+| hold and idle | 5 | 10.8 | 2% |
+| flow, on 2 cores | 1 | 3.9 | 1% |
+| logic, with the mapping to kit cells | 1 | 2.4 | 0% |
 
-The longest run, the mean testbench at ss_cold with VANA at 0.8 mA, sample 1, took 10.2 minutes. The CI run of commit faf2b91 ran the same whole-circuit testbenches with the same windows and nothing else on the machine, and took 3389 s, its mean runs 218.5 core-minutes against 141.8 here, so the machine's own speed moves a run by a third. The CI run of commit 277c4aa took 3127 s, and the CI run of commit 558f8b4, with the two-gear arbiter, 3102 s beside short Icarus, Yosys and OpenSTA runs of the arbiter. The CI run of commit 9fd2eb1, with three corners and sweeps alongside at nice 15, had taken 5163 s. Every configuration ended SIGNOFF OPEN, with the rows of section 4 that miss on the pending list.
+The longest run, the mean testbench at ss_cold with VANA at 0.8 mA, sample 2, took 21.2 minutes. The CI run of commit 5d38413 ran the same whole-circuit testbenches with the same windows on a faster machine and took 2112 s, its mean runs 141.8 core-minutes against 324.5 here and its longest run 10.2 minutes, so the machine's own speed moves a run by more than a factor of two. The CI run of commit faf2b91 took 3389 s, that of commit 277c4aa 3127 s, and that of commit 558f8b4, with the two-gear arbiter, 3102 s beside short Icarus, Yosys and OpenSTA runs of the arbiter. The CI run of commit 9fd2eb1, with three corners and sweeps alongside at nice 15, had taken 5163 s. On the slower machine the run keeps 13.5 minutes of the 90, so the slow-corner step has no room for a longer window in CI. Every configuration ended SIGNOFF OPEN, with the rows of section 4 that miss on the pending list.
 
-The first planted circuit fault, the VDIG comparator with its inputs swapped, aims at idle_current. With it the idle testbench at tt drew 429.4 µA against at most 200 µA, with 25 pulses in its window (signoff sim of the idle testbench at tt on a copy of the tree of commit 277c4aa with the patch applied), and the CI run of commit 5d38413 caught it, with the planted logic fault of section 7, in 121 s for both. The second, comparator_clock_crowbar, gives the nmos of the comparator's second clock inverter its gate from CLK instead of CLKB, so that it conducts against the inverter's pmos while CLK is high, and aims at idle_current as well. On a copy of the tree with the patch applied, the idle testbench at tt drew 215.6 µA with no pulse in its window, and the efficiency testbench at tt gave a quiescent power of 259.9 µW from its block runs, against 46.1 µW in the CI run of commit 5d38413, which took the model's efficiency from 61.47 to 56.52% while the transistors gave 54.57%, so the model followed the fault within 1.96 points (signoff sim of the idle and efficiency testbenches at tt, VIN 2.4 V for the latter). The comparator is the only block of the project's own in the model's block runs that is simulated from its schematic. A fault drawn into the core's layout does not reach the block runs, because the extraction that they simulate stops at the LVS mismatch.
+The first planted circuit fault, the VDIG comparator with its inputs swapped, aims at idle_current. With it the idle testbench at tt drew 429.4 µA against at most 200 µA, with 25 pulses in its window (signoff sim of the idle testbench at tt on a copy of the tree of commit 277c4aa with the patch applied), and the CI run caught it at 429.4 µA. The second, comparator_clock_crowbar, gives the nmos of the comparator's second clock inverter its gate from CLK instead of CLKB, so that it conducts against the inverter's pmos while CLK is high, and aims at idle_current as well. On a copy of the tree with the patch applied, the idle testbench at tt drew 215.6 µA with no pulse in its window, and the efficiency testbench at tt gave a quiescent power of 259.9 µW from its block runs, against 46.1 µW in the CI run, which took the model's efficiency from 61.47 to 56.52% while the transistors gave 54.57%, so the model followed the fault within 1.96 points (signoff sim of the idle and efficiency testbenches at tt, VIN 2.4 V for the latter). The CI run caught it at 215.6 µA, and the planted logic fault of section 7 with 31 failures of the logic testbench. The comparator is the only block of the project's own in the model's block runs that is simulated from its schematic. A fault drawn into the core's layout does not reach the block runs, because the extraction that they simulate stops at the LVS mismatch.
 
 ## 10. Sweeps outside CI
 
