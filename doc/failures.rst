@@ -641,4 +641,6 @@ ss_cold), but its four faulted efficiency runs took the planted faults
 from 121 to 949 s and the whole run to 5085 s. The fault now puts the
 second clock inverter's nmos on CLK, which draws a crowbar current that
 the model's quiescent power follows within 1.96 points at tt, and the
-idle testbench at tt catches it at 215.6 µA against 200 µA.
+idle testbench at tt catches it at 215.6 µA against 200 µA (signoff sim
+of the efficiency and idle testbenches at tt on a copy of the tree with
+the patch applied, and the CI run of commit cace151).
