@@ -309,7 +309,7 @@ The CI run of commit cace151, on a fresh clone with an empty HOME and nothing el
 | flow, on 2 cores | 1 | 3.9 | 1% |
 | logic, with the mapping to kit cells | 1 | 2.4 | 0% |
 
-The longest run, the mean testbench at ss_cold with VANA at 0.8 mA, sample 2, took 21.2 minutes. The CI run of commit 5d38413 ran the same whole-circuit testbenches with the same windows on a faster machine and took 2112 s, its mean runs 141.8 core-minutes against 324.5 here and its longest run 10.2 minutes, so the machine's own speed moves a run by more than a factor of two. The CI run of commit faf2b91 took 3389 s, that of commit 277c4aa 3127 s, and that of commit 558f8b4, with the two-gear arbiter, 3102 s beside short Icarus, Yosys and OpenSTA runs of the arbiter. The CI run of commit 9fd2eb1, with three corners and sweeps alongside at nice 15, had taken 5163 s. On the slower machine the run keeps 13.5 minutes of the 90, so the slow-corner step has no room for a longer window in CI. Every configuration ended SIGNOFF OPEN, with the rows of section 4 that miss on the pending list.
+The longest run, the mean testbench at ss_cold with VANA at 0.8 mA, sample 2, took 21.2 minutes. The CI run of commit 5d38413 ran the same whole-circuit testbenches with the same windows on a faster machine and took 2112 s, its mean runs 141.8 core-minutes against 324.5 here and its longest run 10.2 minutes, so the machine's own speed moves a run by more than a factor of two. The CI run of commit faf2b91 took 3389 s, that of commit 277c4aa 3127 s, and that of commit 558f8b4, with the two-gear arbiter, 3102 s beside short Icarus, Yosys and OpenSTA runs of the arbiter. The CI run of commit 9fd2eb1, with three corners and sweeps alongside at nice 15, had taken 5163 s. On the slower machine the run keeps 13.5 minutes of the 90, so the slow-corner step has no room for a longer window in CI. Every configuration ended SIGNOFF OPEN, with the rows of section 4 that miss on the pending list. The last clean-clone run, of commit 1b288aa, whose two commits after cace151 change only documents, took 4654 s (77.6 minutes), with the same figures and its three planted faults caught in 249 s.
 
 The first planted circuit fault, the VDIG comparator with its inputs swapped, aims at idle_current. With it the idle testbench at tt drew 429.4 µA against at most 200 µA, with 25 pulses in its window (signoff sim of the idle testbench at tt on a copy of the tree of commit 277c4aa with the patch applied), and the CI run caught it at 429.4 µA. The second, comparator_clock_crowbar, gives the nmos of the comparator's second clock inverter its gate from CLK instead of CLKB, so that it conducts against the inverter's pmos while CLK is high, and aims at idle_current as well. On a copy of the tree with the patch applied, the idle testbench at tt drew 215.6 µA with no pulse in its window, and the efficiency testbench at tt gave a quiescent power of 259.9 µW from its block runs, against 46.1 µW in the CI run, which took the model's efficiency from 61.47 to 56.52% while the transistors gave 54.57%, so the model followed the fault within 1.96 points (signoff sim of the idle and efficiency testbenches at tt, VIN 2.4 V for the latter). The CI run caught it at 215.6 µA, and the planted logic fault of section 7 with 31 failures of the logic testbench. The comparator is the only block of the project's own in the model's block runs that is simulated from its schematic. A fault drawn into the core's layout does not reach the block runs, because the extraction that they simulate stops at the LVS mismatch.
 
