@@ -211,6 +211,97 @@ def pulse_summary(counts):
     return summary
 
 
+# ---------------------------------------------------------------- output switches
+# A switch counts as conducting while its gate stands more than 0.5 V above
+# the lower of its two terminals.
+ON_VGS_V = 0.5
+
+
+def time_above(time, values, level, start, stop):
+    """Time between start and stop for which values exceed level, with each
+    crossing interpolated between its two samples."""
+    t, v = window(time, values, start, stop)
+    over = v - level
+    total = 0.0
+    for t0, t1, a, b in zip(t[:-1], t[1:], over[:-1], over[1:]):
+        if a > 0 and b > 0:
+            total += t1 - t0
+        elif a > 0 or b > 0:
+            total += (t1 - t0) * max(a, b) / (abs(a) + abs(b))
+    return total
+
+
+def crossings(time, values, level, start, stop, direction=0):
+    """Times between start and stop at which values cross level, rising
+    (direction 1), falling (-1) or either way (0)."""
+    t, v = window(time, values, start, stop)
+    over = v > level
+    found = []
+    for index in np.nonzero(over[1:] != over[:-1])[0]:
+        if direction and over[index + 1] != (direction > 0):
+            continue
+        t0, t1, a, b = t[index], t[index + 1], v[index], v[index + 1]
+        found.append(t0 + (t1 - t0) * (level - a) / (b - a))
+    return found
+
+
+def select_change_figures(time, edges, selected_dig, switches, currents, level=ON_VGS_V):
+    """Worst figures of the output switches over the cycles between edges.
+
+    switches maps a name to (cell, kind, output, gate-source voltage), kind
+    being "S2" or "S3" and output "dig" or "ana". currents maps each output
+    to the current that the core puts into it. In each cycle the output not
+    selected must keep off every switch that was off at the cycle's edge,
+    and no charge may reach it once its own switches have turned off."""
+    if len(edges) < 2 or len(selected_dig) != len(edges) - 1:
+        raise MeasureError(f"{len(edges)} edges and {len(selected_dig)} selects do not make cycles")
+    worst = {"unselected_on_ns": 0.0, "both_s2_on_ns": 0.0, "both_s3_on_ns": 0.0,
+             "stray_charge_pc": 0.0, "select_changes": 0}
+    pairs = {}
+    for cell, kind, output, vgs in switches.values():
+        pairs.setdefault((cell, kind), {})[output] = vgs
+    if any(set(pair) != {"dig", "ana"} for pair in pairs.values()):
+        raise MeasureError("a cell lacks one of its output switches")
+
+    for index, (start, stop) in enumerate(zip(edges[:-1], edges[1:])):
+        unselected = "ana" if selected_dig[index] else "dig"
+        if index and selected_dig[index] != selected_dig[index - 1]:
+            worst["select_changes"] += 1
+        released = start
+        for cell, kind, output, vgs in switches.values():
+            if output != unselected:
+                continue
+            if np.interp(start, time, vgs) > level:
+                falls = crossings(time, vgs, level, start, stop, -1)
+                if not falls:
+                    raise MeasureError(f"a switch of cell {cell} stays on through the cycle at {start:.4g} s")
+                released = max(released, falls[0])
+                continue
+            on = time_above(time, vgs, level, start, stop)
+            worst["unselected_on_ns"] = max(worst["unselected_on_ns"], 1e9 * on)
+        for (cell, kind), pair in pairs.items():
+            both = np.minimum(pair["dig"], pair["ana"])
+            key = "both_s2_on_ns" if kind == "S2" else "both_s3_on_ns"
+            worst[key] = max(worst[key], 1e9 * time_above(time, both, level, start, stop))
+        if stop > released:
+            charge = mean(time, currents[unselected], released, stop) * (stop - released)
+            worst["stray_charge_pc"] = max(worst["stray_charge_pc"], 1e12 * charge)
+    return worst
+
+
+def clear_margin(time, start, stop, old_bit, phase_inputs, level):
+    """Time from the fall of the old output's conduction bit through level to
+    the moment from which every phase-side input of that output's switch
+    gate stands above level. Negative when the phase gets there first."""
+    cleared = crossings(time, old_bit, level, start, stop, -1)
+    if not cleared:
+        raise MeasureError(f"the old conduction bit does not fall in the cycle at {start:.4g} s")
+    ready = crossings(time, np.minimum.reduce(phase_inputs), level, start, stop, 1)
+    if not ready:
+        raise MeasureError(f"the phase does not reach the switch gate in the cycle at {start:.4g} s")
+    return ready[-1] - cleared[0]
+
+
 # ---------------------------------------------------------------- power
 def ramp_capacitance(time, voltage, current, start, stop):
     """Capacitance of a capacitor on a voltage ramp, as the charge it took
@@ -541,6 +632,72 @@ def bench_hold(waves):
     }
 
 
+# Select changes: cell A changes phase at every edge, so its phase input
+# marks the cycles. The cells settle in three cycles, the window opens at
+# the fourth edge, and SEL and the phases are read 1 ns before each next
+# edge. A cell that turns to its series side must keep the old output's S2
+# off, and one that turns to its parallel side that output's S3.
+SELECT_START_S = 35e-9
+SELECT_READ_S = 1e-9
+SWITCH_PLATES = {"S2": "bot", "S3": "top"}
+OUTPUT_LETTERS = {"dig": "d", "ana": "a"}
+
+
+def core_node(waves, *path):
+    """A node inside the core, named hierarchically in the schematic and
+    flattened with underscores in the extracted netlist."""
+    for joiner in (".", "_"):
+        name = f"v(xcore.{joiner.join(path)})"
+        if name in waves:
+            return waves[name]
+    raise MeasureError(f"no vector for the core node {'.'.join(path)}")
+
+
+def bench_select_change(waves):
+    time = column(waves, "time")
+    threshold = logic_threshold(waves)
+    edges = crossings(time, column(waves, "v(pa)"), threshold, SELECT_START_S, time[-1])
+    if len(edges) < 2:
+        raise MeasureError("the phase input of cell A does not toggle in the window")
+    reads = np.array(edges[1:]) - SELECT_READ_S
+    selected = np.interp(reads, time, column(waves, "v(sel)")) > threshold
+    pins = {"dig": column(waves, "v(digpin)"), "ana": column(waves, "v(anapin)")}
+
+    switches = {}
+    for cell in "ab":
+        for kind, plate in SWITCH_PLATES.items():
+            plate_v = column(waves, f"v(xcore.{plate}{cell})")
+            for output, letter in OUTPUT_LETTERS.items():
+                gate = column(waves, f"v(xcore.g{kind[1]}{letter}{cell})")
+                vgs = gate - np.minimum(plate_v, pins[output])
+                switches[f"{kind}{letter}{cell}"] = (cell, kind, output, vgs)
+    currents = {"dig": column(waves, "i(vmdig)"), "ana": column(waves, "i(vmana)")}
+    figures = select_change_figures(time, edges, list(selected), switches, currents)
+
+    level = 0.5 * column(waves, "v(vin)")
+    margins = []
+    for index in range(1, len(edges) - 1):
+        if selected[index] == selected[index - 1]:
+            continue
+        old = OUTPUT_LETTERS["dig" if selected[index - 1] else "ana"]
+        start, stop = edges[index], edges[index + 1]
+        for cell in "ab":
+            phase = core_node(waves, "xdrive", f"p{cell}h")
+            if np.interp(reads[index], time, phase) > np.interp(reads[index], time, level):
+                inputs = [phase, core_node(waves, "xdrive", f"xcel{cell}", "offparallel")]
+            else:
+                inputs = [core_node(waves, "xdrive", f"p{cell}hb"),
+                          core_node(waves, "xdrive", f"xcel{cell}", "offseries"),
+                          column(waves, f"v(xcore.g1{cell})")]
+            old_bit = core_node(waves, "xdrive", f"c{old}{cell}h")
+            margins.append(clear_margin(time, start, stop, old_bit, inputs,
+                                        float(np.interp(start, time, level))))
+    if not margins:
+        raise MeasureError("no select change in the window")
+    figures["clear_margin_ns"] = 1e9 * min(margins)
+    return figures
+
+
 BENCHES = {
     "function": bench_function,
     "mean": bench_mean,
@@ -550,6 +707,7 @@ BENCHES = {
     "idle": bench_idle,
     "startup": bench_startup,
     "hold": bench_hold,
+    "select_change": bench_select_change,
 }
 
 

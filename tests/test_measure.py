@@ -532,3 +532,149 @@ def test_hold_bench_prints_the_vin_current_as_a_magnitude(current):
     figures = measure.bench_hold(waves)
     assert figures["vin_hold_ua"] == pytest.approx(4.0, rel=1e-3)
     assert figures["vout_max_v"] == pytest.approx(1.02)
+
+
+# ---------------------------------------------------------------- output switches
+STEP_SELECT = 10e-12
+
+
+def pulse(time, start, stop, high=2.0):
+    """A gate-source voltage of -1 V that ramps in 100 ps to high, crossing
+    the middle at start, and back down, crossing it at stop."""
+    rise = np.clip((time - start) / 100e-12 + 0.5, 0.0, 1.0)
+    fall = np.clip((stop - time) / 100e-12 + 0.5, 0.0, 1.0)
+    return -1.0 + (high + 1.0) * np.minimum(rise, fall)
+
+
+def test_time_above_of_a_ramp():
+    time = timeline(10e-9, STEP_SELECT)
+    assert measure.time_above(time, time / 10e-9, 0.25, 0.0, 10e-9) == pytest.approx(7.5e-9, abs=1e-15)
+
+
+def test_time_above_interpolates_between_coarse_samples():
+    time = np.array([0.0, 4e-9, 8e-9])
+    values = np.array([0.0, 1.0, 0.0])
+    assert measure.time_above(time, values, 0.5, 0.0, 8e-9) == pytest.approx(4e-9)
+
+
+@pytest.mark.parametrize("direction, expected", [(1, [2.5e-9]), (-1, [7.5e-9]), (0, [2.5e-9, 7.5e-9])])
+def test_crossings_keep_their_direction(direction, expected):
+    time = timeline(10e-9, STEP_SELECT)
+    values = pulse(time, 2.5e-9, 7.5e-9, high=1.0)
+    found = measure.crossings(time, values, 0.0, 0.0, 10e-9, direction)
+    assert found == pytest.approx(expected, abs=1e-13)
+
+
+def switch_set(time, faults=()):
+    """Cell A's switches for two cycles: VDIG from 0 to 10 ns on S3D, then
+    VANA from 10 to 20 ns on S2A. The S3D pulse turns off 1 ns into the
+    second cycle. faults adds (switch, start, stop) pulses."""
+    on = {"S3D": [(0.5e-9, 11e-9)], "S2A": [(12e-9, 21e-9)], "S2D": [], "S3A": []}
+    for name, start, stop in faults:
+        on[name].append((start, stop))
+    switches = {}
+    for name, spans in on.items():
+        vgs = np.full_like(time, -1.0)
+        for start, stop in spans:
+            vgs = np.maximum(vgs, pulse(time, start, stop))
+        output = "dig" if name[2] == "D" else "ana"
+        switches[name] = ("a", name[:2], output, vgs)
+    return switches
+
+
+def select_case(faults=(), charge_at=None, charge=0.0):
+    time = timeline(21e-9, STEP_SELECT)
+    currents = {"dig": np.zeros_like(time), "ana": np.zeros_like(time)}
+    if charge_at is not None:
+        output, start = charge_at
+        currents[output][(time >= start) & (time < start + 1e-9)] = charge / 1e-9
+    return measure.select_change_figures(time, [0.0, 10e-9, 20e-9], [True, False],
+                                         switch_set(time, faults), currents)
+
+
+def test_select_change_of_clean_switches():
+    figures = select_case()
+    assert figures["unselected_on_ns"] == 0.0
+    assert figures["both_s2_on_ns"] == 0.0 and figures["both_s3_on_ns"] == 0.0
+    assert figures["stray_charge_pc"] == 0.0
+    assert figures["select_changes"] == 1
+
+
+def test_select_change_times_a_stray_switch():
+    figures = select_case(faults=[("S3A", 2e-9, 4e-9)])
+    assert figures["unselected_on_ns"] == pytest.approx(2.0, abs=0.01)
+    assert figures["both_s3_on_ns"] == pytest.approx(2.0, abs=0.01)
+    assert figures["both_s2_on_ns"] == 0.0
+
+
+def test_select_change_ignores_the_old_switch_turning_off():
+    figures = select_case(faults=[("S2D", 10.2e-9, 10.8e-9)])
+    assert figures["unselected_on_ns"] == pytest.approx(0.6, abs=0.01)
+    assert select_case()["unselected_on_ns"] == 0.0
+
+
+@pytest.mark.parametrize("faults", [[("S3A", 2e-9, 3e-9), ("S2D", 13e-9, 15e-9)],
+                                    [("S3A", 2e-9, 4e-9), ("S2D", 13e-9, 14e-9)]])
+def test_select_change_takes_the_longer_stray_in_either_cycle(faults):
+    figures = select_case(faults=faults)
+    assert figures["unselected_on_ns"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_select_change_counts_charge_after_release():
+    figures = select_case(charge_at=("dig", 15e-9), charge=3e-12)
+    assert figures["stray_charge_pc"] == pytest.approx(3.0, rel=0.01)
+
+
+def test_select_change_leaves_the_old_pulse_tail_out():
+    figures = select_case(charge_at=("dig", 10e-9), charge=3e-12)
+    assert figures["stray_charge_pc"] < 0.5
+
+
+def test_select_change_reads_the_selected_output():
+    time = timeline(21e-9, STEP_SELECT)
+    currents = {"dig": np.zeros_like(time), "ana": np.zeros_like(time)}
+    swapped = measure.select_change_figures(time, [0.0, 10e-9, 20e-9], [False, True],
+                                            switch_set(time), currents)
+    assert swapped["unselected_on_ns"] > 5.0
+
+
+def test_select_change_needs_both_switches_of_a_pair():
+    time = timeline(21e-9, STEP_SELECT)
+    switches = switch_set(time)
+    del switches["S3A"]
+    currents = {"dig": np.zeros_like(time), "ana": np.zeros_like(time)}
+    with pytest.raises(MeasureError):
+        measure.select_change_figures(time, [0.0, 10e-9, 20e-9], [True, False], switches, currents)
+
+
+def test_select_change_needs_a_select_for_each_cycle():
+    time = timeline(21e-9, STEP_SELECT)
+    currents = {"dig": np.zeros_like(time), "ana": np.zeros_like(time)}
+    with pytest.raises(MeasureError):
+        measure.select_change_figures(time, [0.0, 10e-9, 20e-9], [True], switch_set(time), currents)
+
+
+@pytest.mark.parametrize("cleared, ready, expected", [(2e-9, 3e-9, 1e-9), (3e-9, 2e-9, -1e-9)])
+def test_clear_margin_has_its_sign(cleared, ready, expected):
+    time = timeline(10e-9, STEP_SELECT)
+    old_bit = 2.5 - 2.5 * np.clip((time - cleared) / 100e-12 + 0.5, 0.0, 1.0)
+    late = 2.5 * np.clip((time - ready) / 100e-12 + 0.5, 0.0, 1.0)
+    early = 2.5 * np.clip((time - ready) / 100e-12 + 5.5, 0.0, 1.0)
+    margin = measure.clear_margin(time, 0.0, 10e-9, old_bit, [early, late], 1.25)
+    assert margin == pytest.approx(expected, abs=1e-12)
+
+
+def test_clear_margin_needs_the_old_bit_to_fall():
+    time = timeline(10e-9, STEP_SELECT)
+    high = np.full_like(time, 2.5)
+    rising = 2.5 * np.clip((time - 3e-9) / 100e-12, 0.0, 1.0)
+    with pytest.raises(MeasureError):
+        measure.clear_margin(time, 0.0, 10e-9, high, [rising], 1.25)
+
+
+def test_core_node_reads_either_netlist():
+    waves = {"v(xcore.xdrive.pah)": 1, "v(xcore.xdrive_pbh)": 2}
+    assert measure.core_node(waves, "xdrive", "pah") == 1
+    assert measure.core_node(waves, "xdrive", "pbh") == 2
+    with pytest.raises(MeasureError):
+        measure.core_node(waves, "xdrive", "cdah")
