@@ -128,10 +128,17 @@ mismatch: $(COSIM) $(MERGED) $(POWER) $(VENV)/ready
 
 CROSSED := sf,fs,ss_hot,ff_cold,ff_hot_low,ss_cold_high,ss_cold_cap,ff_hot_cap
 
+# The select change testbench crosses every process with both ends of VIN,
+# VDD12 and temperature, 40 runs of about a minute.
+SELECT_PROCESSES := tt,ss_cold,ff_hot,sf,fs
+
 crossed: $(COSIM) $(MERGED) $(POWER) $(VENV)/ready
 	mkdir -p $(SWEEPS)
 	signoff sim benches/crossed.toml comparator gate_drive loop function \
 	    --corner $(CROSSED) -j 8 --out $(SWEEPS)/crossed | tee $(SWEEPS)/crossed.txt
+	signoff sim benches/crossed.toml select_change --corner $(SELECT_PROCESSES) \
+	    --at vdd=2.3,2.5 --at temp=-20,85 --at vlogic=1.08,1.32 -j 8 \
+	    --out $(SWEEPS)/select_change | tee $(SWEEPS)/select_change.txt
 
 # ---------------------------------------------------------------- model records
 # Long load profiles and load curves on the model, with the block figures

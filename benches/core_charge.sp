@@ -44,7 +44,9 @@ XCORE  VIN VDD12 0 EN PA PB GA GB SEL VDIG VANA power_core
 * cells had 105 pF.
 .nodeset v(xcore.topa)=1.2 v(xcore.bota)=0 v(xcore.topb)=1.2 v(xcore.botb)=0
 
-.options method=gear reltol=1e-3
+* Every node gets 1 Tohm to ground, because the operating point at tt failed
+* once the gate drive's conduction path was resized.
+.options method=gear reltol=1e-3 rshunt=1e12
 
 .control
 set num_threads=1

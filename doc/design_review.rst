@@ -310,6 +310,12 @@ not built yet is named as such, and the part stands on the pending list.
      - The step rows at ss_hot, with VANA's two-cell share and
        back-to-back count printed by the step testbench, and the step
        case at ss_hot in the arbiter testbench.
+   * - R30
+     - At a select change on the extracted core at ss, −20 °C and VIN
+       2.5 V, the old output's S3 conducted for 1.78 ns.
+     - Major
+     - Local SEL inverters, conduction path sized as the phase path.
+     - Row select_isolation and make crossed.
 
 3. Cases closed by the gears
 ============================

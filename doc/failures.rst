@@ -644,3 +644,50 @@ the model's quiescent power follows within 1.96 points at tt, and the
 idle testbench at tt catches it at 215.6 µA against 200 µA (signoff sim
 of the efficiency and idle testbenches at tt on a copy of the tree with
 the patch applied, and the CI run of commit cace151).
+
+21. Both outputs' switches on at a select change
+================================================
+
+When a cell served one output and then the other in consecutive cycles,
+the old output's S3 or S2 turned on with the new output's switch on the
+drawn core at the slow corner. The select change testbench
+(benches/select_change.sp) gave 1.78 ns of conduction, 8.90 pC into the
+output not selected and both S3 of a cell on for 1.53 ns at ss, −20 °C,
+VIN 2.5 V and VDD12 1.08 V, and 1.41 ns and 2.72 pC at ss_cold (signoff
+sim of signoff/power_core.toml on commit 98c73de with the testbench
+added). Every other locked corner showed no conduction, but there too
+the old conduction bit fell after the new phase had reached the switch
+gate, by 0.24 ns at tt and 0.68 ns at ss_hot. In the step testbench at
+ss, −20 °C and VIN 2.5 V (`signoff sim signoff/scsido.toml step --corner
+ss_cold --at vdd=2.5` on the same copy), VANA left its band by 2.70 mV
+and its ripple was 22.2 mV.
+
+The S3 gate of the old output waits for the phase, OFFSERIES, the S1 gate
+and its conduction bit. At ss, −20 °C and VIN 2.5 V the phase passed its
+level shifter 1.0 ns after the phase input and S1 was off 1.8 ns after
+it, while the conduction bit took 3.5 ns from SEL. Its path ran through one SELB line, driven by a 1 µm inverter
+along the whole drive row beside SEL, with 212 fF of wiring of which
+91 fF faced SEL (1.56 ns), a 2 µm NAND into the level shifter's
+thick-oxide input (0.8 ns), and a level shifter with a 12 µm input pair
+that fights its pull-up with 1.08 V of gate drive against 2.5 V (1.2 ns).
+The schematic's estimated loads hid the line.
+
+Each cell now inverts SEL with its own 2/4 µm inverter beside its
+conduction gates, the conduction NANDs have 4 µm pull-ups, and the four
+conduction level shifters have the phase shifters' 18 µm input pair and
+28 µm enable device. The old bit now falls at least 0.59 ns before the
+new phase reaches the switch gate, at fs, −20 °C, VIN 2.5 V and VDD12
+1.08 V, in 40 runs that cross tt, ss, ff, sf and fs with both ends of
+VIN, VDD12 and temperature (the select change part of make crossed).
+The step testbench at ss, −20 °C and VIN 2.5 V gives 0.96 mV and
+19.9 mV. The conduction bit also ends sooner a pulse that its cell does
+not follow, by 0.23 ns at ss_hot in the energy split, where a cell pulse
+carries 22.93 against 23.39 pC on the schematic for the same VIN energy.
+On the extracted core the efficiency testbench's block run at ss_hot
+gives 20.65 against 21.65 pC for 11.40 against 11.70 pJ, and the
+efficiency there rose from 54.17 to 54.42%. A shared 1 µm SEL inverter
+alone, with the new level shifters, lets no switch conduct, with a
+margin of −0.47 ns at ss, −20 °C and VIN 2.5 V (a copy of the tree with
+that inverter restored). With the new gate drive the operating point of
+the cell charge testbench at tt failed, and the testbench now sets
+rshunt=1e12.

@@ -382,8 +382,8 @@ for device in devices:
 
 CELL_ORDER = ["XOFS", "XOFP", "XN1", "XD1", "XG1", "XN3A", "XG3A", "XN3D", "XG3D",
               "XN2A", "XG2A", "XN2D", "XG2D", "XN4", "XG4"]
-SHARED_A = ["XISEL", "XIEN", "XLEN", "XHLD", "XIPA", "XCDAB", "XCAAB", "XCDA", "XCAA", "XLPA", "XLDA", "XLAA"]
-SHARED_B = ["XDTC", "XDTP", "XDTN", "XDT1", "XDT2", "XIPB", "XCDBB", "XCABB", "XCDB", "XCAB", "XLPB", "XLDB", "XLAB"]
+SHARED_A = ["XIEN", "XLEN", "XHLD", "XIPA", "XISLA", "XCDAB", "XCAAB", "XCDA", "XCAA", "XLPA", "XLDA", "XLAA"]
+SHARED_B = ["XDTC", "XDTP", "XDTN", "XDT1", "XDT2", "XIPB", "XISLB", "XCDBB", "XCABB", "XCDB", "XCAB", "XLPB", "XLDB", "XLAB"]
 ORDER = SHARED_A + [f"XCELA/{name}" for name in CELL_ORDER] \
     + [f"XCELB/{name}" for name in reversed(CELL_ORDER)] + list(reversed(SHARED_B))
 assert sorted(ORDER) == sorted(groups), set(groups) ^ set(ORDER)

@@ -139,16 +139,21 @@ XG3A  G3A  N3A                 VIN VSS vin_inverter wn=12u wp=30u ngn=2 ngp=4
 +   G1A G4A G1B G4B G2DA G3DA G2DB G3DB G2AA G3AA G2AB G3AB
 
 * ---------------------------------------------------------------- inputs
-XISEL SELB   SEL         VDD12 VSS logic_inverter wn=1u wp=2u
 XIEN  ENB    EN          VDD12 VSS logic_inverter
 XIPA  PAB    PA          VDD12 VSS logic_inverter wn=2u wp=4u
 XIPB  PBB    PB          VDD12 VSS logic_inverter wn=2u wp=4u
 
 * ---------------------------------------------------------------- conduction per cell and output
-XCDAB CDAB   GA SEL      VDD12 VSS logic_nand wn=2u wp=2u
-XCAAB CAAB   GA SELB     VDD12 VSS logic_nand wn=2u wp=2u
-XCDBB CDBB   GB SEL      VDD12 VSS logic_nand wn=2u wp=2u
-XCABB CABB   GB SELB     VDD12 VSS logic_nand wn=2u wp=2u
+* At a select change the old output's conduction bit must clear before the
+* new phase reaches that output's S2 or S3, so its gates and level shifters
+* match the phase path. Each cell inverts SEL beside its own gates, because
+* one SELB line along the whole row, beside SEL, took 1.6 ns at ss, -20 C.
+XISLA SELBA  SEL         VDD12 VSS logic_inverter wn=2u wp=4u
+XISLB SELBB  SEL         VDD12 VSS logic_inverter wn=2u wp=4u
+XCDAB CDAB   GA SEL      VDD12 VSS logic_nand wn=2u wp=4u
+XCAAB CAAB   GA SELBA    VDD12 VSS logic_nand wn=2u wp=4u
+XCDBB CDBB   GB SEL      VDD12 VSS logic_nand wn=2u wp=4u
+XCABB CABB   GB SELBB    VDD12 VSS logic_nand wn=2u wp=4u
 XCDA  CDA    CDAB        VDD12 VSS logic_inverter wn=2u wp=4u
 XCAA  CAA    CAAB        VDD12 VSS logic_inverter wn=2u wp=4u
 XCDB  CDB    CDBB        VDD12 VSS logic_inverter wn=2u wp=4u
@@ -173,10 +178,10 @@ XHLD  HOLD   RUN   VIN VSS vin_inverter wn=4u wp=2u ngn=2 ngp=2
 * ---------------------------------------------------------------- level shifters
 XLPA  PAH  PAHB  PA  PAB  HOLD RUN VIN VSS level_shifter wn=18u wp=4u wr=28u
 XLPB  PBH  PBHB  PB  PBB  HOLD RUN VIN VSS level_shifter wn=18u wp=4u wr=28u
-XLDA  CDAH CDAHB CDA CDAB HOLD RUN VIN VSS level_shifter
-XLAA  CAAH CAAHB CAA CAAB HOLD RUN VIN VSS level_shifter
-XLDB  CDBH CDBHB CDB CDBB HOLD RUN VIN VSS level_shifter
-XLAB  CABH CABHB CAB CABB HOLD RUN VIN VSS level_shifter
+XLDA  CDAH CDAHB CDA CDAB HOLD RUN VIN VSS level_shifter wn=18u wp=4u wr=28u
+XLAA  CAAH CAAHB CAA CAAB HOLD RUN VIN VSS level_shifter wn=18u wp=4u wr=28u
+XLDB  CDBH CDBHB CDB CDBB HOLD RUN VIN VSS level_shifter wn=18u wp=4u wr=28u
+XLAB  CABH CABHB CAB CABB HOLD RUN VIN VSS level_shifter wn=18u wp=4u wr=28u
 
 * ---------------------------------------------------------------- cells
 XCELA PAH PAHB CDAH CAAH RUN VIN VSS G1A G4A G2DA G3DA G2AA G3AA cell_drive

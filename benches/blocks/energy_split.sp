@@ -72,7 +72,7 @@ VLSHOLD LSHOLD 0 0
 VMLSP   VIN   VINLSP 0
 VMLSC   VIN   VINLSC 0
 XLSP    LSPX LSPXB LSIN LSINB LSHOLD VINLSP VINLSP 0 level_shifter wn=18u wp=4u wr=28u
-XLSC    LSCX LSCXB LSIN LSINB LSHOLD VINLSC VINLSC 0 level_shifter
+XLSC    LSCX LSCXB LSIN LSINB LSHOLD VINLSC VINLSC 0 level_shifter wn=18u wp=4u wr=28u
 XWLSP1  LSPX  0 cparasitic c=10f
 XWLSP2  LSPXB 0 cparasitic c=10f
 XWLSC1  LSCX  0 cparasitic c=10f
