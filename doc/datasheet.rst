@@ -82,8 +82,8 @@ The top-level subcircuit scsido takes its pins in the order below.
 3. Operating conditions
 =======================
 
-The figures of section 4 hold over the conditions below, which the four
-locked corners span.
+The figures of section 4 are the worst of the four locked corners, which
+lie within the conditions below.
 
 .. list-table::
    :header-rows: 1
@@ -106,6 +106,15 @@ The corners are tt (VIN 2.4 V, 27 °C), ss_cold (ss, VIN 2.3 V, −20 °C,
 capacitance, VDD12 1.08 V) and ff_hot (ff, VIN 2.5 V, 85 °C, 1.1×
 capacitance, VDD12 1.32 V). The efficiency rows run at VIN 2.4 V at
 every corner.
+
+Both slow corners hold VIN at 2.3 V, so no locked corner has the slow
+process with VIN at 2.5 V. At ss, −20 °C, VIN 2.5 V and VDD12 1.08 V the
+step testbench gives a VANA excursion of 0.96 mV under the VDIG step and
+a VANA ripple of 19.9 mV at VDIG 1.2 mA (signoff sim of the step
+testbench at ss_cold with VIN 2.5 V on commit b5659f2). The ripple there
+is above the worst of the locked corners in section 4. make crossed runs
+further crossings of process, supply and temperature, which the design
+review lists in its section 4.
 
 4. Electrical characteristics
 =============================
@@ -135,9 +144,10 @@ names what gives the figure.
    * - VANA mean over 2 µs, VANA 0.2 and 0.8 mA, VDIG 1.2 mA, three
        mismatch samples
      - 0.970 to 1.030 V
-     - 1.0247 V
+     - 1.0247 V in three samples. Mean + 3σ 1.0310 V at ff_hot, 0.2 mA,
+       16 of 30 samples
      - ss_hot, 0.2 mA
-     - 5.3 mV
+     - every sample meets it
      - extracted core
    * - VANA ripple at 0.5 mA
      - ≤ 60 mV

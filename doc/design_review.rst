@@ -153,9 +153,11 @@ not built yet is named as such, and the part stands on the pending list.
      - Larger latch and input devices were planned. Three redesigns
        missed the 2.5 mV budget within the power and decision budgets
        (design failures, section 10), and the first cut stays, with a
-       measured sigma of 7.0 to 8.7 mV. Gear 1
-       halves the pulse at ff_hot, which restores the margin of the VANA
-       mean (README, section 3).
+       measured sigma of 7.0 to 8.7 mV. Level 1
+       halves the pulse at ff_hot. In make mismatch every one of 16
+       samples at ff_hot with VANA at 0.2 mA met the row, at most
+       1.0230 V, but their mean + 3σ reached 1.0310 V, 1 mV beyond it
+       (README, section 10).
      - make blocks (30 offset samples at each corner), make mismatch
        (30 samples of the VANA mean at ff_hot), the vana_mean samples
        in CI. The open budget stands on the pending list.
@@ -411,10 +413,17 @@ each testbench over the eight crossings.
      - no operating point in make crossed of commit 7ad1e14, 42.7 Ω at
        fs and 47.2 Ω at sf since its operating point is seeded
      - sf and fs
+   * - select change, margin from the old conduction bit's fall to the
+       new phase at that output's switch gate, 40 crossings
+     - > 0 ns, and no switch of the output not selected on
+     - 0.59 ns, no switch on
+     - fs, −20 °C, VIN 2.5 V, VDD12 1.08 V
 
-The function testbench met its row at every crossing. Three cases fail
-at a crossing and are listed on the pending list under crossed_corners,
-not mended. The loop resistance reaches 71.4 Ω at ss_hot, where the
+The select change testbench ran on the extracted core of commit b5659f2
+at tt, ss, ff, sf and fs, each with both ends of VIN, VDD12 and
+temperature, by the command of make crossed. The function testbench met
+its row at every crossing. Three cases fail at a crossing and are
+listed on the pending list under crossed_corners, not mended. The loop resistance reaches 71.4 Ω at ss_hot, where the
 function testbench still regulates with VANA in gear 2 half the time.
 The drive delay reaches 2.65 ns at ss_hot, beyond its open budget. The
 loop testbench found no operating point at sf and fs. With its

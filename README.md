@@ -53,6 +53,8 @@ Both comparators evaluate on the rising edge of CLK and hold their decision in a
 
 A pulse counts as granted at the output's first request when no earlier cycle, back to the output's last pulse or the start of its run of requests, was open to it under its landing rule and its priority and went to the other output. Contention from VDIG therefore cannot raise VANA's level.
 
+At a select change the output served last must keep its switches off while those of the new output turn on. Each cell inverts SEL beside its own conduction gates, and the conduction bits pass level shifters of the phase's size, so that the old output's bit clears before the new phase reaches that output's S2 or S3 gate (section 6).
+
 The power switches are held open by the VIN domain itself. A detector of sg13_hv devices senses VDD12, and while VDD12 is below about 0.8 V or EN is low it holds every level shifter at its off side and every driver off, so either rail may come up first.
 
 ## 4. Results
@@ -65,7 +67,7 @@ The whole-circuit testbenches simulate the comparators and kit buffers from thei
 | function | ≤ 30 mV | 8.46 mV (tt 3.28, ss_cold 4.03, ff_hot 5.57) | ss_hot | 21.5 mV | extracted core | CI run |
 | vana_step | ≤ 20 mV | 0.76 mV (tt 0.68, ss_hot 0.24, ff_hot 0.38) | ss_cold | 19.2 mV | extracted core | CI run |
 | vana_step_stretch | ≤ 10 mV (stretch) | 0.76 mV | ss_cold | 9.2 mV | extracted core | CI run |
-| vana_mean | 0.970 to 1.030 V | 1.0247 V, lowest 1.0000 V | ss_hot, 0.2 mA, sample 3 | 5.3 mV | extracted core | CI run, 24 of 24 runs |
+| vana_mean | 0.970 to 1.030 V | 1.0247 V, lowest 1.0000 V, in three samples a corner. Mean + 3σ 1.0310 V at ff_hot, 0.2 mA, 16 of 30 samples (make mismatch, section 10) | ss_hot, 0.2 mA, sample 3 | every sample meets it | extracted core | CI run, 24 of 24 runs |
 | vana_ripple | ≤ 60 mV | 17.4 mV (tt 14.9, ss_cold 9.8, ss_hot 8.7) | ff_hot | 42.6 mV | extracted core | CI run |
 | vin_rejection | ≤ 5 mV | 1.75 mV (tt 1.47, ss_cold 1.17, ff_hot 1.03) | ss_hot | 3.2 mV | extracted core | CI run |
 | efficiency | ≥ 55% | 54.17% (tt 59.72, ss_cold 58.16, ff_hot 59.44) | ss_hot, VIN 2.4 V | missed by 0.83 points, pending | extracted core | CI run |
@@ -119,7 +121,7 @@ The figures that the plan aims at are gathered below from the same CI run.
 
 ## 5. Blocks
 
-Each block budget of the architecture is held by a row of benches/blocks/blocks.toml, which `make blocks` runs through `signoff sim` at tt, ss_cold and ff_hot, 30 mismatch samples for the comparator offset. The block testbenches run the schematics. `make blocks` ran on commit 7ad1e14, whose comparator and comparator testbenches are those of commit 9fd2eb1, and its comparator figures stand below. Its gate drive testbench found no operating point at ss_cold, and make stopped there, so the offset runs were started by hand with the same command on the same commit (`signoff sim benches/blocks/blocks.toml comparator_offset --corner tt,ss_cold,ff_hot --samples 30 --seed 1`). The gate drive testbench now sets rshunt (design failures, section 13), and with the 105 pF cells of commit 9fd2eb1 the gate drive and loop testbenches were run again by hand with the command of the make target (`signoff sim benches/blocks/blocks.toml gate_drive loop --corner tt,ss_cold,ff_hot`). The table gives the figures at tt, ss_cold and ff_hot.
+Each block budget of the architecture is held by a row of benches/blocks/blocks.toml, which `make blocks` runs through `signoff sim` at tt, ss_cold and ff_hot, 30 mismatch samples for the comparator offset. The block testbenches run the schematics. `make blocks` ran on commit 7ad1e14, whose comparator and comparator testbenches are those of commit 9fd2eb1, and its comparator figures stand below. Its gate drive testbench found no operating point at ss_cold, and make stopped there, so the offset runs were started by hand with the same command on the same commit (`signoff sim benches/blocks/blocks.toml comparator_offset --corner tt,ss_cold,ff_hot --samples 30 --seed 1`). The gate drive testbench now sets rshunt (design failures, section 13), and with the 105 pF cells and the gate drive of commit b5659f2 the gate drive and loop testbenches were run again by hand with the command of the make target (`signoff sim benches/blocks/blocks.toml gate_drive loop --corner tt,ss_cold,ff_hot`). The table gives the figures at tt, ss_cold and ff_hot.
 
 | Budget | Limit | tt | ss_cold | ff_hot | Met |
 |---|---|---|---|---|---|
@@ -127,9 +129,9 @@ Each block budget of the architecture is held by a row of benches/blocks/blocks.
 | comparator decision at 1 mV | ≤ 2 ns | 1.18 ns | 1.74 ns | 1.02 ns | yes |
 | comparator power at 100 MHz | ≤ 20 µW | 14.5 µW | 10.9 µW | 19.3 µW | yes |
 | comparator solver testbench, 200 cycles | runs through | 74 flips | 72 flips | 72 flips | yes |
-| gate drive, phase edge to switch on | ≤ 1.5 ns at ss_cold | 1.75 ns | 2.30 ns | 1.53 ns | no |
-| gate drive, least dead time | ≥ 150 ps | 399 ps | 503 ps | 327 ps | yes |
-| switching energy per cell and pulse | ≤ 7 pJ | 7.48 pJ | 6.32 pJ | 8.91 pJ | no |
+| gate drive, phase edge to switch on | ≤ 1.5 ns at ss_cold | 1.75 ns | 2.29 ns | 1.53 ns | no |
+| gate drive, least dead time | ≥ 150 ps | 399 ps | 503 ps | 326 ps | yes |
+| switching energy per cell and pulse | ≤ 7 pJ | 7.56 pJ | 6.38 pJ | 9.01 pJ | no |
 | loop resistance (S1 + S2 or S4 + S3) | ≤ 55 Ω at ss_cold | 44.2 Ω | 52.8 Ω | 43.7 Ω | yes |
 
 The comparator offset and the drive delay miss their budgets after three attempts each, and the switching energy misses its budget at tt and ff_hot. The three stand on the pending list (design failures, sections 8 and 10). The third drive attempt reached 1.80 ns at ss_cold but raised the switching energy so far that the efficiency at ff_hot on the extracted core fell to 49.97%, and it was not kept. The switching energy of the block testbench leaves out the extracted wiring, which in the whole circuit brings a cell's pulse to about 12 pJ (section 4).
@@ -167,7 +169,9 @@ The VDD12 power of the whole circuit at 1.5 mA is 90.3 µW at ss_hot and 77.8 µ
 
 power_core is drawn by layout/power_core.py, one KLayout script that places the kit's PCells and draws every wire as a rectangle, and `make layout` writes build/layout/power_core.gds. Cells A and B mirror each other about the core's vertical axis. Each cell's fifteen 7 pF units form a block of five by three with merged Metal5 bottom plates, and TopMetal2 straps join the top plates. The two cells are mirrored, not interleaved, so the flying capacitors are not common-centroid. Below each block, the switches of its cell sit in one row (S4, S2D, S2A, S3D, S3A and S1 from the axis outwards), with their sources dropped to four TopMetal2 rails (VIN, VSS, VDIG and VANA) that carry the port labels, and the three VIN decoupling units sit beside the switch rows. The gate drive lies in one row under the switches. The script reads the gate_drive subcircuit, places its transistors subcircuit by subcircuit, with the final drivers under the switches they drive, and runs each net on a Metal4 track of a channel above the row. Nets whose spans do not overlap share a track.
 
-signoff/power_core.toml holds the core to zero DRC errors in the kit's deck and an LVS match between Magic's extraction and the schematics, and has one row of its own, the charge of one cell's pulse into VDIG held at 1.0 V (benches/core_charge.sp). Magic writes each finger as a transistor, 558 in all, so layout/merge_fingers.py merges the fingers of each transistor before the whole-circuit testbenches simulate the extracted core (design failures, section 12). The planted layout fault cell_b_gates_unmirrored draws cell B's gate lines over cell A's and must fail LVS, which it did in the CI run. The operating point of the cell charge testbench converged only through ngspice's transient fallback, as signoff notes, and the figure is read after four cycles that bring each capacitor to its periodic swing. The figures below come from the CI run.
+signoff/power_core.toml holds the core to zero DRC errors in the kit's deck and an LVS match between Magic's extraction and the schematics, and has two rows of its own, the charge of one cell's pulse into VDIG held at 1.0 V (benches/core_charge.sp) and the isolation of the output not selected at a select change (benches/select_change.sp). It runs them at the four locked corners and at ss, −20 °C, VIN 2.5 V and VDD12 1.08 V (ss_cold_high), which no locked corner holds. Magic writes each finger as a transistor, 558 in all, so layout/merge_fingers.py merges the fingers of each transistor before the whole-circuit testbenches simulate the extracted core (design failures, section 12). The planted layout fault cell_b_gates_unmirrored draws cell B's gate lines over cell A's and must fail LVS, which it did in the CI run. The cell charge is read after four cycles that bring each capacitor to its periodic swing.
+
+The select change testbench drives the extracted core with both cells conducting in every cycle and SEL changing at every edge, so that each cell serves one output and then the other in consecutive cycles, with VANA first on each cell's series side and then on its parallel side. Both outputs are held at 1.0 V through 1 Ω with their output capacitors, and the core's output pins are metered on their own. The testbench prints the longest time that a switch of the output not selected has more than 0.5 V of gate-source voltage, which the row select_isolation holds at zero, the time that both S2 or both S3 of a cell do, the charge that reaches the output not selected once its own switches are off, and the least time from the fall of the old output's conduction bit to the moment at which the new phase reaches that output's switch gate. Both testbenches give every node 1 TΩ to ground, and their operating points converge by gmin stepping. The figures below come from the CI run.
 
 | Figure | Value |
 |---|---|
@@ -332,6 +336,8 @@ The three parts of `make mismatch` were run on commit 9fd2eb1, whose circuits an
 Every sample meets the vana_mean row and the arbiter_duty row. At ss_cold the 3σ band of the VANA mean lies within 0.970 to 1.030 V and that of the duty below 80%. At ff_hot with VANA at 0.2 mA the 3σ band of the 16 samples reaches 1.0310 V, 1 mV above the row's 1.030 V, although every sample meets it, so the larger pulses of the 105 pF cells leave little yield margin there. The comparator offset (section 5, 6.96 mV at ff_hot) sets most of this spread. Nine of the ten no-load starts peak between 1.0219 and 1.0365 V and one at 0.9883 V, so mean + 3σ describes no sample, and every peak is within the plan's 1.045 V.
 
 `make mismatch` on commit 7ad1e14, with 70 pF cells, had given a VANA mean of 0.9916 to 1.0211 V (sigma 7.3 mV) in 30 samples at ff_hot with VANA at 0.2 mA, and a VDIG peak of at most 1.0311 V in 10 no-load starts at ff_hot.
+
+The select change testbench of section 6 runs in `make crossed` at tt, ss, ff, sf and fs, each with VIN at 2.3 and 2.5 V, VDD12 at 1.08 and 1.32 V and the temperature at −20 and 85 °C, 40 runs on the extracted core. Run by hand on commit b5659f2 with the command of the make target, no switch of the output not selected conducted in any of them, at most 0.0013 pC reached that output, and the old output's conduction bit cleared at least 0.59 ns before the new phase reached that output's switch gate, at fs, −20 °C, VIN 2.5 V and VDD12 1.08 V (0.60 ns at ff, −20 °C, VIN 2.5 V and VDD12 1.32 V).
 
 `make crossed` ran on commit 7ad1e14. Its block testbenches finished at all eight crossings, and its function runs, which got no processor time beside the CI run, were stopped by their time limit and rerun alone with `signoff sim benches/crossed.toml function --corner sf,fs,ss_hot,ff_cold,ff_hot_low,ss_cold_high,ss_cold_cap,ff_hot_cap` on the same commit. The function testbench met its row at every crossing, with a worst output error of 9.47 mV at ss_cold_high. The loop resistance reaches 71.4 Ω at ss_hot, the drive delay 2.65 ns at ss_hot and the switching energy 8.93 pJ at ff_hot_cap, and the loop testbench found no operating point at sf and fs. These cases are listed on the pending list under crossed_corners, and the design review's section 4 gives the worst figure of every testbench at the crossings. make crossed has not run again since the cells grew to 105 pF. With its detector and hold seeded and rshunt set, the loop testbench gives 42.7 Ω at fs and 47.2 Ω at sf (`signoff sim benches/crossed.toml loop --corner fs` and `--corner sf,ss_hot`, with the circuits of commit 9fd2eb1), and still 71.4 Ω at ss_hot.
 
