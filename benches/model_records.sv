@@ -43,18 +43,18 @@ module model_records;
   // Block figures
   // ==========================================================================
   // From the efficiency testbench's block runs at VIN 2.4 V on the extracted
-  // core (CI run of commit 5d38413): charge of a cell pulse into 1.0 V in pC,
+  // core (CI run of commit 9ff061d): charge of a cell pulse into 1.0 V in pC,
   // its energy from VIN and VDD12 in pJ, and the quiescent power in uW.
   task automatic load_blocks(input string corner);
     real charge, pulse_vin, pulse_logic, quiescent;
     if (corner == "tt")
-      begin charge = 29.654; pulse_vin = 11.529; pulse_logic = 0.798; quiescent = 46.065; end
+      begin charge = 29.192; pulse_vin = 11.351; pulse_logic = 0.806; quiescent = 46.065; end
     else if (corner == "ss_cold")
-      begin charge = 27.186; pulse_vin = 11.468; pulse_logic = 0.638; quiescent = 36.700; end
+      begin charge = 26.407; pulse_vin = 11.163; pulse_logic = 0.645; quiescent = 36.700; end
     else if (corner == "ss_hot")
-      begin charge = 21.645; pulse_vin = 11.696; pulse_logic = 0.639; quiescent = 36.335; end
+      begin charge = 20.649; pulse_vin = 11.401; pulse_logic = 0.644; quiescent = 36.335; end
     else if (corner == "ff_hot")
-      begin charge = 30.512; pulse_vin = 11.974; pulse_logic = 1.003; quiescent = 58.244; end
+      begin charge = 30.140; pulse_vin = 11.824; pulse_logic = 1.010; quiescent = 58.274; end
     else
       $fatal(1, "model_records: no block figures for corner %s", corner);
 

@@ -120,7 +120,7 @@ review lists in its section 4.
 =============================
 
 Each figure below is the worst of its runs over the four corners, from
-the CI run of commit cace151 on a clean clone. The transistor figures simulate
+the CI run of commit 9ff061d on a clean clone. The transistor figures simulate
 the comparators and kit buffers from their schematics and the power
 core as extracted from its layout, capacitance only. The column Source
 names what gives the figure.
@@ -137,23 +137,23 @@ names what gives the figure.
    * - VANA excursion beyond its band, VDIG 0.2 to 1.2 mA in 1 ns,
        VANA 0.5 mA
      - ≤ 20 mV (10 mV stretch)
-     - 0.76 mV
-     - ss_cold
-     - 19.2 mV
+     - 1.12 mV
+     - tt
+     - 18.9 mV
      - extracted core
    * - VANA mean over 2 µs, VANA 0.2 and 0.8 mA, VDIG 1.2 mA, three
        mismatch samples
      - 0.970 to 1.030 V
-     - 1.0247 V in three samples. Mean + 3σ 1.0310 V at ff_hot, 0.2 mA,
+     - 1.0246 V in three samples. Mean + 3σ 1.0310 V at ff_hot, 0.2 mA,
        16 of 30 samples
      - ss_hot, 0.2 mA
      - every sample meets it
      - extracted core
    * - VANA ripple at 0.5 mA
      - ≤ 60 mV
-     - 17.4 mV
+     - 18.1 mV
      - ff_hot
-     - 42.6 mV
+     - 41.9 mV
      - extracted core
    * - VANA at 1 MHz, 50 mV 1 MHz sine on VIN
      - ≤ 5 mV
@@ -163,9 +163,9 @@ names what gives the figure.
      - extracted core
    * - efficiency at VIN 2.4 V and 1.5 mA
      - ≥ 55% (70% stretch at tt)
-     - 54.17%, not met (tt 59.72%)
+     - 54.42%, not met (tt 60.08%)
      - ss_hot
-     - −0.83 points
+     - −0.58 points
      - extracted core
    * - both outputs within 5% after EN, full load
      - ≤ 3 µs
@@ -181,15 +181,15 @@ names what gives the figure.
      - extracted core
    * - mean error of VDIG and VANA at 1.0 and 0.5 mA
      - ≤ 30 mV
-     - 8.46 mV
-     - ss_hot
-     - 21.5 mV
+     - 9.08 mV
+     - ss_cold
+     - 20.9 mV
      - extracted core
    * - model efficiency against the transistors at 1.5 mA
      - ≤ 3 points
-     - 2.86 points
+     - 2.14 points
      - ss_hot
-     - 0.14 points
+     - 0.86 points
      - model from block runs
    * - arbiter testbench failures
      - 0
@@ -210,12 +210,14 @@ names what gives the figure.
      - met
      - stock OpenROAD flow
 
-The efficiency at ss_hot misses its limit by 0.83 points and stands on
-the project's pending list, with the cell charge there (12.92 pC against
+The efficiency at ss_hot misses its limit by 0.58 points and stands on
+the project's pending list, with the cell charge there (12.93 pC against
 the 15 pC that the arbiter's capacity needs). The rows of the project's
 own that the design adds are given in the README's results, among them
-the VDIG peak at nominal load (at most 1.0351 V at every corner against
-1.045 V) and the arbiter duty at 2.0 mA (at most 78% against 80%).
+the VDIG peak at nominal load (at most 1.0364 V at every corner against
+1.045 V), the arbiter duty at 2.0 mA (at most 78.5% against 80%) and the
+isolation of the output not selected at a select change, where no
+switch of that output conducts at any corner.
 
 5. Efficiency against load
 ==========================
@@ -223,7 +225,7 @@ the VDIG peak at nominal load (at most 1.0351 V at every corner against
 The curves below come from the model of section 9 (make curves), fed
 with the block runs of the efficiency testbench of the CI run at each
 corner at VIN 2.4 V, with two thirds of the load on VDIG. They are model
-figures, and the model reads 1.4 to 2.9 points above the transistors at
+figures, and the model reads 1.2 to 2.1 points above the transistors at
 1.5 mA. The efficiency falls at light load, where the quiescent power of
 36 to 58 µW is a large share of the output power.
 
@@ -235,9 +237,8 @@ figures, and the model reads 1.4 to 2.9 points above the transistors at
 The plot below shows both outputs in the step testbench at tt and
 ss_hot, VDIG stepping from 0.2 to 1.2 mA in 1 ns with VANA at 0.5 mA, on
 the extracted core (make plots). VANA leaves its pre-step band by at
-most 0.76 mV at any corner in the CI run. At ss_hot VDIG falls to
-0.917 V after the step and recovers to about 0.96 V, because one cell
-carries only 12.92 pC there.
+most 1.12 mV at any corner in the CI run. At ss_hot VDIG falls to
+0.936 V after the step, because one cell carries only 12.93 pC there.
 
 .. image:: vdig_step.png
 
@@ -247,7 +248,7 @@ carries only 12.92 pC there.
 The plot below shows a start at full load at tt and ss_cold, VIN and
 VDD12 having risen first with EN low and EN rising at 0.4 µs (make
 plots). In the CI run both outputs are within 5% of 1.0 V at most
-0.752 µs after EN at any corner, and VDIG peaks at 1.0351 V at tt.
+0.752 µs after EN at any corner, and VDIG peaks at 1.0364 V at tt.
 
 .. image:: startup.png
 
@@ -255,7 +256,7 @@ plots). In the CI run both outputs are within 5% of 1.0 V at most
 ==================
 
 The power core, with both cells, the demultiplexing switches and the
-gate drive, is drawn as one cell of 745.6 by 324.3 µm, 241,826 µm², with
+gate drive, is drawn as one cell of 749.2 by 323.5 µm, 242,368 µm², with
 no DRC error and an LVS match. The output capacitors lie outside it. The
 arbiter through the stock OpenROAD flow takes 4126 µm² of cells in a
 100 µm core, and the comparators are not drawn yet.
@@ -267,7 +268,7 @@ fast) in OpenSTA's report_power on its synthesized netlist with the
 requests of the mean testbench at tt, and 4.7 µW with no request. The
 flow's own report, with its default switching activity on every net,
 gives 620 µW at fast and 403 µW at slow. The efficiency with the
-arbiter's estimated power added is 57.78% at tt and 52.88% at ss_hot.
+arbiter's estimated power added is 58.11% at tt and 53.12% at ss_hot.
 
 9. Model
 ========
@@ -285,7 +286,7 @@ takes about 3 s in Icarus.
 `make profiles` runs it over 1.2 ms at each corner, VDIG bursting to
 1.2 mA for 20 µs in every 100 µs over 0.1 mA with an idle span at no
 load, and VANA at 0.3, 0.8 and 0.1 mA. The efficiency over the profile
-is 59.6% at tt and 55.5% at ss_hot, and VANA moves by at most 2.74 mV
+is 59.6% at tt and 55.0% at ss_hot, and VANA moves by at most 2.74 mV
 beyond its band in the 2 µs after a VDIG burst starts. At ss_cold with
-VIN at 2.4 V, VDIG reached 1.0511 V as its load fell from 1.2 to 0.1 mA
-at level 3, above its 5% band, and the case is open.
+VIN at 2.4 V, VDIG reached 1.0500 V as its load fell from 1.2 to 0.1 mA,
+above its 5% band, and the case is open.

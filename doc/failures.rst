@@ -685,7 +685,8 @@ not follow, by 0.23 ns at ss_hot in the energy split, where a cell pulse
 carries 22.93 against 23.39 pC on the schematic for the same VIN energy.
 On the extracted core the efficiency testbench's block run at ss_hot
 gives 20.65 against 21.65 pC for 11.40 against 11.70 pJ, and the
-efficiency there rose from 54.17 to 54.42%. A shared 1 µm SEL inverter
+efficiency there rose from 54.17 to 54.42% (CI runs of commits cace151
+and 9ff061d). A shared 1 µm SEL inverter
 alone, with the new level shifters, lets no switch conduct, with a
 margin of −0.47 ns at ss, −20 °C and VIN 2.5 V (a copy of the tree with
 that inverter restored). With the new gate drive the operating point of

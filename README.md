@@ -59,64 +59,65 @@ The power switches are held open by the VIN domain itself. A detector of sg13_hv
 
 ## 4. Results
 
-The whole-circuit testbenches simulate the comparators and kit buffers from their schematics and power_core as extracted from its drawn layout (capacitance only, fingers merged, section 6). The rows run at the four locked corners: tt, ss_cold, ss_hot (ss, VIN 2.3 V, 85 °C, 0.9× capacitance, VDD12 1.08 V) and ff_hot. The figures come from one complete `.ci/run` of commit cace151 on a clean clone with an empty HOME ("the CI run"), read from its testbench outputs. signoff's own table labels every figure of signoff/scsido.toml "on the schematic", although the netlist of every run begins "power_core, extracted by the project". Why signoff labels the project's merged extraction that way was not resolved. A worst figure is the worst over the runs of its row, and the margin is its distance to the nearer limit.
+The whole-circuit testbenches simulate the comparators and kit buffers from their schematics and power_core as extracted from its drawn layout (capacitance only, fingers merged, section 6). The rows run at the four locked corners: tt, ss_cold, ss_hot (ss, VIN 2.3 V, 85 °C, 0.9× capacitance, VDD12 1.08 V) and ff_hot. The figures come from one complete `.ci/run` of commit 9ff061d on a clean clone with an empty HOME ("the CI run"), read from its testbench outputs. signoff's own table labels every figure of signoff/scsido.toml "on the schematic", although the netlist of every run begins "power_core, extracted by the project". Why signoff labels the project's merged extraction that way was not resolved. A worst figure is the worst over the runs of its row, and the margin is its distance to the nearer limit.
 
 | Row | Limit | Worst figure | Corner | Margin | From | Run |
 |---|---|---|---|---|---|---|
-| function_tt | ≤ 30 mV | 3.28 mV (VDIG 1.0008 V, VANA 1.0033 V) | tt | 26.7 mV | extracted core | CI run |
-| function | ≤ 30 mV | 8.46 mV (tt 3.28, ss_cold 4.03, ff_hot 5.57) | ss_hot | 21.5 mV | extracted core | CI run |
-| vana_step | ≤ 20 mV | 0.76 mV (tt 0.68, ss_hot 0.24, ff_hot 0.38) | ss_cold | 19.2 mV | extracted core | CI run |
-| vana_step_stretch | ≤ 10 mV (stretch) | 0.76 mV | ss_cold | 9.2 mV | extracted core | CI run |
-| vana_mean | 0.970 to 1.030 V | 1.0247 V, lowest 1.0000 V, in three samples a corner. Mean + 3σ 1.0310 V at ff_hot, 0.2 mA, 16 of 30 samples (make mismatch, section 10) | ss_hot, 0.2 mA, sample 3 | every sample meets it | extracted core | CI run, 24 of 24 runs |
-| vana_ripple | ≤ 60 mV | 17.4 mV (tt 14.9, ss_cold 9.8, ss_hot 8.7) | ff_hot | 42.6 mV | extracted core | CI run |
-| vin_rejection | ≤ 5 mV | 1.75 mV (tt 1.47, ss_cold 1.17, ff_hot 1.03) | ss_hot | 3.2 mV | extracted core | CI run |
-| efficiency | ≥ 55% | 54.17% (tt 59.72, ss_cold 58.16, ff_hot 59.44) | ss_hot, VIN 2.4 V | missed by 0.83 points, pending | extracted core | CI run |
-| efficiency_stretch | ≥ 70% (stretch) | 59.72% | tt, VIN 2.4 V | missed by 10.3 points | extracted core | CI run |
-| startup | ≤ 3 µs | 0.752 µs (tt 0.472, ss_cold 0.730, ff_hot 0.430) | ss_hot | 2.25 µs | extracted core | CI run |
+| function_tt | ≤ 30 mV | 2.81 mV (VDIG 1.0023 V, VANA 1.0028 V) | tt | 27.2 mV | extracted core | CI run |
+| function | ≤ 30 mV | 9.08 mV (tt 2.81, ss_hot 8.72, ff_hot 5.13) | ss_cold | 20.9 mV | extracted core | CI run |
+| vana_step | ≤ 20 mV | 1.12 mV (ss_cold 0.99, ss_hot 0, ff_hot 0.11) | tt | 18.9 mV | extracted core | CI run |
+| vana_step_stretch | ≤ 10 mV (stretch) | 1.12 mV | tt | 8.9 mV | extracted core | CI run |
+| vana_mean | 0.970 to 1.030 V | 1.0246 V, lowest 1.0004 V, in three samples a corner. Mean + 3σ 1.0310 V at ff_hot, 0.2 mA, 16 of 30 samples (make mismatch, section 10) | ss_hot, 0.2 mA, sample 3 | every sample meets it | extracted core | CI run, 24 of 24 runs |
+| vana_ripple | ≤ 60 mV | 18.1 mV (tt 15.0, ss_cold 10.5, ss_hot 15.9) | ff_hot | 41.9 mV | extracted core | CI run |
+| vin_rejection | ≤ 5 mV | 1.75 mV (tt 1.17, ss_cold 1.31, ff_hot 1.18) | ss_hot | 3.2 mV | extracted core | CI run |
+| efficiency | ≥ 55% | 54.42% (tt 60.08, ss_cold 58.64, ff_hot 59.55) | ss_hot, VIN 2.4 V | missed by 0.58 points, pending | extracted core | CI run |
+| efficiency_stretch | ≥ 70% (stretch) | 60.08% | tt, VIN 2.4 V | missed by 9.9 points | extracted core | CI run |
+| startup | ≤ 3 µs | 0.752 µs (tt 0.472, ss_cold 0.712, ff_hot 0.431) | ss_hot | 2.25 µs | extracted core | CI run |
 | idle_current | ≤ 200 µA | 36.7 µA (VIN 2.4 µA, VDD12 34.3 µA) | tt | 163 µA | extracted core | CI run |
-| model_agreement | ≤ 3 pp | 2.86 pp (tt 1.75, ss_cold 2.52, ff_hot 1.37) | ss_hot, VIN 2.4 V | 0.14 pp | model from block runs on the extracted core | CI run |
+| model_agreement | ≤ 3 pp | 2.14 pp (tt 1.33, ss_cold 1.93, ff_hot 1.20) | ss_hot, VIN 2.4 V | 0.86 pp | model from block runs on the extracted core | CI run |
 | logic_bench | 0 | 0 failures in 347 checks, 11 listed misses | | met | arbiter RTL and load model | CI run |
 | logic_reset | 0 | 0 unknown outputs in 1918 sampled edges, on the RTL and on its kit cells | | met | arbiter RTL and its Yosys netlist | CI run |
 | flow_violations | 0 | 0 | slow and fast | met | stock OpenROAD flow | CI run |
 | flow_setup | ≥ 0 ns | 0.071 ns (fast 0.93 ns) | slow | 0.071 ns | stock OpenROAD flow | CI run |
 | flow_hold | ≥ 0 ns | 0.124 ns (slow 0.37 ns) | fast | 0.124 ns | stock OpenROAD flow | CI run |
-| arbiter_duty (own) | ≤ 80% | 78% at ss_hot (70 and 70% in samples 1 and 2), 66% at ss_cold, sample 3 (57.5 and 57.5%) | ss_hot, 0.8 mA, sample 3 | 2 points | extracted core | CI run |
-| startup_noload (own) | ≤ 3 µs | 0.368 µs, VDIG peak 1.025 V | ff_hot | 2.63 µs | extracted core | CI run |
-| function_vdig_peak (own) | ≤ 1.045 V | 1.0277 V (ss_cold 1.0173, ss_hot 1.0112, ff_hot 1.0212) | tt | 17.3 mV | extracted core | CI run |
-| step_vdig_peak (own) | ≤ 1.045 V | 1.0318 V (ss_cold 1.0147, ss_hot 1.0114, ff_hot 1.0315) | tt | 13.2 mV | extracted core | CI run |
-| startup_vdig_peak (own) | ≤ 1.045 V | 1.0351 V (ss_cold 1.0139, ss_hot 1.0029, ff_hot 1.0172) | tt | 9.9 mV | extracted core | CI run |
-| efficiency_logic (own, estimate) | ≥ 55% | 52.88% (tt 57.78, ss_cold 56.69, ff_hot 57.05) | ss_hot, VIN 2.4 V | missed by 2.12 points, pending | extracted core and make power | CI run |
+| arbiter_duty (own) | ≤ 80% | 78.5% at ss_hot (70.5 and 70% in samples 1 and 2), 69.5% at ss_cold, sample 3 (59.5 and 58.5%) | ss_hot, 0.8 mA, sample 3 | 1.5 points | extracted core | CI run |
+| startup_noload (own) | ≤ 3 µs | 0.369 µs, VDIG peak 1.021 V | ff_hot | 2.63 µs | extracted core | CI run |
+| function_vdig_peak (own) | ≤ 1.045 V | 1.0334 V (ss_cold 1.0110, ss_hot 1.0077, ff_hot 1.0206) | tt | 11.6 mV | extracted core | CI run |
+| step_vdig_peak (own) | ≤ 1.045 V | 1.0316 V (tt 1.0304, ss_cold 1.0153, ss_hot 1.0106) | ff_hot | 13.4 mV | extracted core | CI run |
+| startup_vdig_peak (own) | ≤ 1.045 V | 1.0364 V (ss_cold 1.0145, ss_hot 1.0065, ff_hot 1.0163) | tt | 8.6 mV | extracted core | CI run |
+| efficiency_logic (own, estimate) | ≥ 55% | 53.12% (tt 58.11, ss_cold 57.14, ff_hot 57.18) | ss_hot, VIN 2.4 V | missed by 1.88 points, pending | extracted core and make power | CI run |
 | idle_logic (own, estimate) | ≤ 200 µA | 40.6 µA, of which the arbiter 3.9 µA | tt | 159 µA | extracted core and make power | CI run |
-| startup_hold_current (own) | ≤ 50 µA | 0.316 µA (tt 0.269, ss_cold 0.235, ss_hot 0.304) | ff_hot | 49.7 µA | extracted core | CI run |
-| startup_enable_current (own) | ≤ 50 µA | 2.45 µA (tt 2.38, ss_cold 2.25, ss_hot 1.64) | ff_hot | 47.6 µA | extracted core | CI run |
+| startup_hold_current (own) | ≤ 50 µA | 0.325 µA (tt 0.270, ss_cold 0.235, ss_hot 0.314) | ff_hot | 49.7 µA | extracted core | CI run |
+| startup_enable_current (own) | ≤ 50 µA | 2.44 µA (tt 2.38, ss_cold 2.24, ss_hot 1.63) | ff_hot | 47.6 µA | extracted core | CI run |
 | startup_hold_outputs (own) | ≤ 0.1 V | 62 µV | ss_cold | 0.1 V | extracted core | CI run |
-| supply_loss_current (own) | ≤ 50 µA | 0.037 µA | ss_cold | 50 µA | extracted core | CI run |
-| supply_loss_outputs (own) | ≤ 1.05 V | 0.9938 V | ff_hot | 56 mV | extracted core | CI run |
-| cell_charge (own, signoff/power_core.toml) | ≥ 15 pC | 12.92 pC (tt 28.28, ss_cold 16.85, ff_hot 38.96) | ss_hot | missed by 2.08 pC, pending | extracted core | CI run |
+| supply_loss_current (own) | ≤ 50 µA | 0.056 µA | ss_hot | 50 µA | extracted core | CI run |
+| supply_loss_outputs (own) | ≤ 1.05 V | 0.9940 V | ff_hot | 56 mV | extracted core | CI run |
+| cell_charge (own, signoff/power_core.toml) | ≥ 15 pC | 12.93 pC (tt 28.28, ss_cold 16.85, ff_hot 38.97, ss_cold_high 35.35) | ss_hot | missed by 2.07 pC, pending | extracted core | CI run |
+| select_isolation (own, signoff/power_core.toml) | ≤ 0 ns | 0 ns at all five corners, the old conduction bit clearing at least 0.78 ns before the new phase arrives | ss_cold_high | met | extracted core | CI run |
 
-Three rows miss and stand on the pending list with their figures: the efficiency, the efficiency with the arbiter's power and the cell charge. The switches' resistance rises with temperature, so at ss_hot the loop reaches 71.4 Ω and the drive delay 2.65 ns (make crossed of commit 7ad1e14), and a cell pulse carries 20.3 pC at 1.5 mA against 26.0 pC at ss_cold for about the same 12 pJ of switching energy.
+Three rows miss and stand on the pending list with their figures: the efficiency, the efficiency with the arbiter's power and the cell charge. The switches' resistance rises with temperature, so at ss_hot the loop reaches 71.4 Ω and the drive delay 2.65 ns (make crossed of commit 7ad1e14), and a cell pulse carries 19.8 pC at 1.5 mA against 24.7 pC at ss_cold for about the same 11.4 pJ of switching energy.
 
-Level 3 keeps the landing rule. Earlier, a pulse that followed one to the same output at level 3 used one cell and was granted on a comparison made while the pulse before it landed, and such pulses took the arbiter duty at 2.0 mA to 80.0, 79.5 and 87.5% at ss_cold and 100, 97 and 98% at ss_hot in the CI run of commit 277c4aa (design failures, section 15). With the landing rule the duty is at most 66% at ss_cold and 78% at ss_hot, and VANA's excursion under the VDIG step at ss_hot fell from 6.43 to 0.24 mV. At ss_hot the rule leaves VDIG short of charge at 2.0 mA. It requested in every cycle of the three mean runs there, its mean was 0.977 to 0.984 V and its low 0.931 to 0.950 V, because two cells of 12.92 pC every third cycle, the pattern that VANA's priority sets when VANA requests every third cycle, carry less than its 1.2 mA. The cell charge at ss_hot on the pending list, and the priority after VDIG's landing cycle, are the levers for that.
+Level 3 keeps the landing rule. Earlier, a pulse that followed one to the same output at level 3 used one cell and was granted on a comparison made while the pulse before it landed, and such pulses took the arbiter duty at 2.0 mA to 80.0, 79.5 and 87.5% at ss_cold and 100, 97 and 98% at ss_hot in the CI run of commit 277c4aa (design failures, section 15). With the landing rule the duty is at most 69.5% at ss_cold and 78.5% at ss_hot, and VANA's excursion under the VDIG step at ss_hot fell from 6.43 mV in that run to 0 mV. At ss_hot the rule leaves VDIG short of charge at 2.0 mA. It requested in 195 to 199 of the 199 cycles of each of the three mean runs there, its mean was 0.974 to 0.980 V and its low 0.926 to 0.947 V (read from the waveforms), because two cells of 12.93 pC every third cycle, the pattern that VANA's priority sets when VANA requests every third cycle, carry less than its 1.2 mA. The cell charge at ss_hot on the pending list, and the priority after VDIG's landing cycle, are the levers for that.
 
-With the two-gear arbiter, the CI run of commit 558f8b4 had given a VDIG peak of 1.0554 V after a full-load start at tt, which held VDIG above its 5% band until 1.47 µs after EN, an efficiency of 54.13% at ss_hot and a VANA excursion under the VDIG step of 16.86 mV at ss_hot, with VANA in two-cell pulses for 27% of its post-step pulses. The three-level quantum brings the start at tt to 0.47 µs and the VDIG ripple at nominal load at tt from 84.8 to 53.8 mV.
+With the two-gear arbiter, the CI run of commit 558f8b4 had given a VDIG peak of 1.0554 V after a full-load start at tt, which held VDIG above its 5% band until 1.47 µs after EN, an efficiency of 54.13% at ss_hot and a VANA excursion under the VDIG step of 16.86 mV at ss_hot, with VANA in two-cell pulses for 27% of its post-step pulses. The three-level quantum brings the start at tt to 0.47 µs and the VDIG ripple at nominal load at tt from 84.8 to 60.9 mV.
 
 The figures that the plan aims at are gathered below from the same CI run.
 
 | Figure | Aim | Worst | Corner |
 |---|---|---|---|
-| VANA mean | 1.000 ± 0.020 V | 1.0247 V, missed by 4.7 mV (ff_hot 1.0237 V) | ss_hot, 0.2 mA, sample 3 |
-| efficiency | ≥ 58% on the extracted core | 54.17%, missed by 3.83 points (ss_cold 58.16%) | ss_hot |
-| VANA ripple | ≤ 45 mV | 17.4 mV | ff_hot |
-| VANA excursion under the VDIG step | ≤ 10 mV | 0.24 mV | ss_hot |
-| VANA excursion under the VDIG step, other corners | ≤ 1 mV | 0.76 mV (tt 0.68, ff_hot 0.38) | ss_cold |
-| arbiter duty at 2.0 mA | ≤ 80% | 78% (ss_cold 66%) | ss_hot, sample 3 |
-| VDIG peak once its load is steady | ≤ 1.045 V | 1.0318 V | tt, step testbench |
-| VDIG peak after a no-load start | ≤ 1.045 V | 1.025 V | ff_hot |
-| VDIG ripple at nominal load | recorded | 53.8 mV (ss_cold 47.3, ss_hot 42.5, ff_hot 45.8) | tt |
-| VDIG low after the 0.2 to 1.2 mA step | recorded | 0.917 V (tt 0.974, ss_cold 0.963, ff_hot 0.973) | ss_hot |
-| VDIG mean at 2.0 mA | recorded | 0.977 V, low 0.931 V (ss_cold 0.988 V) | ss_hot |
-| charge of one cell at 1.5 mA | recorded | 20.3 pC (tt 28.7, ss_cold 26.0, ff_hot 29.5) | ss_hot |
-| switching energy of one cell's pulse | recorded | 12.4 pJ (tt 11.8, ss_hot 12.0, ff_hot 11.8) | ss_cold |
+| VANA mean | 1.000 ± 0.020 V | 1.0246 V, missed by 4.6 mV (ff_hot 1.0236 V) | ss_hot, 0.2 mA, sample 3 |
+| efficiency | ≥ 58% on the extracted core | 54.42%, missed by 3.58 points (ss_cold 58.64%) | ss_hot |
+| VANA ripple | ≤ 45 mV | 18.1 mV | ff_hot |
+| VANA excursion under the VDIG step | ≤ 10 mV | 0 mV | ss_hot |
+| VANA excursion under the VDIG step, other corners | ≤ 1 mV | 1.12 mV, missed by 0.12 mV (ss_cold 0.99, ff_hot 0.11) | tt |
+| arbiter duty at 2.0 mA | ≤ 80% | 78.5% (ss_cold 69.5%) | ss_hot, sample 3 |
+| VDIG peak once its load is steady | ≤ 1.045 V | 1.0334 V | tt, function testbench |
+| VDIG peak after a no-load start | ≤ 1.045 V | 1.021 V | ff_hot |
+| VDIG ripple at nominal load | recorded | 60.9 mV (ss_cold 42.5, ss_hot 38.9, ff_hot 45.6) | tt |
+| VDIG low after the 0.2 to 1.2 mA step | recorded | 0.936 V (tt 0.971, ss_cold 0.945, ff_hot 0.978) | ss_hot |
+| VDIG mean at 2.0 mA | recorded | 0.974 V, low 0.926 V (ss_cold 0.988 V) | ss_hot |
+| charge of one cell at 1.5 mA | recorded | 19.8 pC (tt 28.1, ss_cold 24.7, ff_hot 29.4) | ss_hot |
+| switching energy of one cell's pulse | recorded | 11.6 pJ (tt 11.3, ss_cold 11.3, ss_hot 11.4) | ff_hot |
 | arbiter power at 100 MHz, requests of the mean testbench at tt (make power) | ≤ 100 µW at 1.2 V | 84.1 µW (slow 67.6, fast 104.2 µW) | typical Liberty |
 
 ## 5. Blocks
@@ -138,50 +139,53 @@ The comparator offset and the drive delay miss their budgets after three attempt
 
 ### 5.1 Energy of a cell pulse by cause
 
-benches/blocks/energy_split.sp runs the cell pulse pattern of the efficiency testbench on the schematics of the gate drive, the power stage and the demultiplexer, each switch gate through a meter of its own, the drive and the stage on separate VIN meters and the kit buffers on their own VDD12 meter. A switch gate takes its charge from VIN once for each pulse it serves, so its energy is VIN times the charge that flows into it. One phase and one conduction level shifter of the drive's sizes run alone beside the core with 10 fF on each output, and a pulse is charged one toggle of the first and two of the second, which makes that term an estimate. The extracted core's excess over the schematic is the gate-drive wiring and the plate parasitics together, from the block run of the efficiency testbench. The table gives the VIN energy of a cell pulse at VIN 2.4 V, from `signoff sim benches/blocks/blocks.toml energy_split --corner ss_hot,ss_cold --at vdd=2.4` on commit cace151 and the efficiency testbench of the CI run.
+benches/blocks/energy_split.sp runs the cell pulse pattern of the efficiency testbench on the schematics of the gate drive, the power stage and the demultiplexer, each switch gate through a meter of its own, the drive and the stage on separate VIN meters and the kit buffers on their own VDD12 meter. A switch gate takes its charge from VIN once for each pulse it serves, so its energy is VIN times the charge that flows into it. One phase and one conduction level shifter of the drive's sizes run alone beside the core with 10 fF on each output, and a pulse is charged one toggle of the first and two of the second, which makes that term an estimate. The extracted core's excess over the schematic is the gate-drive wiring and the plate parasitics together, from the block run of the efficiency testbench. The table gives the VIN energy of a cell pulse at VIN 2.4 V, from `signoff sim benches/blocks/blocks.toml energy_split --corner ss_hot,ss_cold --at vdd=2.4` on commit b5659f2 and the efficiency testbench of the CI run.
 
 | Term, VIN energy of a cell pulse | ss_hot | ss_cold |
 |---|---|---|
-| switch gates (S1, S2, S3, S4) | 3.58 pJ (1.32, 0.96, 0.81, 0.49) | 3.56 pJ (1.31, 0.95, 0.81, 0.49) |
-| drivers and non-overlap gates | 2.81 pJ | 2.64 pJ |
-| level shifters, estimate | 0.82 pJ | 0.77 pJ |
-| switch junctions in the power stage | 0.36 pJ | 0.37 pJ |
-| gate-drive wiring and plate parasitics, extracted core | 4.13 pJ | 4.12 pJ |
-| whole pulse on the extracted core | 11.70 pJ | 11.47 pJ |
-| charge of the pulse, schematic and extracted | 23.39 and 21.65 pC | 28.70 and 27.19 pC |
+| switch gates (S1, S2, S3, S4) | 3.58 pJ (1.32, 0.96, 0.81, 0.49) | 3.57 pJ (1.31, 0.96, 0.81, 0.49) |
+| drivers and non-overlap gates | 2.81 pJ | 2.63 pJ |
+| level shifters, estimate | 0.83 pJ | 0.80 pJ |
+| switch junctions in the power stage | 0.36 pJ | 0.36 pJ |
+| gate-drive wiring and plate parasitics, extracted core | 3.82 pJ | 3.81 pJ |
+| whole pulse on the extracted core | 11.40 pJ | 11.16 pJ |
+| charge of the pulse, schematic and extracted | 22.93 and 20.65 pC | 28.31 and 26.41 pC |
 
-The extracted core's wiring costs about a third of a pulse's energy and 7% of its charge at ss_hot, because the slower gate edges shorten the conduction. Summed by hand from the merged extraction, the capacitance that the layout adds lies on the drive's internal nets (2.52 pF), the plates (2.28 pF), the level shifters' outputs, which run along the drive row (1.68 pF), the switch gate lines (1.14 pF) and the input lines (0.32 pF). The drive row and its tracks therefore come before the switches' own gates.
+The extracted core's wiring costs about a third of a pulse's energy and 10% of its charge at ss_hot, because the slower gate edges shorten the conduction. Summed by hand from the merged extraction of commit cace151, the capacitance that the layout adds lies on the drive's internal nets (2.52 pF), the plates (2.28 pF), the level shifters' outputs, which run along the drive row (1.68 pF), the switch gate lines (1.14 pF) and the input lines (0.32 pF). The drive row and its tracks therefore come before the switches' own gates.
 
-The same runs give the timing of cell A's series pulse into VDIG on the schematic. The switches of the pulse turn on 2.83 ns after the input edge at ss_hot and 2.48 ns at ss_cold, and turn off 1.56 and 1.41 ns after the next edge, so the pulse conducts for 8.73 and 8.93 ns. The loop resistance is 71.4 Ω at ss_hot and 52.8 Ω at ss_cold (section 10).
+The same runs give the timing of cell A's series pulse into VDIG on the schematic. The switches of the pulse turn on 2.83 ns after the input edge at ss_hot and 2.49 ns at ss_cold, and turn off 1.33 and 1.22 ns after the next edge, so the pulse conducts for 8.50 and 8.73 ns. The loop resistance is 71.4 Ω at ss_hot and 52.8 Ω at ss_cold (section 10).
 
-The VDD12 power of the whole circuit at 1.5 mA is 90.3 µW at ss_hot and 77.8 µW at ss_cold (efficiency testbench of the CI run). The table splits it from the block runs, with the pulse terms charged at the whole circuit's pulse rate (74.1 and 58.2 million pulses a second).
+The VDD12 power of the whole circuit at 1.5 mA is 90.2 µW at ss_hot and 79.3 µW at ss_cold (efficiency testbench of the CI run). The table splits it from the block runs, with the pulse terms charged at the whole circuit's pulse rate (76.0 and 61.2 million pulses a second).
 
 | Term, VDD12 power at 1.5 mA | ss_hot | ss_cold |
 |---|---|---|
 | two comparators | 21.4 µW | 20.2 µW |
 | clock, EN and request buffers | 10.6 µW | 10.5 µW |
-| VDD12 gates of the drive | 11.0 µW | 8.5 µW |
-| kit buffers of the phase, conduction and select lines | 11.6 µW | 9.1 µW |
-| wiring of the drive's VDD12 side, extracted core | 24.8 µW | 19.6 µW |
-| not in the block runs (top-level wires, comparators under ripple) | 10.9 µW | 10.0 µW |
+| VDD12 gates of the drive | 14.2 µW | 11.2 µW |
+| kit buffers of the phase, conduction and select lines | 13.0 µW | 10.4 µW |
+| wiring of the drive's VDD12 side, extracted core | 21.8 µW | 17.8 µW |
+| not in the block runs (top-level wires, comparators under ripple) | 9.3 µW | 9.2 µW |
 
 ## 6. Drawn core
 
 power_core is drawn by layout/power_core.py, one KLayout script that places the kit's PCells and draws every wire as a rectangle, and `make layout` writes build/layout/power_core.gds. Cells A and B mirror each other about the core's vertical axis. Each cell's fifteen 7 pF units form a block of five by three with merged Metal5 bottom plates, and TopMetal2 straps join the top plates. The two cells are mirrored, not interleaved, so the flying capacitors are not common-centroid. Below each block, the switches of its cell sit in one row (S4, S2D, S2A, S3D, S3A and S1 from the axis outwards), with their sources dropped to four TopMetal2 rails (VIN, VSS, VDIG and VANA) that carry the port labels, and the three VIN decoupling units sit beside the switch rows. The gate drive lies in one row under the switches. The script reads the gate_drive subcircuit, places its transistors subcircuit by subcircuit, with the final drivers under the switches they drive, and runs each net on a Metal4 track of a channel above the row. Nets whose spans do not overlap share a track.
 
-signoff/power_core.toml holds the core to zero DRC errors in the kit's deck and an LVS match between Magic's extraction and the schematics, and has two rows of its own, the charge of one cell's pulse into VDIG held at 1.0 V (benches/core_charge.sp) and the isolation of the output not selected at a select change (benches/select_change.sp). It runs them at the four locked corners and at ss, −20 °C, VIN 2.5 V and VDD12 1.08 V (ss_cold_high), which no locked corner holds. Magic writes each finger as a transistor, 558 in all, so layout/merge_fingers.py merges the fingers of each transistor before the whole-circuit testbenches simulate the extracted core (design failures, section 12). The planted layout fault cell_b_gates_unmirrored draws cell B's gate lines over cell A's and must fail LVS, which it did in the CI run. The cell charge is read after four cycles that bring each capacitor to its periodic swing.
+signoff/power_core.toml holds the core to zero DRC errors in the kit's deck and an LVS match between Magic's extraction and the schematics, and has two rows of its own, the charge of one cell's pulse into VDIG held at 1.0 V (benches/core_charge.sp) and the isolation of the output not selected at a select change (benches/select_change.sp). It runs them at the four locked corners and at ss, −20 °C, VIN 2.5 V and VDD12 1.08 V (ss_cold_high), which no locked corner holds. Magic writes each finger as a transistor, 560 in all, so layout/merge_fingers.py merges the fingers of each transistor before the whole-circuit testbenches simulate the extracted core (design failures, section 12). The planted layout fault cell_b_gates_unmirrored draws cell B's gate lines over cell A's and must fail LVS, which it did in the CI run. The cell charge is read after four cycles that bring each capacitor to its periodic swing.
 
 The select change testbench drives the extracted core with both cells conducting in every cycle and SEL changing at every edge, so that each cell serves one output and then the other in consecutive cycles, with VANA first on each cell's series side and then on its parallel side. Both outputs are held at 1.0 V through 1 Ω with their output capacitors, and the core's output pins are metered on their own. The testbench prints the longest time that a switch of the output not selected has more than 0.5 V of gate-source voltage, which the row select_isolation holds at zero, the time that both S2 or both S3 of a cell do, the charge that reaches the output not selected once its own switches are off, and the least time from the fall of the old output's conduction bit to the moment at which the new phase reaches that output's switch gate. Both testbenches give every node 1 TΩ to ground, and their operating points converge by gmin stepping. The figures below come from the CI run.
 
 | Figure | Value |
 |---|---|
-| size | 745.6 µm by 324.3 µm |
-| area | 241,826 µm² |
+| size | 749.2 µm by 323.5 µm |
+| area | 242,368 µm² |
 | DRC errors | 0 |
 | LVS | match |
-| extracted wiring capacitance | 6,078 fF |
-| transistors, extracted and merged | 558 fingers, 243 transistors |
-| cell charge at tt, ss_cold, ss_hot and ff_hot (row cell_charge, at least 15 pC) | 28.28, 16.85, 12.92 (missed) and 38.96 pC |
+| extracted wiring capacitance | 6,054 fF |
+| transistors, extracted and merged | 560 fingers, 245 transistors |
+| cell charge at tt, ss_cold, ss_hot and ff_hot (row cell_charge, at least 15 pC) | 28.28, 16.85, 12.93 (missed) and 38.97 pC, 35.35 pC at ss_cold_high |
+| time that a switch of the output not selected conducts (row select_isolation, none allowed) | 0 ns at all five corners |
+| least margin from the old conduction bit's fall to the new phase at the switch gate | 0.78 ns at ss_cold_high (tt 0.82, ss_cold 0.83, ss_hot 1.18, ff_hot 0.80 ns) |
+| charge reaching the output not selected | at most 0.0003 pC |
 | planted layout fault | caught by LVS |
 
 ![power_core layout](doc/power_core.png)
@@ -238,40 +242,40 @@ The efficiency testbench is the command testbench benches/efficiency.py. At each
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| charge of a cell pulse into 1.0 V, block run | 29.65 pC | 27.19 pC | 21.65 pC | 30.51 pC |
-| switching energy of a cell pulse from VIN, block run | 11.53 pJ | 11.47 pJ | 11.70 pJ | 11.97 pJ |
-| VDD12 energy of a cell pulse, block run | 0.80 pJ | 0.64 pJ | 0.64 pJ | 1.00 pJ |
-| quiescent power, block runs | 46.1 µW | 36.7 µW | 36.3 µW | 58.2 µW |
-| efficiency, transistors | 59.72% | 58.16% | 54.17% | 59.44% |
-| efficiency, model | 61.47% | 60.69% | 57.03% | 60.81% |
-| model_error_pp (row model_agreement, at most 3) | 1.75 | 2.52 | 2.86 | 1.37 |
+| charge of a cell pulse into 1.0 V, block run | 29.19 pC | 26.41 pC | 20.65 pC | 30.14 pC |
+| switching energy of a cell pulse from VIN, block run | 11.35 pJ | 11.16 pJ | 11.40 pJ | 11.82 pJ |
+| VDD12 energy of a cell pulse, block run | 0.81 pJ | 0.64 pJ | 0.64 pJ | 1.01 pJ |
+| quiescent power, block runs | 46.1 µW | 36.7 µW | 36.3 µW | 58.3 µW |
+| efficiency, transistors | 60.08% | 58.64% | 54.42% | 59.55% |
+| efficiency, model | 61.41% | 60.56% | 56.55% | 60.75% |
+| model_error_pp (row model_agreement, at most 3) | 1.33 | 1.93 | 2.14 | 1.20 |
 
-The model reads high at every corner. Its pulse charge takes VOUT at the start of the pulse, while the output rises by Q/Cout during it, so a cell pulse of the whole circuit carries 7 to 11% less than the model's (28.67 against 30.8 pC at tt, 20.34 against 22.97 pC at ss_hot). The VDD12 power of the whole circuit is also 13 to 29 µW above the model's sum, which leaves out the wire loads of the top level and the comparators' response to the ripple. The margin at ss_hot is 0.14 points. Figures that come from the model are named so wherever they appear.
+The model reads high at every corner. Its pulse charge takes VOUT at the start of the pulse, while the output rises by Q/Cout during it, so a cell pulse of the whole circuit carries 6 to 10% less than the model's (28.07 against 30.12 pC at tt, 19.79 against 21.90 pC at ss_hot, the model's from its 30 nC of load charge over its cell pulses). The VDD12 power of the whole circuit is also 13 to 27 µW above the model's sum, which leaves out the wire loads of the top level and the comparators' response to the ripple. The margin at ss_hot is 0.86 points. Figures that come from the model are named so wherever they appear.
 
 tests/model/model_test.sv holds the model's arithmetic to known answers, and tests/test_model.py runs it with the unit tests. A cell fitted to 20 pC at 1.0 V must carry 30 pC at 0.9 V and 10 pC at 1.1 V. One cell pulse must lift VDIG by Q/C to 1.020 V and leave VANA where it was, two cells must lift VANA by the same 20 mV on its 2 nF, and a pulse started from 1.02 V must carry 18 pC. The test checks the output energy of 20.2 pJ against the ideal input energy of 24 pJ and the switching energy, the efficiency with and without a quiescent power, the charge landed half a time constant into a pulse, a pulse cut by EN, the discharge and mean at 0.1 mA above 1.0 V and the resistive decay below it, and the sign of the comparator's offset and kick. The same test feeds the profile meter of `make profiles` (benches/profile_meter.sv) short sequences with known extremes and excursions, in both orders. The curve reader of doc/plots.py (read_curves in benches/measure.py) is tested on a recorded curve, on one point that benches/model_records.sv writes at tt, and on garbled, empty and mixed records, which must fail.
 
-`make profiles` runs the model for 1.2 ms at each corner with the block figures of the CI run at VIN 2.4 V (benches/model_records.sv). VDIG bursts to 1.2 mA for 20 µs in every 100 µs and rests at 0.1 mA, with an idle span at no load from 800 to 1000 µs, and VANA draws 0.3 mA, 0.8 mA from 600 to 800 µs and 0.1 mA after it. The table gives its figures, which are model figures.
+`make profiles` runs the model for 1.2 ms at each corner with the block figures of the CI run at VIN 2.4 V, typed into benches/model_records.sv. VDIG bursts to 1.2 mA for 20 µs in every 100 µs and rests at 0.1 mA, with an idle span at no load from 800 to 1000 µs, and VANA draws 0.3 mA, 0.8 mA from 600 to 800 µs and 0.1 mA after it. The table gives its figures, which are model figures.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| efficiency over the profile | 59.61% | 59.33% | 55.45% | 58.52% |
-| VDIG mean, range | 1.0101 V, 0.9768 to 1.0277 V | 1.0137 V, 0.9738 to 1.0511 V | 1.0073 V, 0.9583 to 1.0403 V | 1.0119 V, 0.9787 to 1.0349 V |
-| VANA mean, range | 1.0049 V, 0.9963 to 1.0138 V | 1.0050 V, 0.9963 to 1.0140 V | 1.0034 V, 0.9956 to 1.0109 V | 1.0049 V, 0.9965 to 1.0130 V |
-| worst VANA excursion in the 2 µs after a VDIG burst starts | 2.45 mV | 2.03 mV | 2.74 mV | 2.36 mV |
+| efficiency over the profile | 59.57% | 59.45% | 55.02% | 58.49% |
+| VDIG mean, range | 1.0127 V, 0.9767 to 1.0351 V | 1.0109 V, 0.9709 to 1.0500 V | 1.0087 V, 0.9648 to 1.0434 V | 1.0115 V, 0.9789 to 1.0334 V |
+| VANA mean, range | 1.0050 V, 0.9960 to 1.0136 V | 1.0047 V, 0.9956 to 1.0135 V | 1.0029 V, 0.9957 to 1.0104 V | 1.0048 V, 0.9964 to 1.0128 V |
+| worst VANA excursion in the 2 µs after a VDIG burst starts | 2.54 mV | 2.74 mV | 2.70 mV | 2.30 mV |
 
-At ss_cold VDIG reached 1.0511 V, above its 5% band, when its load fell from 1.2 to 0.1 mA at the end of the burst at 1100 µs. With VIN at 2.4 V a cell pulse carries 27.2 pC at ss_cold, against 16.85 pC at the corner's own 2.3 V, so a two-cell pulse granted as the load falls lifts VDIG by about 60 mV. No transistor testbench runs ss_cold at VIN 2.4 V, and the case stands on the pending list. At ss_hot VDIG's low of 0.9583 V came at 600 µs, where VANA's load rose to 0.8 mA at the start of a VDIG burst.
+At ss_cold VDIG reached 1.0500 V, above its 5% band, when its load fell from 1.2 to 0.1 mA at the end of the burst at 520 µs. With VIN at 2.4 V a cell pulse carries 26.4 pC at ss_cold, against 16.85 pC at the corner's own 2.3 V, so a two-cell pulse granted as the load falls lifts VDIG by about 50 mV. No transistor testbench runs ss_cold at VIN 2.4 V, and the case stands on the pending list. At ss_hot VDIG's low of 0.9648 V came at 200 µs, at the start of a VDIG burst.
 
 `make curves` gives the efficiency and the output means against total load from 0.1 to 2.0 mA, two thirds of it on VDIG, at each corner, each point from a 20 µs window after 2 µs of settling. The table gives some of its points, and the datasheet plots them all.
 
 | Total load | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| 0.1 mA | 48.6% | 50.4% | 47.3% | 45.9% |
-| 0.5 mA | 59.3% | 58.9% | 54.9% | 58.1% |
-| 1.0 mA | 60.9% | 60.3% | 56.0% | 60.1% |
-| 1.5 mA | 61.5% | 60.7% | 57.0% | 60.8% |
-| 2.0 mA | 62.5% | 61.7% | 57.3% | 61.8% |
+| 0.1 mA | 48.7% | 50.2% | 47.1% | 45.9% |
+| 0.5 mA | 59.3% | 58.9% | 54.4% | 58.1% |
+| 1.0 mA | 60.9% | 60.2% | 55.6% | 60.1% |
+| 1.5 mA | 61.4% | 60.6% | 56.6% | 60.7% |
+| 2.0 mA | 62.4% | 61.5% | 56.8% | 61.8% |
 
-The output means stay within 1.000 to 1.014 V over the whole range. The efficiency falls at light load, where the quiescent power of 36 to 58 µW is a large share of the output power.
+The output means stay within 0.998 to 1.014 V over the whole range. The efficiency falls at light load, where the quiescent power of 36 to 58 µW is a large share of the output power.
 
 ## 9. Run time
 
@@ -299,23 +303,23 @@ The extracted core was measured on a 0.3 µs slice of the mean testbench at tt w
 | function, step up to 100 ps | 20,791 | 64 s |
 | function, step up to 50 ps | 24,182 | 73 s |
 
-The CI run of commit cace151, on a fresh clone with an empty HOME and nothing else on the machine, took 4592 s (76.5 minutes) on 8 cores. The testbenches of signoff/scsido.toml took 4242 s, its three planted faults 223 s, signoff/power_core.toml about 1 minute, and the unit tests, the co-simulation library, the power estimate and the drawn core the rest. The whole-circuit runs and the command testbenches took 539 core-minutes, read from the times of each run's files. The table gives the share of each testbench.
+The CI run of commit 9ff061d, on a fresh clone with an empty HOME and nothing else on the machine, took 2476 s (41.3 minutes) on 8 cores. The testbenches of signoff/scsido.toml took 2240 s, its three planted faults 134 s, signoff/power_core.toml about 1.5 minutes, and the unit tests, the co-simulation library, the power estimate and the drawn core the rest. The whole-circuit runs and the command testbenches took 277 core-minutes, read from the times of each run's files. The table gives the share of each testbench.
 
 | Testbench | Runs | Core-minutes | Share |
 |---|---|---|---|
-| mean | 24 | 324.5 | 60% |
-| supply | 4 | 52.4 | 10% |
-| startup | 5 | 49.4 | 9% |
-| step | 4 | 33.5 | 6% |
-| efficiency, with its block runs and the model | 4 | 33.1 | 6% |
-| function | 4 | 29.0 | 5% |
-| hold and idle | 5 | 10.8 | 2% |
-| flow, on 2 cores | 1 | 3.9 | 1% |
-| logic, with the mapping to kit cells | 1 | 2.4 | 0% |
+| mean | 24 | 163.9 | 59% |
+| supply | 4 | 28.5 | 10% |
+| startup | 5 | 28.3 | 10% |
+| efficiency, with its block runs and the model | 4 | 16.7 | 6% |
+| step | 4 | 15.5 | 6% |
+| function | 4 | 14.2 | 5% |
+| hold and idle | 5 | 6.3 | 2% |
+| flow, on 2 cores | 1 | 2.3 | 1% |
+| logic, with the mapping to kit cells | 1 | 0.9 | 0% |
 
-The longest run, the mean testbench at ss_cold with VANA at 0.8 mA, sample 2, took 21.2 minutes. The CI run of commit 5d38413 ran the same whole-circuit testbenches with the same windows on a faster machine and took 2112 s, its mean runs 141.8 core-minutes against 324.5 here and its longest run 10.2 minutes, so the machine's own speed moves a run by more than a factor of two. The CI run of commit faf2b91 took 3389 s, that of commit 277c4aa 3127 s, and that of commit 558f8b4, with the two-gear arbiter, 3102 s beside short Icarus, Yosys and OpenSTA runs of the arbiter. The CI run of commit 9fd2eb1, with three corners and sweeps alongside at nice 15, had taken 5163 s. On the slower machine the run keeps 13.5 minutes of the 90, so the slow-corner step has no room for a longer window in CI. Every configuration ended SIGNOFF OPEN, with the rows of section 4 that miss on the pending list. The last clean-clone run, of commit 1b288aa, whose two commits after cace151 change only documents, took 4654 s (77.6 minutes), with the same figures and its three planted faults caught in 249 s.
+The longest run, the supply testbench at ss_cold, took 11.7 minutes. The CI run of commit cace151 ran the same whole-circuit testbenches with the same windows and took 4592 s, its mean runs 324.5 core-minutes against 163.9 here and its longest run 21.2 minutes, and that of commit 5d38413 took 2112 s, so the machine's own speed moves a run by about a factor of two. The CI run of commit faf2b91 took 3389 s, that of commit 277c4aa 3127 s, and that of commit 558f8b4, with the two-gear arbiter, 3102 s beside short Icarus, Yosys and OpenSTA runs of the arbiter. The CI run of commit 9fd2eb1, with three corners and sweeps alongside at nice 15, had taken 5163 s. On the slower machine of the CI run of commit cace151 the run kept 13.5 minutes of the 90, so the slow-corner step has no room for a longer window in CI. The select change testbench adds five runs of about a minute to signoff/power_core.toml. Every configuration ended SIGNOFF OPEN, with the rows of section 4 that miss on the pending list.
 
-The first planted circuit fault, the VDIG comparator with its inputs swapped, aims at idle_current. With it the idle testbench at tt drew 429.4 µA against at most 200 µA, with 25 pulses in its window (signoff sim of the idle testbench at tt on a copy of the tree of commit 277c4aa with the patch applied), and the CI run caught it at 429.4 µA. The second, comparator_clock_crowbar, gives the nmos of the comparator's second clock inverter its gate from CLK instead of CLKB, so that it conducts against the inverter's pmos while CLK is high, and aims at idle_current as well. On a copy of the tree with the patch applied, the idle testbench at tt drew 215.6 µA with no pulse in its window, and the efficiency testbench at tt gave a quiescent power of 259.9 µW from its block runs, against 46.1 µW in the CI run, which took the model's efficiency from 61.47 to 56.52% while the transistors gave 54.57%, so the model followed the fault within 1.96 points (signoff sim of the idle and efficiency testbenches at tt, VIN 2.4 V for the latter). The CI run caught it at 215.6 µA, and the planted logic fault of section 7 with 31 failures of the logic testbench. The comparator is the only block of the project's own in the model's block runs that is simulated from its schematic. A fault drawn into the core's layout does not reach the block runs, because the extraction that they simulate stops at the LVS mismatch.
+The first planted circuit fault, the VDIG comparator with its inputs swapped, aims at idle_current. With it the idle testbench at tt drew 429.4 µA against at most 200 µA, with 25 pulses in its window (signoff sim of the idle testbench at tt on a copy of the tree of commit 277c4aa with the patch applied), and the CI run caught it at 399.4 µA. The second, comparator_clock_crowbar, gives the nmos of the comparator's second clock inverter its gate from CLK instead of CLKB, so that it conducts against the inverter's pmos while CLK is high, and aims at idle_current as well. On a copy of the tree with the patch applied, the idle testbench at tt drew 215.6 µA with no pulse in its window, and the efficiency testbench at tt gave a quiescent power of 259.9 µW from its block runs, against 46.1 µW in the CI run of commit cace151, which took the model's efficiency from 61.47 to 56.52% while the transistors gave 54.57%, so the model followed the fault within 1.96 points (signoff sim of the idle and efficiency testbenches at tt, VIN 2.4 V for the latter). The CI run caught it at 215.4 µA, and the planted logic fault of section 7 with 31 failures of the logic testbench. The comparator is the only block of the project's own in the model's block runs that is simulated from its schematic. A fault drawn into the core's layout does not reach the block runs, because the extraction that they simulate stops at the LVS mismatch.
 
 ## 10. Sweeps outside CI
 
