@@ -99,7 +99,7 @@ Three rows miss and stand on the pending list with their figures: the efficiency
 
 Level 3 keeps the landing rule. Earlier, a pulse that followed one to the same output at level 3 used one cell and was granted on a comparison made while the pulse before it landed, and such pulses took the arbiter duty at 2.0 mA to 80.0, 79.5 and 87.5% at ss_cold and 100, 97 and 98% at ss_hot in the CI run of commit 277c4aa (design failures, section 15). With the landing rule the duty is at most 69.5% at ss_cold and 78.5% at ss_hot, and VANA's excursion under the VDIG step at ss_hot fell from 6.43 mV in that run to 0 mV. At ss_hot the rule leaves VDIG short of charge at 2.0 mA. It requested in 195 to 199 of the 199 cycles of each of the three mean runs there, its mean was 0.974 to 0.980 V and its low 0.926 to 0.947 V (read from the waveforms), because two cells of 12.93 pC every third cycle, the pattern that VANA's priority sets when VANA requests every third cycle, carry less than its 1.2 mA. The cell charge at ss_hot on the pending list, and the priority after VDIG's landing cycle, are the levers for that.
 
-With the two-gear arbiter, the CI run of commit 558f8b4 had given a VDIG peak of 1.0554 V after a full-load start at tt, which held VDIG above its 5% band until 1.47 µs after EN, an efficiency of 54.13% at ss_hot and a VANA excursion under the VDIG step of 16.86 mV at ss_hot, with VANA in two-cell pulses for 27% of its post-step pulses. The three-level quantum brings the start at tt to 0.47 µs and the VDIG ripple at nominal load at tt from 84.8 to 60.9 mV.
+With the two-gear arbiter, the CI run of commit 558f8b4 had given a VDIG peak of 1.0554 V after a full-load start at tt, which held VDIG above its 5% band until 1.47 µs after EN, an efficiency of 54.13% at ss_hot and a VANA excursion under the VDIG step of 16.86 mV at ss_hot, with VANA in two-cell pulses for 27% of its post-step pulses. With the three-level quantum the start at tt takes 0.47 µs, and the VDIG ripple at nominal load at tt is 60.9 mV against 84.8 mV then.
 
 The figures that the plan aims at are gathered below from the same CI run.
 
@@ -317,7 +317,7 @@ The CI run of commit 9ff061d, on a fresh clone with an empty HOME and nothing el
 | flow, on 2 cores | 1 | 2.3 | 1% |
 | logic, with the mapping to kit cells | 1 | 0.9 | 0% |
 
-The longest run, the supply testbench at ss_cold, took 11.7 minutes. The CI run of commit cace151 ran the same whole-circuit testbenches with the same windows and took 4592 s, its mean runs 324.5 core-minutes against 163.9 here and its longest run 21.2 minutes, and that of commit 5d38413 took 2112 s, so the machine's own speed moves a run by about a factor of two. The CI run of commit faf2b91 took 3389 s, that of commit 277c4aa 3127 s, and that of commit 558f8b4, with the two-gear arbiter, 3102 s beside short Icarus, Yosys and OpenSTA runs of the arbiter. The CI run of commit 9fd2eb1, with three corners and sweeps alongside at nice 15, had taken 5163 s. On the slower machine of the CI run of commit cace151 the run kept 13.5 minutes of the 90, so the slow-corner step has no room for a longer window in CI. The select change testbench adds five runs of about a minute to signoff/power_core.toml. Every configuration ended SIGNOFF OPEN, with the rows of section 4 that miss on the pending list.
+The longest run, the supply testbench at ss_cold, took 11.7 minutes. The CI run of commit cace151 ran the same whole-circuit testbenches with the same windows and took 4592 s, its mean runs 324.5 core-minutes against 163.9 here and its longest run 21.2 minutes, and that of commit 5d38413 took 2112 s, so the machine's own speed moves a run by about a factor of two. The CI run of commit faf2b91 took 3389 s, that of commit 277c4aa 3127 s, and that of commit 558f8b4, with the two-gear arbiter, 3102 s beside short Icarus, Yosys and OpenSTA runs of the arbiter. The CI run of commit 9fd2eb1, with three corners and sweeps alongside at nice 15, had taken 5163 s. On the slower machine of the CI run of commit cace151 the run kept 13.5 minutes of the 90, so the slow-corner step has no room for a longer window in CI. The select change testbench adds five runs of about a minute to signoff/power_core.toml. Every configuration ended SIGNOFF OPEN, with the rows of section 4 that miss on the pending list. The last clean-clone run, of commit e29a05b, whose changes after 9ff061d are the model records' block figures and documents, took 2552 s (42.5 minutes), with the same figures and its three planted faults caught in 122 s.
 
 The first planted circuit fault, the VDIG comparator with its inputs swapped, aims at idle_current. With it the idle testbench at tt drew 429.4 µA against at most 200 µA, with 25 pulses in its window (signoff sim of the idle testbench at tt on a copy of the tree of commit 277c4aa with the patch applied), and the CI run caught it at 399.4 µA. The second, comparator_clock_crowbar, gives the nmos of the comparator's second clock inverter its gate from CLK instead of CLKB, so that it conducts against the inverter's pmos while CLK is high, and aims at idle_current as well. On a copy of the tree with the patch applied, the idle testbench at tt drew 215.6 µA with no pulse in its window, and the efficiency testbench at tt gave a quiescent power of 259.9 µW from its block runs, against 46.1 µW in the CI run of commit cace151, which took the model's efficiency from 61.47 to 56.52% while the transistors gave 54.57%, so the model followed the fault within 1.96 points (signoff sim of the idle and efficiency testbenches at tt, VIN 2.4 V for the latter). The CI run caught it at 215.4 µA, and the planted logic fault of section 7 with 31 failures of the logic testbench. The comparator is the only block of the project's own in the model's block runs that is simulated from its schematic. A fault drawn into the core's layout does not reach the block runs, because the extraction that they simulate stops at the LVS mismatch.
 
