@@ -482,7 +482,8 @@ for net in PORTS:
     low, high = spans[net]
     spans[net] = (low - 2.0, max(high, low + 2.0))
 
-TRACK_PITCH = 0.8
+# At 0.8 um, in span order, the efficiency at ss_hot was 2.5 points lower.
+TRACK_PITCH = 1.2
 TRACK_WIDTH = 0.4
 tracks = []
 track_of = {}
@@ -496,6 +497,51 @@ for net in sorted(spans, key=lambda net: spans[net][0]):
     else:
         track_of[net] = len(tracks)
         tracks.append(high)
+
+# ---------------------------------------------------------------- track order
+# Neighbouring tracks couple over the length they share. A gate's input and
+# its output swing in opposite directions, which doubles the charge that
+# their coupling takes, and the enable and detector nets do not swing while
+# the cells run, so they make the cheapest neighbours.
+QUIET = {"EN", "ENB", "ENVB", "RUN", "HOLD", "VOK", "VLOW", "DET"}
+opposed = set()
+for name, model, nets, sizes in devices:
+    if model != "cap_cmim":
+        opposed.add(frozenset((nets[0], nets[1])))
+
+
+def coupling(first, second):
+    cost = 0.0
+    for a in first:
+        for b in second:
+            if a in QUIET or b in QUIET:
+                continue
+            shared = min(spans[a][1], spans[b][1]) - max(spans[a][0], spans[b][0])
+            if shared > 0:
+                cost += shared * (2.0 if frozenset((a, b)) in opposed else 1.0)
+    return cost
+
+
+members = [[net for net, index in track_of.items() if index == track] for track in range(len(tracks))]
+pair_cost = [[coupling(a, b) for b in members] for a in members]
+
+
+def order_cost(order):
+    return sum(pair_cost[order[i]][order[i + 1]] for i in range(len(order) - 1))
+
+
+# reverse stretches while the cost falls
+order = list(range(len(tracks)))
+improved = True
+while improved:
+    improved = False
+    for i in range(len(order) - 1):
+        for j in range(i + 2, len(order) + 1):
+            trial = order[:i] + order[i:j][::-1] + order[j:]
+            if order_cost(trial) < order_cost(order) - 1e-9:
+                order, improved = trial, True
+position = {track: slot for slot, track in enumerate(order)}
+track_of = {net: position[index] for net, index in track_of.items()}
 
 CHANNEL_TOP = -42.0
 track_y = {net: CHANNEL_TOP - 0.5 - index * TRACK_PITCH for net, index in track_of.items()}
