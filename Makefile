@@ -132,13 +132,17 @@ CROSSED := sf,fs,ss_hot,ff_cold,ff_hot_low,ss_cold_high,ss_cold_cap,ff_hot_cap
 # VDD12 and temperature, 40 runs of about a minute.
 SELECT_PROCESSES := tt,ss_cold,ff_hot,sf,fs
 
+# Both parts run even when the first misses a row, and the target fails
+# at the end if either did.
 crossed: $(COSIM) $(MERGED) $(POWER) $(VENV)/ready
 	mkdir -p $(SWEEPS)
+	status=0; \
 	signoff sim benches/crossed.toml comparator gate_drive loop function \
-	    --corner $(CROSSED) -j 8 --out $(SWEEPS)/crossed | tee $(SWEEPS)/crossed.txt
+	    --corner $(CROSSED) -j 8 --out $(SWEEPS)/crossed | tee $(SWEEPS)/crossed.txt || status=1; \
 	signoff sim benches/crossed.toml select_change --corner $(SELECT_PROCESSES) \
 	    --at vdd=2.3,2.5 --at temp=-20,85 --at vlogic=1.08,1.32 -j 8 \
-	    --out $(SWEEPS)/select_change | tee $(SWEEPS)/select_change.txt
+	    --out $(SWEEPS)/select_change | tee $(SWEEPS)/select_change.txt || status=1; \
+	exit $$status
 
 # ---------------------------------------------------------------- model records
 # Long load profiles and load curves on the model, with the block figures

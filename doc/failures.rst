@@ -692,3 +692,72 @@ margin of −0.47 ns at ss, −20 °C and VIN 2.5 V (a copy of the tree with
 that inverter restored). With the new gate drive the operating point of
 the cell charge testbench at tt failed, and the testbench now sets
 rshunt=1e12.
+
+22. Efficiency at ss_hot lost to coupling in the drive channel
+==============================================================
+
+The drive's nets ran on Metal4 tracks at 0.8 µm pitch, assigned in the
+order in which their spans start, so that the two outputs of each level
+shifter, which span the same devices, lay side by side along a whole
+cell. Of the 4.74 pF of wiring on the nets that switch while the cells
+run, 3.34 pF faced other switching nets, and the two phase outputs of
+cell A's shifter alone shared 32.9 fF (merged extraction of commit
+ad0e387, summed by hand). A gate's input and its output swing in
+opposite directions, so their coupling takes twice the charge of a
+capacitance to a rail, and the slower edges shorten the pulse. The
+efficiency at ss_hot was 54.42% and 53.12% with the arbiter's power
+(signoff sim of the efficiency testbench at ss_hot on commit ad0e387,
+the figures of the CI run of commit 9ff061d).
+
+Each figure below comes from `signoff sim signoff/scsido.toml efficiency
+--corner ss_hot` on a copy of the tree with the change. At 1.6 µm pitch
+the switching nets carried 4.35 pF and the efficiency rose to 56.30%
+and 54.89% with the arbiter's power. At 2.0 µm the longer stubs across
+the channel gave back part of the gain (4.50 pF), and 0.3 µm wide tracks
+at 1.6 µm changed little (4.29 pF). layout/power_core.py now orders the
+tracks so that neighbours share as little length as possible, with
+twice the weight on a gate's input beside its output and none on the
+enable and detector nets, which do not swing while the cells run. At
+1.2 µm pitch the switching nets carry 4.06 pF, of which 2.58 pF face
+other switching nets, the two phase outputs share 4.3 fF, and the
+efficiency at ss_hot is 56.91% and 55.50% with the arbiter's power. A
+cell pulse there carries 20.42 pC for 10.36 pJ, where it carried 19.79 pC
+for 11.44 pJ. The core grew from 323.5 to 331.5 µm in height.
+
+The cell charge at ss_hot rose from 12.93 to 13.67 pC (signoff run of
+signoff/power_core.toml on commit 20cd26c), still short of its 15 pC.
+A second change was tried for it and not kept. The arbiter set an idle
+cell's phase to that of its next pulse at the end of each pulse, so
+that S1 or S4 turned on during the idle cycle and a pulse after an idle
+cycle waited only for its output switches. In the energy split at
+ss_hot and VIN 2.4 V, with the phase inputs moved to the end of each
+pulse, a cell pulse carried 23.88 against 22.93 pC on the schematic.
+In the whole circuit the efficiency at ss_hot was 54.59% on the old
+channel and 56.67% on the new one, against 54.42% and 56.91% without
+it, so the change brought no gain that the testbench could show.
+
+23. Cell charge at ss_hot below its row
+=======================================
+
+At ss_hot and VIN 2.3 V a cell pulse into VDIG carried 12.93 pC against
+the 15 pC of the row cell_charge (CI run of commit 9ff061d), because the
+loop reaches 71.4 Ω there (make crossed of commit 20cd26c) against
+52.8 Ω at ss_cold (loop testbench). The output switches see only VIN − VOUT of gate drive
+with their body at VSS, and at 85 °C their resistance rises by a third.
+The ordered drive channel of section 22 raised the charge to 13.67 pC,
+and the idle phase of section 22 was not kept.
+
+Every switch now has a fifth more fingers (S1 31, S4 10, S2 31 and S3
+24) and its final driver a fifth more width. The loop testbench gives
+44.2 Ω at ss_cold and 58.6 Ω at ss_hot, the cell charge at ss_hot is
+15.82 pC, and at ff_hot it grew from 39.83 to 44.59 pC (signoff run of
+signoff/power_core.toml and `signoff sim benches/blocks/blocks.toml loop
+gate_drive --corner tt,ss_cold,ss_hot,ff_hot` on the tree that followed
+commit 4006f3b). The efficiency at ss_hot rose from 56.91 to 57.29%. A
+pulse's switching energy in the gate drive testbench rose to 8.52 pJ at
+tt and 10.19 pJ at ff_hot, and its phase edge to switch on to 2.35 ns at
+ss_cold. The larger pulse moved the highest VANA mean at 0.2 mA from
+1.0246 to 1.0254 V at ss_hot (three mismatch samples), and the step,
+function and start-up testbenches at the four locked corners kept their
+VDIG peaks at or below 1.0343 V (signoff sim on the same tree). The core
+kept its size, because the switch rows still fit under the capacitors.

@@ -106,10 +106,10 @@ XOFS  OFFSERIES   G2D G2A      VIN VSS vin_nor2 wn=1u wp=4u
 XOFP  OFFPARALLEL G4  G3D G3A  VIN VSS vin_nor3 wn=1u wp=8u
 
 * ---------------------------------------------------------------- S1
-* Three stages, because S1 with its wire is about 0.6 pF.
+* Three stages, because S1 with its wire is about 0.7 pF.
 XN1   N1   P   OFFPARALLEL     VIN VSS vin_nand2 wn=4u wp=6u
 XD1   D1   N1                  VIN VSS vin_inverter wn=6u  wp=12u ngn=2 ngp=2
-XG1   G1   D1                  VIN VSS vin_inverter wn=12u wp=44u ngn=2 ngp=4
+XG1   G1   D1                  VIN VSS vin_inverter wn=14u wp=52u ngn=2 ngp=4
 
 * ---------------------------------------------------------------- S4
 * The pull-ups of the NANDs and drivers set the turn-on edge, the nmos the
@@ -118,19 +118,19 @@ XG1   G1   D1                  VIN VSS vin_inverter wn=12u wp=44u ngn=2 ngp=4
 * pull-ups serve enable, the end of conduction and the feedback, which are
 * not on the timed path.
 XN4   N4   PB  RUN OFFSERIES G1 VIN VSS vin_nand4 wn=6u wp=3u ws=10u wa=9u
-XG4   G4   N4                  VIN VSS vin_inverter wn=8u  wp=20u ngn=2 ngp=2
+XG4   G4   N4                  VIN VSS vin_inverter wn=10u wp=24u ngn=2 ngp=2
 
 * ---------------------------------------------------------------- S2
 XN2D  N2D  P   CD  OFFPARALLEL VIN VSS vin_nand3 wn=5u wp=6u
-XG2D  G2D  N2D                 VIN VSS vin_inverter wn=12u wp=30u ngn=2 ngp=4
+XG2D  G2D  N2D                 VIN VSS vin_inverter wn=14u wp=36u ngn=2 ngp=4
 XN2A  N2A  P   CA  OFFPARALLEL VIN VSS vin_nand3 wn=5u wp=6u
-XG2A  G2A  N2A                 VIN VSS vin_inverter wn=12u wp=30u ngn=2 ngp=4
+XG2A  G2A  N2A                 VIN VSS vin_inverter wn=14u wp=36u ngn=2 ngp=4
 
 * ---------------------------------------------------------------- S3
 XN3D  N3D  PB  CD  OFFSERIES G1 VIN VSS vin_nand4 wn=6u wp=3u ws=10u wa=8u
-XG3D  G3D  N3D                 VIN VSS vin_inverter wn=12u wp=30u ngn=2 ngp=4
+XG3D  G3D  N3D                 VIN VSS vin_inverter wn=14u wp=36u ngn=2 ngp=4
 XN3A  N3A  PB  CA  OFFSERIES G1 VIN VSS vin_nand4 wn=6u wp=3u ws=10u wa=8u
-XG3A  G3A  N3A                 VIN VSS vin_inverter wn=12u wp=30u ngn=2 ngp=4
+XG3A  G3A  N3A                 VIN VSS vin_inverter wn=14u wp=36u ngn=2 ngp=4
 
 .ends cell_drive
 

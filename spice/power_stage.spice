@@ -5,10 +5,11 @@
 .subckt power_stage VIN VSS TOPA BOTA TOPB BOTB G1A G4A G1B G4B
 
 * ---------------------------------------------------------------- cell A
-* S1 at 27 ohm and S4 at 19 ohm at ss_cold. The rest of each loop is in
-* demux. S1 takes the shortest hv pmos length, 0.4 um.
-XS1A  TOPA G1A  VIN VIN sg13_hv_pmos w=260u l=0.4u  ng=26 as=52.4p ad=49.4p ps=290.5u pd=269.9u
-XS4A  BOTA G4A  VSS VSS sg13_hv_nmos w=84u  l=0.45u ng=8  as=19.1p ad=16.0p ps=108.6u pd=87.0u
+* S1 at 23 ohm and S4 at 15 ohm at ss_cold, 27 and 23 ohm at ss_hot. The
+* rest of each loop is in demux. S1 takes the shortest hv pmos length,
+* 0.4 um. The switches grew by a fifth for 15 pC a cell pulse at ss_hot.
+XS1A TOPA G1A VIN VIN sg13_hv_pmos w=310u l=0.4u ng=31 as=62.48p ad=58.9p ps=346.4u pd=321.8u
+XS4A BOTA G4A VSS VSS sg13_hv_nmos w=105u l=0.45u ng=10 as=23.88p ad=20p ps=135.8u pd=108.8u
 
 * Fifteen separate 7 pF units make 105 pF, so cell A and cell B draw their own
 * mismatch. With 70 pF the extracted core missed its efficiency at ss_cold.
@@ -29,8 +30,8 @@ XCA13 TOPA BOTA cap_cmim w=68.3u l=68.3u
 XCA14 TOPA BOTA cap_cmim w=68.3u l=68.3u
 
 * ---------------------------------------------------------------- cell B
-XS1B  TOPB G1B  VIN VIN sg13_hv_pmos w=260u l=0.4u  ng=26 as=52.4p ad=49.4p ps=290.5u pd=269.9u
-XS4B  BOTB G4B  VSS VSS sg13_hv_nmos w=84u  l=0.45u ng=8  as=19.1p ad=16.0p ps=108.6u pd=87.0u
+XS1B TOPB G1B VIN VIN sg13_hv_pmos w=310u l=0.4u ng=31 as=62.48p ad=58.9p ps=346.4u pd=321.8u
+XS4B BOTB G4B VSS VSS sg13_hv_nmos w=105u l=0.45u ng=10 as=23.88p ad=20p ps=135.8u pd=108.8u
 
 XCB0  TOPB BOTB cap_cmim w=68.3u l=68.3u
 XCB1  TOPB BOTB cap_cmim w=68.3u l=68.3u
