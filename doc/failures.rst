@@ -752,12 +752,38 @@ Every switch now has a fifth more fingers (S1 31, S4 10, S2 31 and S3
 44.2 Ω at ss_cold and 58.6 Ω at ss_hot, the cell charge at ss_hot is
 15.82 pC, and at ff_hot it grew from 39.83 to 44.59 pC (signoff run of
 signoff/power_core.toml and `signoff sim benches/blocks/blocks.toml loop
-gate_drive --corner tt,ss_cold,ss_hot,ff_hot` on the tree that followed
-commit 4006f3b). The efficiency at ss_hot rose from 56.91 to 57.29%. A
-pulse's switching energy in the gate drive testbench rose to 8.52 pJ at
+gate_drive --corner tt,ss_cold,ss_hot,ff_hot` on commit a4e3384). The
+efficiency at ss_hot rose from 56.91 to 57.29%. A pulse's switching energy in the gate drive testbench rose to 8.52 pJ at
 tt and 10.19 pJ at ff_hot, and its phase edge to switch on to 2.35 ns at
 ss_cold. The larger pulse moved the highest VANA mean at 0.2 mA from
 1.0246 to 1.0254 V at ss_hot (three mismatch samples), and the step,
 function and start-up testbenches at the four locked corners kept their
-VDIG peaks at or below 1.0343 V (signoff sim on the same tree). The core
+VDIG peaks at or below 1.0343 V (signoff sim on the same commit). The core
 kept its size, because the switch rows still fit under the capacitors.
+
+The model's corner figures follow the new loop, drive delay and cell
+charge (model/scsido_model.sv). At ff_hot the fitted conduction now ends
+0.05 ns after the next edge, which the real switches also do, so the
+model's check stops a fit only when it would run into the cell's next
+pulse. With these figures the logic testbench passed four of its listed
+misses (VANA's level under the VDIG step at ss_hot, VDIG's
+levels in the function case at tt, VDIG's level under the VANA step at
+tt and a VANA ramp at ss_cold), and four cases that had passed now miss
+and are listed. With VDIG's comparator offset at +10.5 mV a cell of
+44.59 pC lifts VDIG to 1.0478 V at 0.1 mA at ff_hot, beyond the 45 mV
+that the testbench holds and within the 5% band, in two cases of its
+load grid. At ss_cold VDIG's low at 1.2 mA with VANA at 0.8 mA is
+0.9541 V, 0.9 mV beyond 45 mV, and VANA's 0.8 mA is carried at level 1
+where both outputs were expected above it. On the transistors at
+ss_hot, with VDIG at 1.2 mA and VANA at 0.8 mA, VDIG's mean is 0.984 to
+0.995 V and its low 0.956 to 0.974 V in the three mismatch samples
+(read from the waveforms of `signoff sim signoff/scsido.toml mean
+--corner ss_hot --at iana=0.0008 --samples 3` on commit a4e3384),
+against a mean of 0.974 to 0.980 V and a low of 0.926 to 0.947 V in the
+CI run of commit 9ff061d.
+
+The loop testbench found no operating point at ss, −20 °C and VIN 2.5 V
+with cell A parallel in make crossed of commit a4e3384. It now seeds
+the level shifters' outputs at their states beside the detector and
+hold, and gives 34.8 Ω there and the same figures as before at the other
+crossings and the locked corners.

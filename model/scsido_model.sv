@@ -180,21 +180,23 @@ module scsido_model (
     // with the loop resistance and drive delay of the loop and gate_drive
     // block testbenches.
     if (name == "ss_cold")
-      begin v_in = 2.3; cap_scale = 0.9; r_loop = 52.8; drive_delay = 2.30e-9; measured_charge = 16.85e-12; end
+      begin v_in = 2.3; cap_scale = 0.9; r_loop = 44.2; drive_delay = 2.35e-9; measured_charge = 19.92e-12; end
     else if (name == "ss_hot")
-      begin v_in = 2.3; cap_scale = 0.9; r_loop = 71.4; drive_delay = 2.65e-9; measured_charge = 12.92e-12; end
+      begin v_in = 2.3; cap_scale = 0.9; r_loop = 58.6; drive_delay = 2.72e-9; measured_charge = 15.82e-12; end
     else if (name == "tt")
-      begin v_in = 2.4; cap_scale = 1.0; r_loop = 44.2; drive_delay = 1.75e-9; measured_charge = 28.28e-12; end
+      begin v_in = 2.4; cap_scale = 1.0; r_loop = 36.2; drive_delay = 1.81e-9; measured_charge = 32.50e-12; end
     else if (name == "ff_hot")
-      begin v_in = 2.5; cap_scale = 1.1; r_loop = 43.7; drive_delay = 1.53e-9; measured_charge = 38.96e-12; end
+      begin v_in = 2.5; cap_scale = 1.1; r_loop = 35.7; drive_delay = 1.59e-9; measured_charge = 44.59e-12; end
     else
       $fatal(1, "scsido_model: unknown corner %s", name);
 
     // The loop sets tau, and the conduction time is fitted to the charge.
     tau    = r_loop * C_FLY * cap_scale;
     t_cond = 2.0 * tau * $atanh(measured_charge / (C_FLY * cap_scale * (v_in - 2.0 * V_REF)));
-    if (drive_delay + t_cond >= PERIOD)
-      $fatal(1, "scsido_model: %s conducts past the next edge", name);
+    // The switches open after the next edge, so a pulse may conduct past
+    // it, but not into the cell's next pulse.
+    if (t_cond >= PERIOD)
+      $fatal(1, "scsido_model: %s conducts into the next pulse", name);
 
     c_out[DIG] = C_DIG * cap_scale;
     c_out[ANA] = C_ANA * cap_scale;

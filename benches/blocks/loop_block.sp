@@ -66,6 +66,15 @@ XDEMUX TOPA BOTA TOPB BOTB VDIG VANA 0
 .options rshunt=1e12
 .nodeset v(xdrive.det)=0 v(xdrive.vok)={vdd} v(xdrive.vlow)=0 v(xdrive.run)={vdd} v(xdrive.hold)=0
 
+* The level shifters start at their states too. With the wider switches the
+* operating point with cell A parallel failed at ss, -20 C and VIN 2.5 V.
+.nodeset v(xdrive.pah)={series_a*vdd}    v(xdrive.pahb)={(1-series_a)*vdd}
++ v(xdrive.pbh)={(1-series_a)*vdd}       v(xdrive.pbhb)={series_a*vdd}
++ v(xdrive.cdah)={series_a*vdd}          v(xdrive.cdahb)={(1-series_a)*vdd}
++ v(xdrive.caah)={(1-series_a)*vdd}      v(xdrive.caahb)={series_a*vdd}
++ v(xdrive.cdbh)={series_a*vdd}          v(xdrive.cdbhb)={(1-series_a)*vdd}
++ v(xdrive.cabh)={(1-series_a)*vdd}      v(xdrive.cabhb)={series_a*vdd}
+
 .control
 set num_threads=1
 

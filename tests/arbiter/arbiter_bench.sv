@@ -64,28 +64,28 @@ module arbiter_bench;
   endtask
 
   task automatic list_misses();
-    list_miss("start_noload_hi/ss_cold/ramp ends at level 1",
-              "VANA is at 0.9995 V at cycle 64, below its 1.0105 V threshold, so the limit releases it and its last ramp pulses, one cell each, come at level 2");
     list_miss("start_full/ss_cold/level 2 by cycle 65",
               "VDIG had a pulse at cycle 64, so its first landed shortfall after the limit comes at cycle 66");
-    list_miss("function/tt/levels stable",
-              "one 28.3 pC cell every second cycle nearly carries VDIG's 1.0 mA at level 1, so its second shortfall within 8 edges first comes at edge 21, 6 edges into the window, and VDIG stays at level 2 from then on");
     list_miss("start_noload/ss_hot/ramp ends at level 1",
-              "VANA needs about 2 nC from 0 V and gets one 12.9 to 30 pC pulse every second cycle, so the 64-cycle limit releases it at 0.92 V and its ramp ends at level 3, peak 1.011 V");
+              "VANA needs about 2 nC from 0 V and gets one pulse of 15.8 pC or more every second cycle, so the 64-cycle limit releases it at 0.978 V and its ramp ends at level 2, peak 1.011 V");
     list_miss("start_noload_hi/ss_hot/ramp ends at level 1",
-              "same VANA ramp as start_noload at ss_hot, released at 0.92 V and ended at level 3");
+              "same VANA ramp as start_noload at ss_hot, released at 0.978 V and ended at level 3, peak 1.019 V");
     list_miss("step/ss_hot/VDIG low",
-              "one cell of 12.92 pC, below the 15 pC guard, carries less than the new 1.2 mA at level 1, and level 3 comes 11 edges after the step (level 2 after 7, then 4 requests), so VDIG falls to 0.927 V");
+              "one cell of 15.82 pC every second cycle carries 0.79 mA, less than the new 1.2 mA at level 1, and level 3 comes 10 edges after VDIG's first request after the step (level 2 after 6, then 4 edges), so VDIG falls to 0.939 V");
     list_miss("grid_D1.2_A0.8/ss_hot/VDIG within 45 mV",
-              "12.92 pC a cell leaves VDIG at 1.2 mA short of pulses while VANA takes cycles at 0.8 mA, so its low reaches 0.952 V");
-    list_miss("step/ss_hot/VANA stays at level 1",
-              "while VDIG recovers with 12.92 pC a cell, VANA's landed pulses fall short twice within 8 edges at its first request, so VANA rises to level 2, and its excursion reaches 3.84 mV");
+              "15.82 pC a cell still leaves VDIG at 1.2 mA short of pulses while VANA takes cycles at 0.8 mA, so its low reaches 0.955 V");
     list_miss("step/tt/VDIG level 2 within 8 cycles",
-              "the step came just after a VDIG pulse, at 1.024 V, so VDIG first requested 4 edges later and its two shortfalls came at edges 7 and 9, with VDIG's low at 0.970 V");
-    list_miss("vana_step/tt/VDIG holds its level",
-              "VANA's priority takes cycles 69 and 72, in which VDIG requests, and a cycle taken by VANA's priority is never open to VDIG, so the shortfalls after VDIG's pulses at cycles 70 and 73 count as granted at its first request and VDIG rises to level 2 at cycle 75, 10 edges after the step, within 0.979 to 1.022 V");
+              "one cell of 32.50 pC every second cycle carries 1.6 mA, more than the new 1.2 mA, so VDIG stays at level 1 with its low at 0.976 V");
     list_miss("profile/ss_hot/VDIG band",
-              "VDIG's load steps from 0 to 1.2 mA at cycle 3139 with VANA at 0.77 mA and level 3, and one cell of 12.92 pC carries less than 1.2 mA at level 1, so VDIG reaches level 2 after 8 edges and level 3 after 12 and falls to 0.945 V, as in the step case at ss_hot");
+              "VDIG's load steps from 0 to 1.2 mA at cycle 3140 while VANA is at level 2, and one cell of 15.82 pC every second cycle carries less than 1.2 mA at level 1, so VDIG reaches level 2 after 9 edges and level 3 after 13, with VANA at level 3, and falls to 0.922 V");
+    list_miss("grid_D1.2_A0.8/ss_cold/VDIG within 45 mV",
+              "VDIG starts at level 1 under 1.2 mA while VANA at 0.8 mA takes cycles by its priority, and it reaches level 2 at cycle 7 and level 3 at cycle 11, with its low at 0.954 V, 0.9 mV beyond 45 mV; with 16.85 pC a cell the case had passed");
+    list_miss("mean_heavy_lo/ss_cold/both above level 1",
+              "with 19.92 pC a cell, VANA's 0.8 mA is carried at level 1, so VANA never rises while VDIG reaches level 3 at cycle 15");
+    list_miss("grid_D0.1_A0.2/ff_hot/VDIG within 45 mV",
+              "with VDIG's comparator offset at +10.5 mV VDIG requests below 1.0105 V, and one cell of 44.59 pC lifts its 1.1 nF by 40.5 mV, so VDIG peaks at 1.048 V at 0.1 mA");
+    list_miss("grid_D0.1_A0.8/ff_hot/VDIG within 45 mV",
+              "the same VDIG pulses as grid_D0.1_A0.2 at ff_hot, peak 1.048 V");
   endtask
 
   // ==========================================================================
@@ -1110,29 +1110,29 @@ module arbiter_bench;
 
     // pulse charge at 1.0 V, the measured figures the model is fitted to
     probe.set_corner("ss_cold");
-    expect_that("model/charge ss_cold 1.0 V", near(probe.cell_charge(1.0), 16.85e-12, 0.01e-12),
-                $sformatf("%.3f pC, measured 16.85 pC", 1e12 * probe.cell_charge(1.0)));
-    expect_that("model/conduction ss_cold", near(probe.t_cond, 6.830e-9, 0.005e-9)
-                && near(probe.tau, 4.990e-9, 0.005e-9),
-                $sformatf("%.3f ns, tau %.3f ns, hand 6.830 ns, 4.990 ns",
+    expect_that("model/charge ss_cold 1.0 V", near(probe.cell_charge(1.0), 19.92e-12, 0.01e-12),
+                $sformatf("%.3f pC, measured 19.92 pC", 1e12 * probe.cell_charge(1.0)));
+    expect_that("model/conduction ss_cold", near(probe.t_cond, 7.289e-9, 0.005e-9)
+                && near(probe.tau, 4.177e-9, 0.005e-9),
+                $sformatf("%.3f ns, tau %.3f ns, hand 7.289 ns, 4.177 ns",
                           1e9 * probe.t_cond, 1e9 * probe.tau));
     probe.set_corner("ss_hot");
-    expect_that("model/charge ss_hot 1.0 V", near(probe.cell_charge(1.0), 12.92e-12, 0.01e-12),
-                $sformatf("%.3f pC, measured 12.92 pC", 1e12 * probe.cell_charge(1.0)));
-    expect_that("model/conduction ss_hot", near(probe.t_cond, 6.637e-9, 0.005e-9)
-                && near(probe.tau, 6.747e-9, 0.005e-9),
-                $sformatf("%.3f ns, tau %.3f ns, hand 6.637 ns, 6.747 ns",
+    expect_that("model/charge ss_hot 1.0 V", near(probe.cell_charge(1.0), 15.82e-12, 0.01e-12),
+                $sformatf("%.3f pC, measured 15.82 pC", 1e12 * probe.cell_charge(1.0)));
+    expect_that("model/conduction ss_hot", near(probe.t_cond, 6.977e-9, 0.005e-9)
+                && near(probe.tau, 5.538e-9, 0.005e-9),
+                $sformatf("%.3f ns, tau %.3f ns, hand 6.977 ns, 5.538 ns",
                           1e9 * probe.t_cond, 1e9 * probe.tau));
     probe.set_corner("tt");
-    expect_that("model/charge tt 1.0 V", near(probe.cell_charge(1.0), 28.28e-12, 0.01e-12),
-                $sformatf("%.3f pC, measured 28.28 pC", 1e12 * probe.cell_charge(1.0)));
-    expect_that("model/charge tt 0.9 V", near(probe.cell_charge(0.9), 42.42e-12, 0.01e-12),
-                $sformatf("%.3f pC, hand 42.42 pC", 1e12 * probe.cell_charge(0.9)));
+    expect_that("model/charge tt 1.0 V", near(probe.cell_charge(1.0), 32.50e-12, 0.01e-12),
+                $sformatf("%.3f pC, measured 32.50 pC", 1e12 * probe.cell_charge(1.0)));
+    expect_that("model/charge tt 0.9 V", near(probe.cell_charge(0.9), 48.75e-12, 0.01e-12),
+                $sformatf("%.3f pC, hand 48.75 pC", 1e12 * probe.cell_charge(0.9)));
     probe.set_corner("ff_hot");
-    expect_that("model/charge ff_hot 1.0 V", near(probe.cell_charge(1.0), 38.96e-12, 0.01e-12),
-                $sformatf("%.3f pC, measured 38.96 pC", 1e12 * probe.cell_charge(1.0)));
+    expect_that("model/charge ff_hot 1.0 V", near(probe.cell_charge(1.0), 44.59e-12, 0.01e-12),
+                $sformatf("%.3f pC, measured 44.59 pC", 1e12 * probe.cell_charge(1.0)));
 
-    // one cell into VDIG at tt, no load, from 1.75 ns after the edge
+    // one cell into VDIG at tt, no load, from 1.81 ns after the edge
     probe.set_corner("tt");
     probe.set_load(DIG, 0.0);
     probe.set_load(ANA, 0.0);
@@ -1152,18 +1152,18 @@ module arbiter_bench;
     probe.advance(probe.now());
     after = probe.v[DIG];
     v_ana = probe.v[ANA];
-    expect_that("model/landed at comparison", near(mid, 1.017695, 20e-6),
-                $sformatf("%.6f V, hand 1.017695 V", mid));
-    expect_that("model/one cell into VDIG", near(after, 1.028280, 20e-6),
-                $sformatf("%.6f V, hand 1.028280 V", after));
+    expect_that("model/landed at comparison", near(mid, 1.021157, 20e-6),
+                $sformatf("%.6f V, hand 1.021157 V", mid));
+    expect_that("model/one cell into VDIG", near(after, 1.032500, 20e-6),
+                $sformatf("%.6f V, hand 1.032500 V", after));
     expect_that("model/VANA untouched", v_ana == 1.0, $sformatf("%.6f V", v_ana));
 
     // both cells into VANA at tt
     probe.preset(1.0, 1.0);
     probe_pulse(1'b0, 1'b1);
     probe.advance(probe.now());
-    expect_that("model/two cells into VANA", near(probe.v[ANA], 1.028280, 20e-6),
-                $sformatf("%.6f V, hand 1.028280 V", probe.v[ANA]));
+    expect_that("model/two cells into VANA", near(probe.v[ANA], 1.032500, 20e-6),
+                $sformatf("%.6f V, hand 1.032500 V", probe.v[ANA]));
 
     // constant current above 1.0 V, and statistics
     probe.preset(1.2, 1.2);

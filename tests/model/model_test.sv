@@ -15,7 +15,7 @@ module model_test;
   localparam real QUIET  = 50e-6;
   localparam real C_DIG  = 1e-9;
   localparam real C_ANA  = 2e-9;
-  localparam real DELAY  = 1.75e-9;
+  localparam real DELAY  = 1.81e-9;
   localparam real T_COND = 10e-9 - DELAY - 0.1e-9;
 
   logic clk = 1'b1;
