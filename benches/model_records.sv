@@ -43,18 +43,18 @@ module model_records;
   // Block figures
   // ==========================================================================
   // From the efficiency testbench's block runs at VIN 2.4 V on the extracted
-  // core (CI run of commit 9ff061d): charge of a cell pulse into 1.0 V in pC,
+  // core (CI run of commit 8176215): charge of a cell pulse into 1.0 V in pC,
   // its energy from VIN and VDD12 in pJ, and the quiescent power in uW.
   task automatic load_blocks(input string corner);
     real charge, pulse_vin, pulse_logic, quiescent;
     if (corner == "tt")
-      begin charge = 29.192; pulse_vin = 11.351; pulse_logic = 0.806; quiescent = 46.065; end
+      begin charge = 33.336; pulse_vin = 11.546; pulse_logic = 0.662; quiescent = 46.065; end
     else if (corner == "ss_cold")
-      begin charge = 26.407; pulse_vin = 11.163; pulse_logic = 0.645; quiescent = 36.700; end
+      begin charge = 30.328; pulse_vin = 11.213; pulse_logic = 0.524; quiescent = 36.700; end
     else if (corner == "ss_hot")
-      begin charge = 20.649; pulse_vin = 11.401; pulse_logic = 0.644; quiescent = 36.335; end
+      begin charge = 24.844; pulse_vin = 11.531; pulse_logic = 0.527; quiescent = 36.335; end
     else if (corner == "ff_hot")
-      begin charge = 30.140; pulse_vin = 11.824; pulse_logic = 1.010; quiescent = 58.274; end
+      begin charge = 34.732; pulse_vin = 12.123; pulse_logic = 0.836; quiescent = 58.276; end
     else
       $fatal(1, "model_records: no block figures for corner %s", corner);
 

@@ -109,9 +109,9 @@ every corner.
 
 Both slow corners hold VIN at 2.3 V, so no locked corner has the slow
 process with VIN at 2.5 V. At ss, −20 °C, VIN 2.5 V and VDD12 1.08 V the
-step testbench gives a VANA excursion of 0.96 mV under the VDIG step and
-a VANA ripple of 19.9 mV at VDIG 1.2 mA (signoff sim of the step
-testbench at ss_cold with VIN 2.5 V on commit b5659f2). The ripple there
+step testbench gives a VANA excursion of 0.66 mV under the VDIG step and
+a VANA ripple of 21.4 mV at VDIG 1.2 mA (signoff sim of the step
+testbench at ss_cold with VIN 2.5 V on commit 8176215). The ripple there
 is above the worst of the locked corners in section 4. make crossed runs
 further crossings of process, supply and temperature, which the design
 review lists in its section 4.
@@ -120,7 +120,7 @@ review lists in its section 4.
 =============================
 
 Each figure below is the worst of its runs over the four corners, from
-the CI run of commit 9ff061d on a clean clone. The transistor figures simulate
+the CI run of commit 8176215 on a clean clone. The transistor figures simulate
 the comparators and kit buffers from their schematics and the power
 core as extracted from its layout, capacitance only. The column Source
 names what gives the figure.
@@ -137,41 +137,41 @@ names what gives the figure.
    * - VANA excursion beyond its band, VDIG 0.2 to 1.2 mA in 1 ns,
        VANA 0.5 mA
      - ≤ 20 mV (10 mV stretch)
-     - 1.12 mV
-     - tt
-     - 18.9 mV
+     - 0.73 mV
+     - ff_hot
+     - 19.3 mV
      - extracted core
    * - VANA mean over 2 µs, VANA 0.2 and 0.8 mA, VDIG 1.2 mA, three
        mismatch samples
      - 0.970 to 1.030 V
-     - 1.0246 V in three samples. Mean + 3σ 1.0310 V at ff_hot, 0.2 mA,
-       16 of 30 samples
+     - 1.0254 V in three samples. Mean + 3σ 1.0310 V at ff_hot, 0.2 mA,
+       16 of 30 samples, with the former switches
      - ss_hot, 0.2 mA
      - every sample meets it
      - extracted core
    * - VANA ripple at 0.5 mA
      - ≤ 60 mV
-     - 18.1 mV
+     - 19.8 mV
      - ff_hot
-     - 41.9 mV
+     - 40.2 mV
      - extracted core
    * - VANA at 1 MHz, 50 mV 1 MHz sine on VIN
      - ≤ 5 mV
-     - 1.75 mV
+     - 1.95 mV
      - ss_hot
-     - 3.2 mV
+     - 3.1 mV
      - extracted core
    * - efficiency at VIN 2.4 V and 1.5 mA
      - ≥ 55% (70% stretch at tt)
-     - 54.42%, not met (tt 60.08%)
+     - 57.29% (tt 61.75%)
      - ss_hot
-     - −0.58 points
+     - 2.29 points
      - extracted core
    * - both outputs within 5% after EN, full load
      - ≤ 3 µs
-     - 0.752 µs
+     - 0.730 µs
      - ss_hot
-     - 2.25 µs
+     - 2.27 µs
      - extracted core
    * - no-load current from VIN and VDD12
      - ≤ 200 µA
@@ -181,15 +181,15 @@ names what gives the figure.
      - extracted core
    * - mean error of VDIG and VANA at 1.0 and 0.5 mA
      - ≤ 30 mV
-     - 9.08 mV
-     - ss_cold
-     - 20.9 mV
+     - 6.70 mV
+     - ss_hot
+     - 23.3 mV
      - extracted core
    * - model efficiency against the transistors at 1.5 mA
      - ≤ 3 points
-     - 2.14 points
+     - 1.90 points
      - ss_hot
-     - 0.86 points
+     - 1.10 points
      - model from block runs
    * - arbiter testbench failures
      - 0
@@ -210,14 +210,15 @@ names what gives the figure.
      - met
      - stock OpenROAD flow
 
-The efficiency at ss_hot misses its limit by 0.58 points and stands on
-the project's pending list, with the cell charge there (12.93 pC against
-the 15 pC that the arbiter's capacity needs). The rows of the project's
-own that the design adds are given in the README's results, among them
-the VDIG peak at nominal load (at most 1.0364 V at every corner against
-1.045 V), the arbiter duty at 2.0 mA (at most 78.5% against 80%) and the
-isolation of the output not selected at a select change, where no
-switch of that output conducts at any corner.
+Every characteristic meets its limit. The rows of the project's own
+that the design adds are given in the README's results, among them the
+efficiency with the arbiter's estimated power (55.85% at ss_hot against
+55%), the charge of one cell at ss_hot (15.82 pC against the 15 pC that
+the arbiter's capacity needs), the VDIG peak at nominal load (at most
+1.0343 V at every corner against 1.045 V), the arbiter duty at 2.0 mA
+(at most 73.0% against 80%) and the isolation of the output not
+selected at a select change, where no switch of that output conducts at
+any corner.
 
 5. Efficiency against load
 ==========================
@@ -225,7 +226,7 @@ switch of that output conducts at any corner.
 The curves below come from the model of section 9 (make curves), fed
 with the block runs of the efficiency testbench of the CI run at each
 corner at VIN 2.4 V, with two thirds of the load on VDIG. They are model
-figures, and the model reads 1.2 to 2.1 points above the transistors at
+figures, and the model reads 1.7 to 1.9 points above the transistors at
 1.5 mA. The efficiency falls at light load, where the quiescent power of
 36 to 58 µW is a large share of the output power.
 
@@ -237,8 +238,8 @@ figures, and the model reads 1.2 to 2.1 points above the transistors at
 The plot below shows both outputs in the step testbench at tt and
 ss_hot, VDIG stepping from 0.2 to 1.2 mA in 1 ns with VANA at 0.5 mA, on
 the extracted core (make plots). VANA leaves its pre-step band by at
-most 1.12 mV at any corner in the CI run. At ss_hot VDIG falls to
-0.936 V after the step, because one cell carries only 12.93 pC there.
+most 0.73 mV at any corner in the CI run. At ss_hot VDIG falls to
+0.947 V after the step, where one cell carries 15.82 pC.
 
 .. image:: vdig_step.png
 
@@ -248,7 +249,7 @@ most 1.12 mV at any corner in the CI run. At ss_hot VDIG falls to
 The plot below shows a start at full load at tt and ss_cold, VIN and
 VDD12 having risen first with EN low and EN rising at 0.4 µs (make
 plots). In the CI run both outputs are within 5% of 1.0 V at most
-0.752 µs after EN at any corner, and VDIG peaks at 1.0364 V at tt.
+0.730 µs after EN at any corner, and VDIG peaks at 1.0280 V at tt.
 
 .. image:: startup.png
 
@@ -256,7 +257,7 @@ plots). In the CI run both outputs are within 5% of 1.0 V at most
 ==================
 
 The power core, with both cells, the demultiplexing switches and the
-gate drive, is drawn as one cell of 749.2 by 323.5 µm, 242,368 µm², with
+gate drive, is drawn as one cell of 749.2 by 331.5 µm, 248,362 µm², with
 no DRC error and an LVS match. The output capacitors lie outside it. The
 arbiter through the stock OpenROAD flow takes 4126 µm² of cells in a
 100 µm core, and the comparators are not drawn yet.
@@ -268,7 +269,7 @@ fast) in OpenSTA's report_power on its synthesized netlist with the
 requests of the mean testbench at tt, and 4.7 µW with no request. The
 flow's own report, with its default switching activity on every net,
 gives 620 µW at fast and 403 µW at slow. The efficiency with the
-arbiter's estimated power added is 58.11% at tt and 53.12% at ss_hot.
+arbiter's estimated power added is 59.66% at tt and 55.85% at ss_hot.
 
 9. Model
 ========
@@ -286,7 +287,8 @@ takes about 3 s in Icarus.
 `make profiles` runs it over 1.2 ms at each corner, VDIG bursting to
 1.2 mA for 20 µs in every 100 µs over 0.1 mA with an idle span at no
 load, and VANA at 0.3, 0.8 and 0.1 mA. The efficiency over the profile
-is 59.6% at tt and 55.0% at ss_hot, and VANA moves by at most 2.74 mV
-beyond its band in the 2 µs after a VDIG burst starts. At ss_cold with
-VIN at 2.4 V, VDIG reached 1.0500 V as its load fell from 1.2 to 0.1 mA,
-above its 5% band, and the case is open.
+is 61.5% at tt and 58.1% at ss_hot, and VANA moves by at most 2.76 mV
+beyond its band in the 2 µs after a VDIG burst starts. At ss_hot with
+VIN at 2.4 V, VDIG reached 1.0465 V as its load fell from 1.2 to 0.1 mA,
+above the 1.045 V that the project holds and within its 5% band, and
+the case is open.

@@ -278,11 +278,13 @@ not built yet is named as such, and the part stands on the pending list.
        rule (R21), which leaves VDIG one pulse in three cycles at ss_hot
        when VANA requests every third cycle (design failures, section
        15), so the priority after VDIG's landing cycle is open as well.
-     - cell_charge at ss_hot in signoff/power_core.toml, on the pending
-       list, arbiter_duty at ss_hot, met at 78% in the CI run of commit
-       faf2b91, and the blocked-cycle counts that the mean testbench
-       prints for each output. VDIG's shortfall at ss_hot stands on the
-       pending list as well.
+     - cell_charge at ss_hot in signoff/power_core.toml, met at
+       15.82 pC since every switch and its final driver grew by a fifth
+       (design failures, section 23), arbiter_duty at ss_hot, and the
+       blocked-cycle counts that the mean testbench prints for each
+       output. With the wider switches VDIG's low at 2.0 mA at ss_hot is
+       0.956 to 0.974 V in three mismatch samples, where it was 0.926 to
+       0.947 V.
    * - R27
      - The arbiter's 37 flip-flops, each with its own clock inverter,
        drew about 265 µW at typical in OpenSTA and were counted in no
@@ -360,13 +362,12 @@ The crossings of the specification's ranges are listed in
 benches/crossed.toml: sf and fs at tt conditions, ss at 85 °C (ss_hot),
 ff at −20 °C (ff_cold), ff at VIN 2.3 V (ff_hot_low), ss at VIN 2.5 V
 (ss_cold_high), and ss and ff with the flying capacitance crossed
-(ss_cold_cap, ff_hot_cap). The block testbenches ran there in make
-crossed on commit 7ad1e14, and the function testbench on the extracted
-core in `signoff sim benches/crossed.toml function` on the same commit,
-because the make crossed run gave its function runs no processor time
-while the CI run went on and they ran out of their 60 minutes. The
-locked corners stay as they are. The table gives the worst figure of
-each testbench over the eight crossings.
+(ss_cold_cap, ff_hot_cap). make crossed ran on commit a4e3384 in 11
+minutes, its block testbenches on the schematics and its function and
+select change testbenches on the extracted core. The locked corners
+stay as they are. The table gives the worst figure of each testbench
+over the eight crossings, and over the 40 runs of the select change
+testbench.
 
 .. list-table::
    :header-rows: 1
@@ -378,12 +379,12 @@ each testbench over the eight crossings.
      - Crossing
    * - function, worst output error
      - ≤ 30 mV
-     - 9.47 mV
-     - ss_cold_high
+     - 8.49 mV
+     - ff_cold
    * - VANA ripple in the function testbench
      - ≤ 60 mV
-     - 23.2 mV, with VANA in gear 2 half the time
-     - ss_hot
+     - 22.5 mV
+     - ff_cold
    * - comparator decision at 1 mV
      - ≤ 2 ns
      - 1.90 ns
@@ -394,40 +395,45 @@ each testbench over the eight crossings.
      - ff_hot_low
    * - gate drive, phase edge to switch on
      - ≤ 1.5 ns
-     - 2.65 ns
+     - 2.72 ns
      - ss_hot
    * - gate drive, least dead time
      - ≥ 150 ps
-     - 278 ps
+     - 285 ps
      - ff_cold
    * - switching energy per cell and pulse
      - ≤ 7 pJ
-     - 8.93 pJ
+     - 10.20 pJ
      - ff_hot_cap
    * - loop resistance
      - ≤ 55 Ω, stated at ss_cold
-     - 71.4 Ω
+     - 58.6 Ω
      - ss_hot
    * - loop testbench
      - runs
-     - no operating point in make crossed of commit 7ad1e14, 42.7 Ω at
-       fs and 47.2 Ω at sf since its operating point is seeded
-     - sf and fs
+     - no operating point at ss_cold_high in make crossed of commit
+       a4e3384, 34.8 Ω there since its level shifters are seeded
+     - ss_cold_high
    * - select change, margin from the old conduction bit's fall to the
        new phase at that output's switch gate, 40 crossings
      - > 0 ns, and no switch of the output not selected on
-     - 0.59 ns, no switch on
-     - fs, −20 °C, VIN 2.5 V, VDD12 1.08 V
+     - 0.71 ns, no switch on, at most 0.0026 pC into the output not
+       selected
+     - ff, −20 °C, VIN 2.5 V, VDD12 1.08 V
 
-The select change testbench ran on the extracted core of commit b5659f2
-at tt, ss, ff, sf and fs, each with both ends of VIN, VDD12 and
-temperature, by the command of make crossed. The function testbench met
-its row at every crossing. Three cases fail at a crossing and are
-listed on the pending list under crossed_corners, not mended. The loop resistance reaches 71.4 Ω at ss_hot, where the
-function testbench still regulates with VANA in gear 2 half the time.
-The drive delay reaches 2.65 ns at ss_hot, beyond its open budget. The
-loop testbench found no operating point at sf and fs. With its
-detector and hold seeded and rshunt set, it gives 42.7 Ω at fs and
-47.2 Ω at sf (signoff sim of the loop testbench at sf and fs with the
-circuits of commit 9fd2eb1), and the gate drive testbench at ss_cold was
-mended the same way (design failures, section 13).
+The select change testbench ran at tt, ss, ff, sf and fs, each with both
+ends of VIN, VDD12 and temperature. The function testbench met its row
+at every crossing. Three figures miss at a crossing and are listed on
+the pending list under crossed_corners, not mended. The loop resistance
+reaches 58.6 Ω at ss_hot, where the function testbench still regulates
+with a worst error of 6.70 mV. The drive delay reaches 2.72 ns at ss_hot
+and the switching energy 10.20 pJ at ff_hot_cap, beyond their open
+budgets. The loop testbench found no operating point at ss_cold_high
+with cell A in its parallel phase. With its level shifters seeded at
+their states it gives 34.8 Ω there and the figures of the make crossed
+run at the other crossings (`signoff sim benches/crossed.toml loop` at
+the four locked corners and the eight crossings on commit 8176215).
+make crossed of commit 7ad1e14, with 70 pF cells and the former switches,
+had given 71.4 Ω and 2.65 ns at ss_hot and no operating point in the
+loop testbench at sf and fs, which the seeded detector and hold mended
+(design failures, section 13).
