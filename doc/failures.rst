@@ -702,7 +702,7 @@ shifter, which span the same devices, lay side by side along a whole
 cell. Of the 4.74 pF of wiring on the nets that switch while the cells
 run, 3.34 pF faced other switching nets, and the two phase outputs of
 cell A's shifter alone shared 32.9 fF (merged extraction of commit
-ad0e387, summed by hand). A gate's input and its output swing in
+ad0e387, summed net by net). A gate's input and its output swing in
 opposite directions, so their coupling takes twice the charge of a
 capacitance to a rail, and the slower edges shorten the pulse. The
 efficiency at ss_hot was 54.42% and 53.12% with the arbiter's power
@@ -711,41 +711,41 @@ the figures of the CI run of commit 9ff061d).
 
 Each figure below comes from `signoff sim signoff/scsido.toml efficiency
 --corner ss_hot` on a copy of the tree with the change. At 1.6 µm pitch
-the switching nets carried 4.35 pF and the efficiency rose to 56.30%
-and 54.89% with the arbiter's power. At 2.0 µm the longer stubs across
-the channel gave back part of the gain (4.50 pF), and 0.3 µm wide tracks
-at 1.6 µm changed little (4.29 pF). layout/power_core.py now orders the
-tracks so that neighbours share as little length as possible, with
-twice the weight on a gate's input beside its output and none on the
-enable and detector nets, which do not swing while the cells run. At
-1.2 µm pitch the switching nets carry 4.06 pF, of which 2.58 pF face
-other switching nets, the two phase outputs share 4.3 fF, and the
-efficiency at ss_hot is 56.91% and 55.50% with the arbiter's power. A
-cell pulse there carries 20.42 pC for 10.36 pJ, where it carried 19.79 pC
-for 11.44 pJ. The core grew from 323.5 to 331.5 µm in height.
+the switching nets carried 4.35 pF and the efficiency rose to 56.30% and
+54.89% with the arbiter's power. At 2.0 µm the longer stubs across the
+channel gave back part of the gain (4.50 pF), and 0.3 µm wide tracks at
+1.6 µm changed little (4.29 pF). layout/power_core.py now orders the
+tracks so that neighbours share as little length as possible, with twice
+the weight on a gate's input beside its output and none on the enable
+and detector nets, which do not swing while the cells run. At 1.2 µm
+pitch the switching nets carry 4.06 pF, of which 2.58 pF face other
+switching nets, the two phase outputs share 4.3 fF, and the efficiency
+at ss_hot is 56.91% and 55.50% with the arbiter's power. A cell pulse
+there carries 20.42 pC for 10.36 pJ, where it carried 19.79 pC for 11.44
+pJ. The core grew from 323.5 to 331.5 µm in height.
 
 The cell charge at ss_hot rose from 12.93 to 13.67 pC (signoff run of
-signoff/power_core.toml on commit 20cd26c), still short of its 15 pC.
-A second change was tried for it and not kept. The arbiter set an idle
-cell's phase to that of its next pulse at the end of each pulse, so
-that S1 or S4 turned on during the idle cycle and a pulse after an idle
-cycle waited only for its output switches. In the energy split at
-ss_hot and VIN 2.4 V, with the phase inputs moved to the end of each
-pulse, a cell pulse carried 23.88 against 22.93 pC on the schematic.
-In the whole circuit the efficiency at ss_hot was 54.59% on the old
-channel and 56.67% on the new one, against 54.42% and 56.91% without
-it, so the change brought no gain that the testbench could show.
+signoff/power_core.toml on commit 20cd26c), still short of its 15 pC. A
+second change was tried for it and not kept. The arbiter set an idle
+cell's phase to that of its next pulse at the end of each pulse, so that
+S1 or S4 turned on during the idle cycle and a pulse after an idle cycle
+waited only for its output switches. In the energy split at ss_hot and
+VIN 2.4 V, with the phase inputs moved to the end of each pulse, a cell
+pulse carried 23.88 against 22.93 pC on the schematic. In the whole
+circuit the efficiency at ss_hot was 54.59% on the old channel and
+56.67% on the new one, against 54.42% and 56.91% without it, so the
+change brought no gain that the testbench could show.
 
 23. Cell charge at ss_hot below its row
 =======================================
 
 At ss_hot and VIN 2.3 V a cell pulse into VDIG carried 12.93 pC against
 the 15 pC of the row cell_charge (CI run of commit 9ff061d), because the
-loop reaches 71.4 Ω there (make crossed of commit 20cd26c) against
-52.8 Ω at ss_cold (loop testbench). The output switches see only VIN − VOUT of gate drive
-with their body at VSS, and at 85 °C their resistance rises by a third.
-The ordered drive channel of section 22 raised the charge to 13.67 pC,
-and the idle phase of section 22 was not kept.
+loop reaches 71.4 Ω there (make crossed of commit 20cd26c) against 52.8
+Ω at ss_cold (loop testbench). The output switches see only VIN − VOUT
+of gate drive with their body at VSS, and at 85 °C their resistance
+rises by a third. The ordered drive channel of section 22 raised the
+charge to 13.67 pC, and the idle phase of section 22 was not kept.
 
 Every switch now has a fifth more fingers (S1 31, S4 10, S2 31 and S3
 24) and its final driver a fifth more width. The loop testbench gives
@@ -753,37 +753,37 @@ Every switch now has a fifth more fingers (S1 31, S4 10, S2 31 and S3
 15.82 pC, and at ff_hot it grew from 39.83 to 44.59 pC (signoff run of
 signoff/power_core.toml and `signoff sim benches/blocks/blocks.toml loop
 gate_drive --corner tt,ss_cold,ss_hot,ff_hot` on commit a4e3384). The
-efficiency at ss_hot rose from 56.91 to 57.29%. A pulse's switching energy in the gate drive testbench rose to 8.52 pJ at
-tt and 10.19 pJ at ff_hot, and its phase edge to switch on to 2.35 ns at
-ss_cold. The larger pulse moved the highest VANA mean at 0.2 mA from
-1.0246 to 1.0254 V at ss_hot (three mismatch samples), and the step,
-function and start-up testbenches at the four locked corners kept their
-VDIG peaks at or below 1.0343 V (signoff sim on the same commit). The core
-kept its size, because the switch rows still fit under the capacitors.
+efficiency at ss_hot rose from 56.91 to 57.29%. A pulse's switching
+energy in the gate drive testbench rose to 8.52 pJ at tt and 10.19 pJ at
+ff_hot, and its phase edge to switch on to 2.35 ns at ss_cold. The
+larger pulse moved the highest VANA mean at 0.2 mA from 1.0246 to 1.0254
+V at ss_hot (three mismatch samples), and the step, function and
+start-up testbenches at the four locked corners kept their VDIG peaks at
+or below 1.0343 V (signoff sim on the same commit). The core kept its
+size, because the switch rows still fit under the capacitors.
 
 The model's corner figures follow the new loop, drive delay and cell
 charge (model/scsido_model.sv). At ff_hot the fitted conduction now ends
 0.05 ns after the next edge, which the real switches also do, so the
 model's check stops a fit only when it would run into the cell's next
 pulse. With these figures the logic testbench passed four of its listed
-misses (VANA's level under the VDIG step at ss_hot, VDIG's
-levels in the function case at tt, VDIG's level under the VANA step at
-tt and a VANA ramp at ss_cold), and four cases that had passed now miss
-and are listed. With VDIG's comparator offset at +10.5 mV a cell of
-44.59 pC lifts VDIG to 1.0478 V at 0.1 mA at ff_hot, beyond the 45 mV
-that the testbench holds and within the 5% band, in two cases of its
-load grid. At ss_cold VDIG's low at 1.2 mA with VANA at 0.8 mA is
-0.9541 V, 0.9 mV beyond 45 mV, and VANA's 0.8 mA is carried at level 1
-where both outputs were expected above it. On the transistors at
-ss_hot, with VDIG at 1.2 mA and VANA at 0.8 mA, VDIG's mean is 0.984 to
-0.995 V and its low 0.956 to 0.974 V in the three mismatch samples
-(read from the waveforms of `signoff sim signoff/scsido.toml mean
---corner ss_hot --at iana=0.0008 --samples 3` on commit a4e3384),
-against a mean of 0.974 to 0.980 V and a low of 0.926 to 0.947 V in the
-CI run of commit 9ff061d.
+misses (VANA's level under the VDIG step at ss_hot, VDIG's levels in the
+function case at tt, VDIG's level under the VANA step at tt and a VANA
+ramp at ss_cold), and four cases that had passed now miss and are
+listed. With VDIG's comparator offset at +10.5 mV a cell of 44.59 pC
+lifts VDIG to 1.0478 V at 0.1 mA at ff_hot, beyond the 45 mV that the
+testbench holds and within the 5% band, in two cases of its load grid.
+At ss_cold VDIG's low at 1.2 mA with VANA at 0.8 mA is 0.9541 V, 0.9 mV
+beyond 45 mV, and VANA's 0.8 mA is carried at level 1 where both outputs
+were expected above it. On the transistors at ss_hot, with VDIG at 1.2
+mA and VANA at 0.8 mA, VDIG's mean is 0.984 to 0.995 V and its low 0.956
+to 0.974 V in the three mismatch samples (read from the waveforms of
+`signoff sim signoff/scsido.toml mean --corner ss_hot --at iana=0.0008
+--samples 3` on commit a4e3384), against a mean of 0.974 to 0.980 V and
+a low of 0.926 to 0.947 V in the CI run of commit 9ff061d.
 
 The loop testbench found no operating point at ss, −20 °C and VIN 2.5 V
-with cell A parallel in make crossed of commit a4e3384. It now seeds
-the level shifters' outputs at their states beside the detector and
-hold, and gives 34.8 Ω there and the same figures as before at the other
+with cell A parallel in make crossed of commit a4e3384. It now seeds the
+level shifters' outputs at their states beside the detector and hold,
+and gives 34.8 Ω there and the same figures as before at the other
 crossings and the locked corners.
