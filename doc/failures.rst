@@ -787,3 +787,8 @@ with cell A parallel in make crossed of commit a4e3384. It now seeds the
 level shifters' outputs at their states beside the detector and hold,
 and gives 34.8 Ω there and the same figures as before at the other
 crossings and the locked corners.
+
+make crossed stopped after its block and function part, because signoff
+sim exits with an error when a row misses, so its select change part
+did not run (make crossed of commit 20cd26c). The target now runs both
+parts, keeps their printouts, and fails at the end if either missed.

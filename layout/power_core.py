@@ -266,12 +266,12 @@ TAP_Y = (-4.2, -3.2)
 # Axis to outer edge in cell A, with the plate each drain reaches and the rail
 # of its source.
 SWITCHES = [
-    ("S4",  "sg13_hv_nmos", 105e-6, 0.45e-6, 10, "BOT", "VSS"),
+    ("S4",  "sg13_hv_nmos", 105e-6,   0.45e-6, 10, "BOT", "VSS"),
     ("S2D", "sg13_hv_nmos", 298.1e-6, 0.45e-6, 31, "BOT", "VDIG"),
     ("S2A", "sg13_hv_nmos", 298.1e-6, 0.45e-6, 31, "BOT", "VANA"),
-    ("S3D", "sg13_hv_nmos", 240e-6, 0.45e-6, 24, "TOP", "VDIG"),
-    ("S3A", "sg13_hv_nmos", 240e-6, 0.45e-6, 24, "TOP", "VANA"),
-    ("S1",  "sg13_hv_pmos", 310e-6, 0.40e-6, 31, "TOP", "VIN"),
+    ("S3D", "sg13_hv_nmos", 240e-6,   0.45e-6, 24, "TOP", "VDIG"),
+    ("S3A", "sg13_hv_nmos", 240e-6,   0.45e-6, 24, "TOP", "VANA"),
+    ("S1",  "sg13_hv_pmos", 310e-6,   0.40e-6, 31, "TOP", "VIN"),
 ]
 
 
