@@ -17,7 +17,7 @@ RTL     := $(filter-out rtl/arbiter_cosim.v,$(wildcard rtl/*.sv))
 # first on PATH for signoff too.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all cosim layout sim test unit arbiter signoff power blocks mismatch crossed profiles curves plots clean
+.PHONY: all cosim layout spacing sim test unit arbiter signoff power blocks mismatch crossed profiles curves plots clean
 
 all: cosim layout
 
@@ -60,6 +60,11 @@ $(MERGED): $(GDS) $(CORE) layout/merge_fingers.py
 	mkdir -p build/merged
 	python3 layout/merge_fingers.py $(EXTRACTED) $@
 
+# The kit's deck lets a wide line's own edge shield the space beside it,
+# so the wide-line space rules run again here, edge to edge.
+spacing: $(GDS)
+	klayout -zz -r layout/wide_space.py -rd gds=$(GDS) -rd top=power_core
+
 doc/power_core.png: $(GDS) layout/plot.py
 	$(KLAYOUT) -r layout/plot.py
 
@@ -68,7 +73,7 @@ sim: $(COSIM) $(MERGED) $(POWER) $(VENV)/ready
 	signoff sim signoff/scsido.toml function --corner tt
 
 # ---------------------------------------------------------------- tests
-test: unit signoff
+test: unit spacing signoff
 
 unit: $(VENV)/ready
 	python3 -m pytest -q tests

@@ -792,3 +792,20 @@ make crossed stopped after its block and function part, because signoff
 sim exits with an error when a row misses, so its select change part
 did not run (make crossed of commit 20cd26c). The target now runs both
 parts, keeps their printouts, and fails at the end if either missed.
+
+24. Space beside the wide plates and rails
+==========================================
+
+The VIN decoupling units' Metal5 plates lay 0.5 µm below the flying
+capacitors' plates over a run of 69.5 µm, where two plates wider than
+10 µm need 0.6 µm (M5.f), and the four TopMetal2 rails were 6 µm wide
+and 2 µm apart over their whole run, where lines wider than 5 µm need
+5 µm over a run of more than 50 µm (TM2.bR). The kit's DRC deck passed
+both, in signoff and in a run of its maximal rule set, because it checks
+a layer against its own wide part with shielding on, and the wide part's
+edge, which lies on the line's edge, shields the space beside it. The
+decoupling units now sit 0.2 µm lower, and the rails are 5 µm wide and
+3 µm apart, which keeps the core's size. layout/wide_space.py runs the
+wide-line space rules of Metal1 to Metal5 and TopMetal2 without
+shielding, found the same six places on the former layout and none on
+this one, and runs in `make test` as `make spacing`.

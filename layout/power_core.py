@@ -256,7 +256,9 @@ def switch(cell, model, w, l, ng, right, y, cut_to):
 
 
 SWITCH_GAP = 4.0
-BAND = {"VIN": (-11.0, -5.0), "VSS": (-19.0, -13.0), "VDIG": (-27.0, -21.0), "VANA": (-35.0, -29.0)}
+# TopMetal2 lines wider than 5 um need 5 um of space over a run of 50 um
+# (TM2.bR), so the rails are 5 um wide, which that rule leaves out, and 3 um apart.
+BAND = {"VIN": (-10.0, -5.0), "VSS": (-18.0, -13.0), "VDIG": (-26.0, -21.0), "VANA": (-34.0, -29.0)}
 TRANSITION = -38.5
 CAP_Y = 30.0
 CAP_ROWS = 3
@@ -346,8 +348,13 @@ for name, x in gate_lines.items():
 
 # ---------------------------------------------------------------- input decoupling
 # Each unit has a Metal5 tab on its left, where the VSS rail reaches its bottom plate.
+# Its plate keeps 0.7 um below the flying capacitor's, because two plates
+# wider than 10 um need 0.6 um (M5.f).
+DECOUPLING_Y = -40.2
+
+
 def decoupling(x):
-    top.insert(pya.DCellInstArray(CAP.cell_index(), pya.DTrans(x, -40.0)))
+    top.insert(pya.DCellInstArray(CAP.cell_index(), pya.DTrans(x, DECOUPLING_Y)))
     rect(top, "Metal5", x - 6.0, BAND["VSS"][0], x, BAND["VSS"][1])
     stack(top, x - 5.6, BAND["VSS"][0], x - 1.9, BAND["VSS"][1], "Metal5", "TopMetal2")
     cuts(top, "TopVia2", x + 0.13, BAND["VIN"][0], x + 68.17, BAND["VIN"][1])

@@ -170,7 +170,7 @@ The VDD12 power of the whole circuit at 1.5 mA is 75.3 µW at ss_hot and 68.8 µ
 
 power_core is drawn by layout/power_core.py, one KLayout script that places the kit's PCells and draws every wire as a rectangle, and `make layout` writes build/layout/power_core.gds. Cells A and B mirror each other about the core's vertical axis. Each cell's fifteen 7 pF units form a block of five by three with merged Metal5 bottom plates, and TopMetal2 straps join the top plates. The two cells are mirrored, not interleaved, so the flying capacitors are not common-centroid. Below each block, the switches of its cell sit in one row (S4, S2D, S2A, S3D, S3A and S1 from the axis outwards), with their sources dropped to four TopMetal2 rails (VIN, VSS, VDIG and VANA) that carry the port labels, and the three VIN decoupling units sit beside the switch rows. The gate drive lies in one row under the switches. The script reads the gate_drive subcircuit, places its transistors subcircuit by subcircuit, with the final drivers under the switches they drive, and runs each net on a Metal4 track of a channel above the row, at 1.2 µm pitch. Nets whose spans do not overlap share a track, and the tracks are ordered so that neighbours share as little length as possible, with twice the weight on a gate's input beside its output and none on the enable and detector nets, which hold still while the cells run (design failures, section 22).
 
-signoff/power_core.toml holds the core to zero DRC errors in the kit's deck and an LVS match between Magic's extraction and the schematics, and has two rows of its own, the charge of one cell's pulse into VDIG held at 1.0 V (benches/core_charge.sp) and the isolation of the output not selected at a select change (benches/select_change.sp). It runs them at the four locked corners and at ss, −20 °C, VIN 2.5 V and VDD12 1.08 V (ss_cold_high), which no locked corner holds. Magic writes each finger as a transistor, 610 in all, so layout/merge_fingers.py merges the fingers of each transistor before the whole-circuit testbenches simulate the extracted core (design failures, section 12). The planted layout fault cell_b_gates_unmirrored draws cell B's gate lines over cell A's and must fail LVS, which it did in the CI run. The cell charge is read after four cycles that bring each capacitor to its periodic swing.
+signoff/power_core.toml holds the core to zero DRC errors in the kit's deck and an LVS match between Magic's extraction and the schematics, and has two rows of its own, the charge of one cell's pulse into VDIG held at 1.0 V (benches/core_charge.sp) and the isolation of the output not selected at a select change (benches/select_change.sp). It runs them at the four locked corners and at ss, −20 °C, VIN 2.5 V and VDD12 1.08 V (ss_cold_high), which no locked corner holds. Magic writes each finger as a transistor, 610 in all, so layout/merge_fingers.py merges the fingers of each transistor before the whole-circuit testbenches simulate the extracted core (design failures, section 12). The planted layout fault cell_b_gates_unmirrored draws cell B's gate lines over cell A's and must fail LVS, which it did in the CI run. The kit's deck checks the space beside a wide line against the line's own wide part with shielding on, so the wide part's edge, which lies on the line's edge, shields the space beside it, and a line too close to a wide plate or rail goes unreported. layout/wide_space.py therefore runs the wide-line space rules of Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f and TM2.bR, with the kit's values) again without shielding, and `make spacing` runs it on the core before signoff in `make test`. The VIN decoupling plates sit 0.7 µm below the flying capacitors' plates, where two plates wider than 10 µm need 0.6 µm (M5.f), and the four TopMetal2 rails are 5 µm wide and 3 µm apart, because rails wider than 5 µm would need 5 µm of space over their run (TM2.bR). The planted layout fault decoupling_plate_close raises the decoupling plates to 0.5 µm below the flying capacitors' and must make `make spacing` count three places, which the kit's deck does not see. The cell charge is read after four cycles that bring each capacitor to its periodic swing.
 
 The select change testbench drives the extracted core with both cells conducting in every cycle and SEL changing at every edge, so that each cell serves one output and then the other in consecutive cycles, with VANA first on each cell's series side and then on its parallel side. Both outputs are held at 1.0 V through 1 Ω with their output capacitors, and the core's output pins are metered on their own. The testbench prints the longest time that a switch of the output not selected has more than 0.5 V of gate-source voltage, which the row select_isolation holds at zero, the time that both S2 or both S3 of a cell do, the charge that reaches the output not selected once its own switches are off, and the least time from the fall of the old output's conduction bit to the moment at which the new phase reaches that output's switch gate. Both testbenches give every node 1 TΩ to ground, and their operating points converge by gmin stepping. The figures below come from the CI run.
 
@@ -178,7 +178,8 @@ The select change testbench drives the extracted core with both cells conducting
 |---|---|
 | size | 749.2 µm by 331.5 µm |
 | area | 248,362 µm² |
-| DRC errors | 0 |
+| DRC errors in the kit's deck | 0 |
+| places closer than the wide-line space rules (make spacing) | 0 |
 | LVS | match |
 | extracted wiring capacitance | 5,895 fF |
 | transistors, extracted and merged | 610 fingers, 245 transistors |
@@ -186,7 +187,7 @@ The select change testbench drives the extracted core with both cells conducting
 | time that a switch of the output not selected conducts (row select_isolation, none allowed) | 0 ns at all five corners |
 | least margin from the old conduction bit's fall to the new phase at the switch gate | 0.90 ns at ff_hot (tt 0.94, ss_cold 1.01, ss_hot 1.26, ss_cold_high 0.93 ns) |
 | charge reaching the output not selected | at most 0.0010 pC |
-| planted layout fault | caught by LVS |
+| planted layout faults | cell_b_gates_unmirrored caught by LVS, decoupling_plate_close by make spacing |
 
 ![power_core layout](doc/power_core.png)
 
@@ -347,7 +348,7 @@ The select change testbench of section 6 runs in `make crossed` at tt, ss, ff, s
 
 ## 11. Use
 
-Two commands do all the set-up on a fresh machine with the ihp-sg13g2 kit, ngspice, Verilator, Icarus, Yosys, OpenSTA, OpenROAD with its flow scripts and signoff installed. `make sim` builds the arbiter's co-simulation library and its power estimate, draws and extracts the power core, and runs the function testbench at the typical corner, printing both output means and ripples. `make layout` draws the core alone and writes its merged extraction. `make test` runs the unit tests of the measurement and report code and the finger merge, and then `signoff run` on each configuration in signoff/ (power_core.toml, then scsido.toml), whose testbenches include the arbiter testbench, the reset test and the OpenROAD flow. `make arbiter` runs the arbiter testbench alone. `.ci/run` installs the packages that these need and calls `make test`. KLayout and Magic come with the machine, as signoff does. `make blocks`, `make mismatch` and `make crossed` run the sweeps of section 10 and keep their printouts in build/sweeps. `make profiles` and `make curves` run the model records of section 8 in build/records, and `make plots` runs the step and start-up testbenches at two corners and draws the datasheet's plots into doc/ with doc/plots.py, in a venv of its own with matplotlib.
+Two commands do all the set-up on a fresh machine with the ihp-sg13g2 kit, ngspice, Verilator, Icarus, Yosys, OpenSTA, OpenROAD with its flow scripts and signoff installed. `make sim` builds the arbiter's co-simulation library and its power estimate, draws and extracts the power core, and runs the function testbench at the typical corner, printing both output means and ripples. `make layout` draws the core alone and writes its merged extraction. `make test` runs the unit tests of the measurement and report code, the finger merge and the wide-line space check, then `make spacing` on the drawn core, and then `signoff run` on each configuration in signoff/ (power_core.toml, then scsido.toml), whose testbenches include the arbiter testbench, the reset test and the OpenROAD flow. `make arbiter` runs the arbiter testbench alone. `.ci/run` installs the packages that these need and calls `make test`. KLayout and Magic come with the machine, as signoff does. `make blocks`, `make mismatch` and `make crossed` run the sweeps of section 10 and keep their printouts in build/sweeps. `make profiles` and `make curves` run the model records of section 8 in build/records, and `make plots` runs the step and start-up testbenches at two corners and draws the datasheet's plots into doc/ with doc/plots.py, in a venv of its own with matplotlib.
 
 `signoff` is a tool that the project needs: it runs the testbenches at the corners and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, signoff/pending, which CI prints.
 
@@ -358,7 +359,7 @@ The repository holds the directories below.
 | Path | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, power_core and the top level |
-| layout/ | the KLayout script that draws power_core, its plot script and the finger merge of its extraction |
+| layout/ | the KLayout script that draws power_core, its plot script, the wide-line space check and the finger merge of its extraction |
 | rtl/ | the arbiter and its d_cosim wrapper |
 | flow/ | the arbiter's OpenROAD flow (configuration, constraints, hooks and the reader of its reports), its power estimate (Yosys, Icarus on the mapped netlist, OpenSTA) and the request trace writer |
 | model/ | the real-number model of the converter and its top level with the arbiter RTL |
