@@ -120,10 +120,10 @@ review lists in its section 4.
 =============================
 
 Each figure below is the worst of its runs over the four corners, from
-the CI run of commit 8176215 on a clean clone. The transistor figures simulate
-the comparators and kit buffers from their schematics and the power
-core as extracted from its layout, capacitance only. The column Source
-names what gives the figure.
+the CI run of commit ba2c61c on a clean clone. The transistor figures
+simulate the comparators and kit buffers from their schematics and the
+power core as extracted from its layout, capacitance only. The column
+Source names what gives the figure.
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +144,7 @@ names what gives the figure.
    * - VANA mean over 2 µs, VANA 0.2 and 0.8 mA, VDIG 1.2 mA, three
        mismatch samples
      - 0.970 to 1.030 V
-     - 1.0254 V in three samples. Mean + 3σ 1.0310 V at ff_hot, 0.2 mA,
+     - 1.0251 V in three samples. Mean + 3σ 1.0310 V at ff_hot, 0.2 mA,
        16 of 30 samples, with the former switches
      - ss_hot, 0.2 mA
      - every sample meets it
@@ -157,9 +157,9 @@ names what gives the figure.
      - extracted core
    * - VANA at 1 MHz, 50 mV 1 MHz sine on VIN
      - ≤ 5 mV
-     - 1.95 mV
+     - 1.74 mV
      - ss_hot
-     - 3.1 mV
+     - 3.3 mV
      - extracted core
    * - efficiency at VIN 2.4 V and 1.5 mA
      - ≥ 55% (70% stretch at tt)
@@ -181,7 +181,7 @@ names what gives the figure.
      - extracted core
    * - mean error of VDIG and VANA at 1.0 and 0.5 mA
      - ≤ 30 mV
-     - 6.70 mV
+     - 6.69 mV
      - ss_hot
      - 23.3 mV
      - extracted core
@@ -224,11 +224,12 @@ any corner.
 ==========================
 
 The curves below come from the model of section 9 (make curves), fed
-with the block runs of the efficiency testbench of the CI run at each
-corner at VIN 2.4 V, with two thirds of the load on VDIG. They are model
-figures, and the model reads 1.7 to 1.9 points above the transistors at
-1.5 mA. The efficiency falls at light load, where the quiescent power of
-36 to 58 µW is a large share of the output power.
+with the block runs of the efficiency testbench of the CI run of commit
+8176215 at each corner at VIN 2.4 V, with two thirds of the load on
+VDIG. They are model figures, and the model reads 1.7 to 1.9 points
+above the transistors at 1.5 mA. The efficiency falls at light load,
+where the quiescent power of 36 to 58 µW is a large share of the output
+power.
 
 .. image:: efficiency_curves.png
 
@@ -272,7 +273,7 @@ fast) in OpenSTA's report_power on its synthesized netlist with the
 requests of the mean testbench at tt, and 4.7 µW with no request. The
 flow's own report, with its default switching activity on every net,
 gives 620 µW at fast and 403 µW at slow. The efficiency with the
-arbiter's estimated power added is 59.66% at tt and 55.85% at ss_hot.
+arbiter's estimated power added is 59.67% at tt and 55.85% at ss_hot.
 
 9. Model
 ========

@@ -100,7 +100,10 @@ not built yet is named as such, and the part stands on the pending list.
        one row on the core alone.
      - signoff run on signoff/power_core.toml (DRC, LVS and the row
        cell_charge at each corner), and the planted layout fault
-       cell_b_gates_unmirrored, which LVS must catch.
+       cell_b_gates_unmirrored, which LVS must catch. make spacing runs
+       the kit's wide-line space rules without the shielding that hides
+       a violation from the kit's deck, and the planted fault
+       decoupling_plate_close must make it count three places.
    * - R6
      - At ss_cold the comparison at the next rising edge falls inside
        the conduction window, so an output often receives a second
@@ -426,13 +429,14 @@ ends of VIN, VDD12 and temperature. The function testbench met its row
 at every crossing. Three figures miss at a crossing and are listed on
 the pending list under crossed_corners, not mended. The loop resistance
 reaches 58.6 Ω at ss_hot, where the function testbench still regulates
-with a worst error of 6.70 mV. The drive delay reaches 2.72 ns at ss_hot
-and the switching energy 10.20 pJ at ff_hot_cap, beyond their open
-budgets. The loop testbench found no operating point at ss_cold_high
-with cell A in its parallel phase. With its level shifters seeded at
-their states it gives 34.8 Ω there and the figures of the make crossed
-run at the other crossings (`signoff sim benches/crossed.toml loop` at
-the four locked corners and the eight crossings on commit 8176215).
+with a worst error of 6.69 mV in the CI run of commit ba2c61c. The drive
+delay reaches 2.72 ns at ss_hot and the switching energy 10.20 pJ at
+ff_hot_cap, beyond their open budgets. The loop testbench found no
+operating point at ss_cold_high with cell A in its parallel phase. With
+its level shifters seeded at their states it gives 34.8 Ω there and the
+figures of the make crossed run at the other crossings (`signoff sim
+benches/crossed.toml loop` at the four locked corners and the eight
+crossings on commit 8176215).
 make crossed of commit 7ad1e14, with 70 pF cells and the former switches,
 had given 71.4 Ω and 2.65 ns at ss_hot and no operating point in the
 loop testbench at sf and fs, which the seeded detector and hold mended

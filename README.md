@@ -59,54 +59,54 @@ The power switches are held open by the VIN domain itself. A detector of sg13_hv
 
 ## 4. Results
 
-The whole-circuit testbenches simulate the comparators and kit buffers from their schematics and power_core as extracted from its drawn layout (capacitance only, fingers merged, section 6). The rows run at the four locked corners: tt, ss_cold, ss_hot (ss, VIN 2.3 V, 85 °C, 0.9× capacitance, VDD12 1.08 V) and ff_hot. The figures come from one complete `.ci/run` of commit 8176215 on a clean clone with an empty HOME ("the CI run"), read from its testbench outputs. signoff's own table labels every figure of signoff/scsido.toml "on the schematic", although the netlist of every run begins "power_core, extracted by the project". Why signoff labels the project's merged extraction that way was not resolved. A worst figure is the worst over the runs of its row, and the margin is its distance to the nearer limit.
+The whole-circuit testbenches simulate the comparators and kit buffers from their schematics and power_core as extracted from its drawn layout (capacitance only, fingers merged, section 6). The rows run at the four locked corners: tt, ss_cold, ss_hot (ss, VIN 2.3 V, 85 °C, 0.9× capacitance, VDD12 1.08 V) and ff_hot. The figures come from one complete `.ci/run` of commit ba2c61c on a clean clone with an empty HOME ("the CI run"), read from its testbench outputs. signoff's own table labels every figure of signoff/scsido.toml "on the schematic", although the netlist of every run begins "power_core, extracted by the project". Why signoff labels the project's merged extraction that way was not resolved. A worst figure is the worst over the runs of its row, and the margin is its distance to the nearer limit.
 
 | Row | Limit | Worst figure | Corner | Margin | From | Run |
 |---|---|---|---|---|---|---|
 | function_tt | ≤ 30 mV | 4.11 mV (VDIG 0.9963 V, VANA 1.0041 V) | tt | 25.9 mV | extracted core | CI run |
-| function | ≤ 30 mV | 6.70 mV (tt 4.11, ss_cold 6.19, ff_hot 6.46) | ss_hot | 23.3 mV | extracted core | CI run |
+| function | ≤ 30 mV | 6.69 mV (tt 4.11, ss_cold 6.19, ff_hot 6.46) | ss_hot | 23.3 mV | extracted core | CI run |
 | vana_step | ≤ 20 mV | 0.73 mV (tt 0.17, ss_cold 0.21, ss_hot 0.68) | ff_hot | 19.3 mV | extracted core | CI run |
 | vana_step_stretch | ≤ 10 mV (stretch) | 0.73 mV | ff_hot | 9.3 mV | extracted core | CI run |
-| vana_mean | 0.970 to 1.030 V | 1.0254 V, lowest 1.0019 V, in three samples a corner. Mean + 3σ 1.0310 V at ff_hot, 0.2 mA, 16 of 30 samples, with the former switches (make mismatch, section 10) | ss_hot, 0.2 mA, sample 3 | every sample meets it | extracted core | CI run, 24 of 24 runs |
+| vana_mean | 0.970 to 1.030 V | 1.0251 V, lowest 1.0014 V, in three samples a corner. Mean + 3σ 1.0310 V at ff_hot, 0.2 mA, 16 of 30 samples, with the former switches (make mismatch, section 10) | ss_hot, 0.2 mA, sample 3 | every sample meets it | extracted core | CI run, 24 of 24 runs |
 | vana_ripple | ≤ 60 mV | 19.8 mV (tt 16.2, ss_cold 11.9, ss_hot 10.1) | ff_hot | 40.2 mV | extracted core | CI run |
-| vin_rejection | ≤ 5 mV | 1.95 mV (tt 1.15, ss_cold 1.43, ff_hot 1.15) | ss_hot | 3.1 mV | extracted core | CI run |
-| efficiency | ≥ 55% | 57.29% (tt 61.75, ss_cold 61.17, ff_hot 61.00) | ss_hot, VIN 2.4 V | 2.29 points | extracted core | CI run |
+| vin_rejection | ≤ 5 mV | 1.74 mV (tt 1.14, ss_cold 1.43, ff_hot 1.15) | ss_hot | 3.3 mV | extracted core | CI run |
+| efficiency | ≥ 55% | 57.29% (tt 61.75, ss_cold 61.17, ff_hot 61.01) | ss_hot, VIN 2.4 V | 2.29 points | extracted core | CI run |
 | efficiency_stretch | ≥ 70% (stretch) | 61.75% | tt, VIN 2.4 V | missed by 8.25 points | extracted core | CI run |
 | startup | ≤ 3 µs | 0.730 µs (tt 0.428, ss_cold 0.511, ff_hot 0.371) | ss_hot | 2.27 µs | extracted core | CI run |
 | idle_current | ≤ 200 µA | 36.7 µA (VIN 2.4 µA, VDD12 34.3 µA) | tt | 163 µA | extracted core | CI run |
-| model_agreement | ≤ 3 pp | 1.90 pp (tt 1.70, ss_cold 1.75, ff_hot 1.82) | ss_hot, VIN 2.4 V | 1.10 pp | model from block runs on the extracted core | CI run |
+| model_agreement | ≤ 3 pp | 1.90 pp (tt 1.71, ss_cold 1.75, ff_hot 1.82) | ss_hot, VIN 2.4 V | 1.10 pp | model from block runs on the extracted core | CI run |
 | logic_bench | 0 | 0 failures in 347 checks, 11 listed misses | | met | arbiter RTL and load model | CI run |
 | logic_reset | 0 | 0 unknown outputs in 1918 sampled edges, on the RTL and on its kit cells | | met | arbiter RTL and its Yosys netlist | CI run |
 | flow_violations | 0 | 0 | slow and fast | met | stock OpenROAD flow | CI run |
 | flow_setup | ≥ 0 ns | 0.071 ns (fast 0.93 ns) | slow | 0.071 ns | stock OpenROAD flow | CI run |
 | flow_hold | ≥ 0 ns | 0.124 ns (slow 0.37 ns) | fast | 0.124 ns | stock OpenROAD flow | CI run |
-| arbiter_duty (own) | ≤ 80% | 73.0% at ss_hot (63.0 and 61.5% in samples 1 and 2), 58.0% at ss_cold, sample 3 (55.5 and 52.5%) | ss_hot, 0.8 mA, sample 3 | 7.0 points | extracted core | CI run |
+| arbiter_duty (own) | ≤ 80% | 73.0% at ss_hot (63.0 and 61.0% in samples 1 and 2), 58.0% at ss_cold, sample 3 (54.5 and 52.5%) | ss_hot, 0.8 mA, sample 3 | 7.0 points | extracted core | CI run |
 | startup_noload (own) | ≤ 3 µs | 0.329 µs, VDIG peak 1.027 V | ff_hot | 2.67 µs | extracted core | CI run |
 | function_vdig_peak (own) | ≤ 1.045 V | 1.0233 V (tt 1.0145, ss_cold 1.0185, ss_hot 1.0154) | ff_hot | 21.7 mV | extracted core | CI run |
-| step_vdig_peak (own) | ≤ 1.045 V | 1.0343 V (tt 1.0279, ss_cold 1.0190, ss_hot 1.0142) | ff_hot | 10.7 mV | extracted core | CI run |
+| step_vdig_peak (own) | ≤ 1.045 V | 1.0343 V (tt 1.0279, ss_cold 1.0190, ss_hot 1.0143) | ff_hot | 10.7 mV | extracted core | CI run |
 | startup_vdig_peak (own) | ≤ 1.045 V | 1.0280 V (ss_cold 1.0214, ss_hot 1.0129, ff_hot 1.0201) | tt | 17.0 mV | extracted core | CI run |
-| efficiency_logic (own, estimate) | ≥ 55% | 55.85% (tt 59.66, ss_cold 59.53, ff_hot 58.52) | ss_hot, VIN 2.4 V | 0.85 points | extracted core and make power | CI run |
+| efficiency_logic (own, estimate) | ≥ 55% | 55.85% (tt 59.67, ss_cold 59.53, ff_hot 58.53) | ss_hot, VIN 2.4 V | 0.85 points | extracted core and make power | CI run |
 | idle_logic (own, estimate) | ≤ 200 µA | 40.6 µA, of which the arbiter 3.9 µA | tt | 159 µA | extracted core and make power | CI run |
 | startup_hold_current (own) | ≤ 50 µA | 0.302 µA (tt 0.244, ss_cold 0.223, ss_hot 0.279) | ff_hot | 49.7 µA | extracted core | CI run |
 | startup_enable_current (own) | ≤ 50 µA | 2.46 µA (tt 2.39, ss_cold 2.25, ss_hot 1.65) | ff_hot | 47.5 µA | extracted core | CI run |
-| startup_hold_outputs (own) | ≤ 0.1 V | 63 µV | ss_cold | 0.1 V | extracted core | CI run |
+| startup_hold_outputs (own) | ≤ 0.1 V | 62 µV | ss_cold | 0.1 V | extracted core | CI run |
 | supply_loss_current (own) | ≤ 50 µA | 0.045 µA | tt | 50 µA | extracted core | CI run |
 | supply_loss_outputs (own) | ≤ 1.05 V | 0.9978 V | ff_hot | 52 mV | extracted core | CI run |
-| cell_charge (own, signoff/power_core.toml) | ≥ 15 pC | 15.82 pC (tt 32.50, ss_cold 19.92, ff_hot 44.59, ss_cold_high 39.80) | ss_hot | 0.82 pC | extracted core | CI run |
+| cell_charge (own, signoff/power_core.toml) | ≥ 15 pC | 15.82 pC (tt 32.50, ss_cold 19.92, ff_hot 44.60, ss_cold_high 39.80) | ss_hot | 0.82 pC | extracted core | CI run |
 | select_isolation (own, signoff/power_core.toml) | ≤ 0 ns | 0 ns at all five corners, the old conduction bit clearing at least 0.90 ns before the new phase arrives | ff_hot | met | extracted core | CI run |
 
 Every row is met except the stretch row efficiency_stretch, which gates nothing, and both configurations end SIGNOFF PASS. The efficiency at ss_hot had missed at 54.42% in the CI run of commit 9ff061d. Ordering the drive channel's tracks by the coupling of their neighbours, at 1.2 µm pitch, raised it to 56.91% (design failures, section 22), and switches and final drivers a fifth wider, which carry the cell charge at ss_hot from 13.67 to 15.82 pC, to 57.29% (section 23). The loop reaches 58.6 Ω at ss_hot against 44.2 Ω at ss_cold and the drive delay 2.72 ns (loop and gate drive testbenches, section 5), and a cell pulse carries 23.1 pC at 1.5 mA there for 11.5 pJ of switching energy, against 28.1 pC for 11.1 pJ at ss_cold.
 
-Level 3 keeps the landing rule. Earlier, a pulse that followed one to the same output at level 3 used one cell and was granted on a comparison made while the pulse before it landed, and such pulses took the arbiter duty at 2.0 mA to 80.0, 79.5 and 87.5% at ss_cold and 100, 97 and 98% at ss_hot in the CI run of commit 277c4aa (design failures, section 15). With the landing rule the duty is at most 58.0% at ss_cold and 73.0% at ss_hot. At ss_hot the rule left VDIG short of charge at 2.0 mA while one cell carried 12.93 pC there. In the CI run of commit 9ff061d its mean was 0.974 to 0.980 V and its low 0.926 to 0.947 V, because two cells every third cycle, the pattern that VANA's priority sets when VANA requests every third cycle, carried less than its 1.2 mA (design failures, section 15). With 15.82 pC a cell its mean is 0.984 to 0.995 V and its low 0.956 to 0.974 V in the three mean runs at ss_hot (read from the waveforms), and 0.990 to 1.002 V and 0.958 to 0.969 V at ss_cold.
+Level 3 keeps the landing rule. Earlier, a pulse that followed one to the same output at level 3 used one cell and was granted on a comparison made while the pulse before it landed, and such pulses took the arbiter duty at 2.0 mA to 80.0, 79.5 and 87.5% at ss_cold and 100, 97 and 98% at ss_hot in the CI run of commit 277c4aa (design failures, section 15). With the landing rule the duty is at most 58.0% at ss_cold and 73.0% at ss_hot. At ss_hot the rule left VDIG short of charge at 2.0 mA while one cell carried 12.93 pC there. In the CI run of commit 9ff061d its mean was 0.974 to 0.980 V and its low 0.926 to 0.947 V, because two cells every third cycle, the pattern that VANA's priority sets when VANA requests every third cycle, carried less than its 1.2 mA (design failures, section 15). With 15.82 pC a cell its mean is 0.983 to 0.995 V and its low 0.956 to 0.974 V in the three mean runs at ss_hot (read from the waveforms), and 0.990 to 1.002 V and 0.958 to 0.969 V at ss_cold.
 
-With the two-gear arbiter, the CI run of commit 558f8b4 had given a VDIG peak of 1.0554 V after a full-load start at tt, which held VDIG above its 5% band until 1.47 µs after EN, an efficiency of 54.13% at ss_hot and a VANA excursion under the VDIG step of 16.86 mV at ss_hot, with VANA in two-cell pulses for 27% of its post-step pulses. In the CI run of commit 8176215, with the three-level quantum and the wider switches, the start at tt takes 0.43 µs and the VDIG ripple at nominal load at tt is 39.5 mV, against 84.8 mV then.
+With the two-gear arbiter, the CI run of commit 558f8b4 had given a VDIG peak of 1.0554 V after a full-load start at tt, which held VDIG above its 5% band until 1.47 µs after EN, an efficiency of 54.13% at ss_hot and a VANA excursion under the VDIG step of 16.86 mV at ss_hot, with VANA in two-cell pulses for 27% of its post-step pulses. In the CI run, with the three-level quantum and the wider switches, the start at tt takes 0.43 µs and the VDIG ripple at nominal load at tt is 39.5 mV, against 84.8 mV then.
 
 The figures that the plan aims at are gathered below from the same CI run.
 
 | Figure | Aim | Worst | Corner |
 |---|---|---|---|
-| VANA mean | 1.000 ± 0.020 V | 1.0254 V, missed by 5.4 mV (ff_hot 1.0249 V) | ss_hot, 0.2 mA, sample 3 |
-| efficiency | ≥ 58% on the extracted core | 57.29%, missed by 0.71 points (ff_hot 61.00%) | ss_hot |
+| VANA mean | 1.000 ± 0.020 V | 1.0251 V, missed by 5.1 mV (ff_hot 1.0247 V) | ss_hot, 0.2 mA, sample 3 |
+| efficiency | ≥ 58% on the extracted core | 57.29%, missed by 0.71 points (ff_hot 61.01%) | ss_hot |
 | VANA ripple | ≤ 45 mV | 19.8 mV | ff_hot |
 | VANA excursion under the VDIG step | ≤ 10 mV | 0.68 mV | ss_hot |
 | VANA excursion under the VDIG step, other corners | ≤ 1 mV | 0.73 mV (tt 0.17, ss_cold 0.21) | ff_hot |
@@ -115,7 +115,7 @@ The figures that the plan aims at are gathered below from the same CI run.
 | VDIG peak after a no-load start | ≤ 1.045 V | 1.027 V | ff_hot |
 | VDIG ripple at nominal load | recorded | 49.2 mV (tt 39.5, ss_hot 46.0, ff_hot 38.6) | ss_cold |
 | VDIG low after the 0.2 to 1.2 mA step | recorded | 0.947 V (tt 0.968, ss_cold 0.964, ff_hot 0.972) | ss_hot |
-| VDIG mean at 2.0 mA | recorded | 0.984 V, low 0.956 V (ss_cold 0.990 V, low 0.958 V) | ss_hot |
+| VDIG mean at 2.0 mA | recorded | 0.983 V, low 0.956 V (ss_cold 0.990 V, low 0.958 V) | ss_hot |
 | charge of one cell at 1.5 mA | recorded | 23.1 pC (tt 32.3, ss_cold 28.1, ff_hot 33.3) | ss_hot |
 | switching energy of one cell's pulse | recorded | 12.1 pJ (tt 11.5, ss_cold 11.1, ss_hot 11.5) | ff_hot |
 | arbiter power at 100 MHz, requests of the mean testbench at tt (make power) | ≤ 100 µW at 1.2 V | 84.1 µW (slow 67.6, fast 104.2 µW) | typical Liberty |
@@ -155,7 +155,7 @@ The extracted core's wiring costs about a quarter of a pulse's energy and 5% of 
 
 The same runs give the timing of cell A's series pulse into VDIG on the schematic. The switches of the pulse turn on 2.90 ns after the input edge at ss_hot and 2.54 ns at ss_cold, and turn off 1.38 and 1.26 ns after the next edge, so the pulse conducts for 8.48 and 8.72 ns. The loop resistance is 58.6 Ω at ss_hot and 44.2 Ω at ss_cold (section 5).
 
-The VDD12 power of the whole circuit at 1.5 mA is 75.3 µW at ss_hot and 68.8 µW at ss_cold (efficiency testbench of the CI run). The table splits it from the block runs, with the pulse terms charged at the whole circuit's pulse rate (65.0 and 53.4 million pulses a second).
+The VDD12 power of the whole circuit at 1.5 mA is 75.1 µW at ss_hot and 68.8 µW at ss_cold (efficiency testbench of the CI run). The table splits it from the block runs, with the pulse terms charged at the whole circuit's pulse rate (65.0 and 53.4 million pulses a second).
 
 | Term, VDD12 power at 1.5 mA | ss_hot | ss_cold |
 |---|---|---|
@@ -164,13 +164,13 @@ The VDD12 power of the whole circuit at 1.5 mA is 75.3 µW at ss_hot and 68.8 µ
 | VDD12 gates of the drive | 12.1 µW | 9.7 µW |
 | kit buffers of the phase, conduction and select lines | 11.1 µW | 9.1 µW |
 | wiring of the drive's VDD12 side, extracted core | 11.0 µW | 9.1 µW |
-| not in the block runs (top-level wires, comparators under ripple) | 9.1 µW | 10.2 µW |
+| not in the block runs (top-level wires, comparators under ripple) | 8.9 µW | 10.2 µW |
 
 ## 6. Drawn core
 
 power_core is drawn by layout/power_core.py, one KLayout script that places the kit's PCells and draws every wire as a rectangle, and `make layout` writes build/layout/power_core.gds. Cells A and B mirror each other about the core's vertical axis. Each cell's fifteen 7 pF units form a block of five by three with merged Metal5 bottom plates, and TopMetal2 straps join the top plates. The two cells are mirrored, not interleaved, so the flying capacitors are not common-centroid. Below each block, the switches of its cell sit in one row (S4, S2D, S2A, S3D, S3A and S1 from the axis outwards), with their sources dropped to four TopMetal2 rails (VIN, VSS, VDIG and VANA) that carry the port labels, and the three VIN decoupling units sit beside the switch rows. The gate drive lies in one row under the switches. The script reads the gate_drive subcircuit, places its transistors subcircuit by subcircuit, with the final drivers under the switches they drive, and runs each net on a Metal4 track of a channel above the row, at 1.2 µm pitch. Nets whose spans do not overlap share a track, and the tracks are ordered so that neighbours share as little length as possible, with twice the weight on a gate's input beside its output and none on the enable and detector nets, which hold still while the cells run (design failures, section 22).
 
-signoff/power_core.toml holds the core to zero DRC errors in the kit's deck and an LVS match between Magic's extraction and the schematics, and has two rows of its own, the charge of one cell's pulse into VDIG held at 1.0 V (benches/core_charge.sp) and the isolation of the output not selected at a select change (benches/select_change.sp). It runs them at the four locked corners and at ss, −20 °C, VIN 2.5 V and VDD12 1.08 V (ss_cold_high), which no locked corner holds. Magic writes each finger as a transistor, 610 in all, so layout/merge_fingers.py merges the fingers of each transistor before the whole-circuit testbenches simulate the extracted core (design failures, section 12). The planted layout fault cell_b_gates_unmirrored draws cell B's gate lines over cell A's and must fail LVS, which it did in the CI run. The kit's deck checks the space beside a wide line against the line's own wide part with shielding on, so the wide part's edge, which lies on the line's edge, shields the space beside it, and a line too close to a wide plate or rail goes unreported. layout/wide_space.py therefore runs the wide-line space rules of Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f and TM2.bR, with the kit's values) again without shielding, and `make spacing` runs it on the core before signoff in `make test`. The VIN decoupling plates sit 0.7 µm below the flying capacitors' plates, where two plates wider than 10 µm need 0.6 µm (M5.f), and the four TopMetal2 rails are 5 µm wide and 3 µm apart, because rails wider than 5 µm would need 5 µm of space over their run (TM2.bR). The planted layout fault decoupling_plate_close raises the decoupling plates to 0.5 µm below the flying capacitors' and must make `make spacing` count three places, which the kit's deck does not see. The cell charge is read after four cycles that bring each capacitor to its periodic swing.
+signoff/power_core.toml holds the core to zero DRC errors in the kit's deck and an LVS match between Magic's extraction and the schematics, and has two rows of its own, the charge of one cell's pulse into VDIG held at 1.0 V (benches/core_charge.sp) and the isolation of the output not selected at a select change (benches/select_change.sp). It runs them at the four locked corners and at ss, −20 °C, VIN 2.5 V and VDD12 1.08 V (ss_cold_high), which no locked corner holds. Magic writes each finger as a transistor, 610 in all, so layout/merge_fingers.py merges the fingers of each transistor before the whole-circuit testbenches simulate the extracted core (design failures, section 12). The planted layout fault cell_b_gates_unmirrored draws cell B's gate lines over cell A's and must fail LVS, which it did in the CI run. The kit's deck checks the space beside a wide line against the line's own wide part with shielding on, so the wide part's edge, which lies on the line's edge, shields the space beside it, and a line too close to a wide plate or rail goes unreported. layout/wide_space.py therefore runs the wide-line space rules of Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f and TM2.bR, with the kit's values) again without shielding, and `make spacing` runs it on the core before signoff in `make test`. In the CI run it found no place on the core. The VIN decoupling plates sit 0.7 µm below the flying capacitors' plates, where two plates wider than 10 µm need 0.6 µm (M5.f), and the four TopMetal2 rails are 5 µm wide and 3 µm apart, because rails wider than 5 µm would need 5 µm of space over their run (TM2.bR). The planted layout fault decoupling_plate_close raises the decoupling plates to 0.5 µm below the flying capacitors' and must make `make spacing` count three places, which it did in the CI run, where the kit's deck finds none. The cell charge is read after four cycles that bring each capacitor to its periodic swing.
 
 The select change testbench drives the extracted core with both cells conducting in every cycle and SEL changing at every edge, so that each cell serves one output and then the other in consecutive cycles, with VANA first on each cell's series side and then on its parallel side. Both outputs are held at 1.0 V through 1 Ω with their output capacitors, and the core's output pins are metered on their own. The testbench prints the longest time that a switch of the output not selected has more than 0.5 V of gate-source voltage, which the row select_isolation holds at zero, the time that both S2 or both S3 of a cell do, the charge that reaches the output not selected once its own switches are off, and the least time from the fall of the old output's conduction bit to the moment at which the new phase reaches that output's switch gate. Both testbenches give every node 1 TΩ to ground, and their operating points converge by gmin stepping. The figures below come from the CI run.
 
@@ -181,9 +181,9 @@ The select change testbench drives the extracted core with both cells conducting
 | DRC errors in the kit's deck | 0 |
 | places closer than the wide-line space rules (make spacing) | 0 |
 | LVS | match |
-| extracted wiring capacitance | 5,895 fF |
+| extracted wiring capacitance | 5,865 fF |
 | transistors, extracted and merged | 610 fingers, 245 transistors |
-| cell charge at tt, ss_cold, ss_hot and ff_hot (row cell_charge, at least 15 pC) | 32.50, 19.92, 15.82 and 44.59 pC, 39.80 pC at ss_cold_high |
+| cell charge at tt, ss_cold, ss_hot and ff_hot (row cell_charge, at least 15 pC) | 32.50, 19.92, 15.82 and 44.60 pC, 39.80 pC at ss_cold_high |
 | time that a switch of the output not selected conducts (row select_isolation, none allowed) | 0 ns at all five corners |
 | least margin from the old conduction bit's fall to the new phase at the switch gate | 0.90 ns at ff_hot (tt 0.94, ss_cold 1.01, ss_hot 1.26, ss_cold_high 0.93 ns) |
 | charge reaching the output not selected | at most 0.0010 pC |
@@ -193,7 +193,7 @@ The select change testbench drives the extracted core with both cells conducting
 
 ## 7. Arbiter
 
-tests/arbiter/arbiter_bench.sv runs rtl/arbiter.sv against model/scsido_model.sv, the real-number model of section 8, with each corner's loop resistance and drive delay from the block testbenches and a conduction time fitted to the drawn core's cell charge (19.92, 15.82, 32.50 and 44.59 pC at ss_cold, ss_hot, tt and ff_hot, from the row cell_charge). Every cycle is checked against a second, separately written reading of the rules. The directed cases hold the design review's R7 and R9 (the VDIG step at ss_cold), R8 (VANA at 0.2 mA and VDIG at 1.2 mA at ss_cold) and R17 (the function loads at ss_cold and full load at ff_hot), no-load and full-load starts, load steps on VDIG and on VANA, EN dropped in mid-pulse and a grid of steady loads. Seeded random load profiles run 4000 cycles at each corner with about 30 load changes, and 14,110 cycles of random requests with EN dropped in mid-pulse run as well. An Icarus reset test, tests/arbiter/reset_test.sv, starts the arbiter with every register unknown, holds EN low with the requests at 0, 1 and unknown, and counts every output bit that is unknown at a clock edge after reset. benches/logic.py runs both as the command testbench `logic`, which prints bench_failures and reset_unknowns for the rows logic_bench and logic_reset. In the CI run the testbench passed 336 checks and listed 11 misses, which are kept as cases and do not count (design failures, sections 11, 14, 15 and 23), and the reset test counted no unknown in 1918 sampled edges. Icarus takes the else branch of an if whose condition is unknown, so on the RTL the reset test does not see a missing reset of the count bits or of the start counter. benches/logic.py therefore also maps the RTL to kit cells with the Yosys script of `make power` and runs the reset test on that netlist with the kit's cell models, and reset_unknowns is the sum of the two runs. With the reset of the count bits or of the start counter dropped from a copy of the RTL, the mapped netlist showed 2930 and 8980 unknown outputs where the RTL showed none (runs by hand, kept as unit tests). With the pending bit's reset dropped, the mapped netlist showed no unknown output, because the count's reset holds off the rise that reads the bit and the first grant writes it. The planted logic fault wait_bound_dropped lets VANA hold off a waiting VDIG without bound, and the testbench counted 28 failures with it in the CI run.
+tests/arbiter/arbiter_bench.sv runs rtl/arbiter.sv against model/scsido_model.sv, the real-number model of section 8, with each corner's loop resistance and drive delay from the block testbenches and a conduction time fitted to the drawn core's cell charge (19.92, 15.82, 32.50 and 44.59 pC at ss_cold, ss_hot, tt and ff_hot, from the row cell_charge in the CI run of commit 8176215, whose figures this run repeats to within 0.01 pC). Every cycle is checked against a second, separately written reading of the rules. The directed cases hold the design review's R7 and R9 (the VDIG step at ss_cold), R8 (VANA at 0.2 mA and VDIG at 1.2 mA at ss_cold) and R17 (the function loads at ss_cold and full load at ff_hot), no-load and full-load starts, load steps on VDIG and on VANA, EN dropped in mid-pulse and a grid of steady loads. Seeded random load profiles run 4000 cycles at each corner with about 30 load changes, and 14,110 cycles of random requests with EN dropped in mid-pulse run as well. An Icarus reset test, tests/arbiter/reset_test.sv, starts the arbiter with every register unknown, holds EN low with the requests at 0, 1 and unknown, and counts every output bit that is unknown at a clock edge after reset. benches/logic.py runs both as the command testbench `logic`, which prints bench_failures and reset_unknowns for the rows logic_bench and logic_reset. In the CI run the testbench passed 336 checks and listed 11 misses, which are kept as cases and do not count (design failures, sections 11, 14, 15 and 23), and the reset test counted no unknown in 1918 sampled edges. Icarus takes the else branch of an if whose condition is unknown, so on the RTL the reset test does not see a missing reset of the count bits or of the start counter. benches/logic.py therefore also maps the RTL to kit cells with the Yosys script of `make power` and runs the reset test on that netlist with the kit's cell models, and reset_unknowns is the sum of the two runs. With the reset of the count bits or of the start counter dropped from a copy of the RTL, the mapped netlist showed 2930 and 8980 unknown outputs where the RTL showed none (runs by hand, kept as unit tests). With the pending bit's reset dropped, the mapped netlist showed no unknown output, because the count's reset holds off the rise that reads the bit and the first grant writes it. The planted logic fault wait_bound_dropped lets VANA hold off a waiting VDIG without bound, and the testbench counted 28 failures with it in the CI run.
 
 The testbench gives the figures below in the same run, with VDIG's comparator offset at −10.5 and +10.5 mV (the 3σ budget and 3 mV of coupling) in the load grid.
 
@@ -244,18 +244,18 @@ The efficiency testbench is the command testbench benches/efficiency.py. At each
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | charge of a cell pulse into 1.0 V, block run | 33.34 pC | 30.33 pC | 24.84 pC | 34.73 pC |
-| switching energy of a cell pulse from VIN, block run | 11.55 pJ | 11.21 pJ | 11.53 pJ | 12.12 pJ |
+| switching energy of a cell pulse from VIN, block run | 11.54 pJ | 11.21 pJ | 11.53 pJ | 12.12 pJ |
 | VDD12 energy of a cell pulse, block run | 0.66 pJ | 0.52 pJ | 0.53 pJ | 0.84 pJ |
 | quiescent power, block runs | 46.1 µW | 36.7 µW | 36.3 µW | 58.3 µW |
-| efficiency, transistors | 61.75% | 61.17% | 57.29% | 61.00% |
+| efficiency, transistors | 61.75% | 61.17% | 57.29% | 61.01% |
 | efficiency, model | 63.46% | 62.92% | 59.19% | 62.82% |
-| model_error_pp (row model_agreement, at most 3) | 1.70 | 1.75 | 1.90 | 1.82 |
+| model_error_pp (row model_agreement, at most 3) | 1.71 | 1.75 | 1.90 | 1.82 |
 
 The model reads high at every corner. Its pulse charge takes VOUT at the start of the pulse, while the output rises by Q/Cout during it, so a cell pulse of the whole circuit carries 7 to 12% less than the model's (32.29 against 34.76 pC at tt, 23.06 against 25.71 pC at ss_hot, the model's from its 30 nC of load charge over its cell pulses). The VDD12 power of the whole circuit is also 9 to 28 µW above the model's sum, which leaves out the wire loads of the top level and the comparators' response to the ripple. The margin at ss_hot is 1.10 points. Figures that come from the model are named so wherever they appear.
 
 tests/model/model_test.sv holds the model's arithmetic to known answers, and tests/test_model.py runs it with the unit tests. A cell fitted to 20 pC at 1.0 V must carry 30 pC at 0.9 V and 10 pC at 1.1 V. One cell pulse must lift VDIG by Q/C to 1.020 V and leave VANA where it was, two cells must lift VANA by the same 20 mV on its 2 nF, and a pulse started from 1.02 V must carry 18 pC. The test checks the output energy of 20.2 pJ against the ideal input energy of 24 pJ and the switching energy, the efficiency with and without a quiescent power, the charge landed half a time constant into a pulse, a pulse cut by EN, the discharge and mean at 0.1 mA above 1.0 V and the resistive decay below it, and the sign of the comparator's offset and kick. The same test feeds the profile meter of `make profiles` (benches/profile_meter.sv) short sequences with known extremes and excursions, in both orders. The curve reader of doc/plots.py (read_curves in benches/measure.py) is tested on a recorded curve, on one point that benches/model_records.sv writes at tt, and on garbled, empty and mixed records, which must fail.
 
-`make profiles` runs the model for 1.2 ms at each corner with the block figures of the CI run at VIN 2.4 V, typed into benches/model_records.sv. VDIG bursts to 1.2 mA for 20 µs in every 100 µs and rests at 0.1 mA, with an idle span at no load from 800 to 1000 µs, and VANA draws 0.3 mA, 0.8 mA from 600 to 800 µs and 0.1 mA after it. The table gives its figures, which are model figures.
+`make profiles` runs the model for 1.2 ms at each corner with the block figures of the CI run of commit 8176215 at VIN 2.4 V, typed into benches/model_records.sv, which differ from those of the CI run by less than 0.1%. VDIG bursts to 1.2 mA for 20 µs in every 100 µs and rests at 0.1 mA, with an idle span at no load from 800 to 1000 µs, and VANA draws 0.3 mA, 0.8 mA from 600 to 800 µs and 0.1 mA after it. The table gives its figures, which are model figures.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -304,29 +304,29 @@ The extracted core was measured on a 0.3 µs slice of the mean testbench at tt w
 | function, step up to 100 ps | 20,791 | 64 s |
 | function, step up to 50 ps | 24,182 | 73 s |
 
-The CI run of commit 8176215, on a fresh clone with an empty HOME and nothing else on the machine, took 2470 s (41.2 minutes) on 8 cores. The testbenches of signoff/scsido.toml took 2222 s, its three planted faults 129 s, signoff/power_core.toml about 2 minutes, and the unit tests, the co-simulation library, the power estimate and the drawn core the rest. The whole-circuit runs and the command testbenches took 282 core-minutes, read from the times of each run's files. The table gives the share of each testbench.
+The CI run of commit ba2c61c, on a fresh clone with an empty HOME and nothing else on the machine, took 5186 s (86.4 minutes) on 8 cores. The testbenches of signoff/scsido.toml took 4677 s, its three planted faults 238 s, signoff/power_core.toml about 4 minutes, and the unit tests, the co-simulation library, the power estimate and the drawn core the rest. The whole-circuit runs and the command testbenches took 595 core-minutes, read from the times of each run's files. The table gives the share of each testbench.
 
 | Testbench | Runs | Core-minutes | Share |
 |---|---|---|---|
-| mean | 24 | 171.9 | 61% |
-| supply | 4 | 28.0 | 10% |
-| startup | 5 | 26.7 | 9% |
-| efficiency, with its block runs and the model | 4 | 16.7 | 6% |
-| step | 4 | 15.4 | 5% |
-| function | 4 | 13.7 | 5% |
-| hold and idle | 5 | 6.1 | 2% |
-| flow, on 2 cores | 1 | 2.2 | 1% |
-| logic, with the mapping to kit cells | 1 | 1.1 | 0% |
+| mean | 24 | 367.8 | 62% |
+| supply | 4 | 54.1 | 9% |
+| startup | 5 | 52.5 | 9% |
+| step | 4 | 36.5 | 6% |
+| efficiency, with its block runs and the model | 4 | 33.5 | 6% |
+| function | 4 | 32.0 | 5% |
+| hold and idle | 5 | 11.5 | 2% |
+| flow, on 2 cores | 1 | 4.5 | 1% |
+| logic, with the mapping to kit cells | 1 | 2.7 | 0% |
 
-The longest run, the mean testbench at ss_cold with VANA at 0.8 mA, sample 3, took 11.9 minutes. The CI run of commit 9ff061d, before the drive channel and the switches changed, took 2476 s. The CI run of commit cace151 ran the same whole-circuit testbenches with the same windows and took 4592 s, its mean runs 324.5 core-minutes against 163.9 in that of commit 9ff061d and its longest run 21.2 minutes, and that of commit 5d38413 took 2112 s, so the machine's own speed moves a run by about a factor of two. The CI run of commit faf2b91 took 3389 s, that of commit 277c4aa 3127 s, and that of commit 558f8b4, with the two-gear arbiter, 3102 s beside short Icarus, Yosys and OpenSTA runs of the arbiter. The CI run of commit 9fd2eb1, with three corners and sweeps alongside at nice 15, had taken 5163 s. On the slower machine of the CI run of commit cace151 the run kept 13.5 minutes of the 90, so the slow-corner step has no room for a longer window in CI. The select change testbench adds five runs of about a minute to signoff/power_core.toml. Both configurations ended SIGNOFF PASS, where every earlier run had ended SIGNOFF OPEN with the rows that missed on the pending list. The clean-clone run of commit c682b0f, whose changes after 8176215 are the model records' block figures and documents, took 2805 s (46.7 minutes) with nothing else on the machine and gave the same figures, its whole-circuit runs taking 309 core-minutes against 282 and its three planted faults 157 s, so two runs of the same testbenches on this machine differed by 14%. The last clean-clone run, of commit 4738067, whose changes after c682b0f are a pending row's text, the switch table's alignment in the layout script and documents, took 2514 s (41.9 minutes) and ended SIGNOFF PASS for both configurations.
+The longest run, the mean testbench at ss_cold with VANA at 0.8 mA, sample 1, took 23.9 minutes. The CI run of commit 8176215, whose testbenches are those of this run, took 2470 s, its whole-circuit runs 282 core-minutes and its longest run 11.9 minutes, so each testbench took 1.9 to 2.5 times as long in this run. This run kept 3.6 minutes of the 90 that CI is held to. The CI run of commit 9ff061d, before the drive channel and the switches changed, took 2476 s. The CI run of commit cace151 ran the same whole-circuit testbenches with the same windows and took 4592 s, its mean runs 324.5 core-minutes against 163.9 in that of commit 9ff061d and its longest run 21.2 minutes, and that of commit 5d38413 took 2112 s, so the machine's own speed moves a run by about a factor of two. The CI run of commit faf2b91 took 3389 s, that of commit 277c4aa 3127 s, and that of commit 558f8b4, with the two-gear arbiter, 3102 s beside short Icarus, Yosys and OpenSTA runs of the arbiter. The CI run of commit 9fd2eb1, with three corners and sweeps alongside at nice 15, had taken 5163 s. On the slower machine of the CI run of commit cace151 the run kept 13.5 minutes of the 90, so the slow-corner step has no room for a longer window in CI. The select change testbench adds five runs of about a minute to signoff/power_core.toml. Both configurations ended SIGNOFF PASS, where every earlier run had ended SIGNOFF OPEN with the rows that missed on the pending list. The clean-clone run of commit c682b0f, whose changes after 8176215 are the model records' block figures and documents, took 2805 s (46.7 minutes) with nothing else on the machine and gave the same figures, its whole-circuit runs taking 309 core-minutes against 282 and its three planted faults 157 s, so two runs of the same testbenches on this machine differed by 14%. The clean-clone run of commit 4738067, whose changes after c682b0f are a pending row's text, the switch table's alignment in the layout script and documents, took 2514 s (41.9 minutes) and ended SIGNOFF PASS for both configurations.
 
-The first planted circuit fault, the VDIG comparator with its inputs swapped, aims at idle_current. With it the idle testbench at tt drew 429.4 µA against at most 200 µA, with 25 pulses in its window (signoff sim of the idle testbench at tt on a copy of the tree of commit 277c4aa with the patch applied), and the CI run caught it at 380.5 µA. The second, comparator_clock_crowbar, gives the nmos of the comparator's second clock inverter its gate from CLK instead of CLKB, so that it conducts against the inverter's pmos while CLK is high, and aims at idle_current as well. On a copy of the tree with the patch applied, the idle testbench at tt drew 215.6 µA with no pulse in its window, and the efficiency testbench at tt gave a quiescent power of 259.9 µW from its block runs, against 46.1 µW in the CI run of commit cace151, which took the model's efficiency from 61.47 to 56.52% while the transistors gave 54.57%, so the model followed the fault within 1.96 points (signoff sim of the idle and efficiency testbenches at tt, VIN 2.4 V for the latter). The CI run caught it at 215.4 µA, and the planted logic fault of section 7 with 28 failures of the logic testbench, the three in 129 s. The comparator is the only block of the project's own in the model's block runs that is simulated from its schematic. A fault drawn into the core's layout does not reach the block runs, because the extraction that they simulate stops at the LVS mismatch.
+The first planted circuit fault, the VDIG comparator with its inputs swapped, aims at idle_current. With it the idle testbench at tt drew 429.4 µA against at most 200 µA, with 25 pulses in its window (signoff sim of the idle testbench at tt on a copy of the tree of commit 277c4aa with the patch applied), and the CI run caught it at 380.5 µA. The second, comparator_clock_crowbar, gives the nmos of the comparator's second clock inverter its gate from CLK instead of CLKB, so that it conducts against the inverter's pmos while CLK is high, and aims at idle_current as well. On a copy of the tree with the patch applied, the idle testbench at tt drew 215.6 µA with no pulse in its window, and the efficiency testbench at tt gave a quiescent power of 259.9 µW from its block runs, against 46.1 µW in the CI run of commit cace151, which took the model's efficiency from 61.47 to 56.52% while the transistors gave 54.57%, so the model followed the fault within 1.96 points (signoff sim of the idle and efficiency testbenches at tt, VIN 2.4 V for the latter). The CI run caught it at 215.4 µA, and the planted logic fault of section 7 with 28 failures of the logic testbench, the three in 238 s. The comparator is the only block of the project's own in the model's block runs that is simulated from its schematic. A fault drawn into the core's layout does not reach the block runs, because the extraction that they simulate stops at the LVS mismatch.
 
 ## 10. Sweeps outside CI
 
 Three make targets run the sweeps that are too long for CI and keep their printouts in build/sweeps. `make blocks` runs the block testbenches and the energy split (section 5). `make mismatch` runs 30 mismatch samples of the mean testbench at ff_hot with VANA at 0.2 mA and at ss_cold with VANA at 0.8 mA, and 10 samples of a no-load start at ff_hot. `make crossed` runs each block testbench and the function testbench at the crossings of the specification's ranges in benches/crossed.toml: sf and fs at tt conditions, ss at 85 °C (now the locked corner ss_hot), ff at −20 °C, ff at VIN 2.3 V, ss at VIN 2.5 V, and ss and ff with the flying capacitance crossed (cap wcs at ss, bcs at ff).
 
-`make mismatch` has not run since the switches grew by a fifth in commit a4e3384, so the figures below are those of the former switches. The three parts of `make mismatch` were run on commit 9fd2eb1, whose circuits and testbenches are those of the CI run, with the commands of the make target, started by hand in another order so that the half at ss_cold, which no earlier run had finished, came first. The 30 samples at ss_cold with VANA at 0.8 mA ran alongside the CI run and after it, and the 10 samples of a no-load start at ff_hot followed. The 30 samples at ff_hot with VANA at 0.2 mA ran on two cores beside them (`-j 2`) and were stopped after 16 of its 30 samples had finished, to end the sweeps in the time available, so that half is incomplete. No run stopped with a solver error. The table gives the figures.
+`make mismatch` has not run since the switches grew by a fifth in commit a4e3384, so the figures below are those of the former switches. The three parts of `make mismatch` were run on commit 9fd2eb1, with the former switches, with the commands of the make target, started by hand in another order so that the half at ss_cold, which no earlier run had finished, came first. The 30 samples at ss_cold with VANA at 0.8 mA ran alongside the CI run and after it, and the 10 samples of a no-load start at ff_hot followed. The 30 samples at ff_hot with VANA at 0.2 mA ran on two cores beside them (`-j 2`) and were stopped after 16 of its 30 samples had finished, to end the sweeps in the time available, so that half is incomplete. No run stopped with a solver error. The table gives the figures.
 
 | Figure | Samples | Mean | Sigma | Range | Mean ± 3σ |
 |---|---|---|---|---|---|
