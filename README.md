@@ -318,7 +318,7 @@ The CI run of commit ba2c61c, on a fresh clone with an empty HOME and nothing el
 | flow, on 2 cores | 1 | 4.5 | 1% |
 | logic, with the mapping to kit cells | 1 | 2.7 | 0% |
 
-The longest run, the mean testbench at ss_cold with VANA at 0.8 mA, sample 1, took 23.9 minutes. The CI run of commit 8176215, whose testbenches are those of this run, took 2470 s, its whole-circuit runs 282 core-minutes and its longest run 11.9 minutes, so each testbench took 1.9 to 2.5 times as long in this run. This run kept 3.6 minutes of the 90 that CI is held to. The CI run of commit 9ff061d, before the drive channel and the switches changed, took 2476 s. The CI run of commit cace151 ran the same whole-circuit testbenches with the same windows and took 4592 s, its mean runs 324.5 core-minutes against 163.9 in that of commit 9ff061d and its longest run 21.2 minutes, and that of commit 5d38413 took 2112 s, so the machine's own speed moves a run by about a factor of two. The CI run of commit faf2b91 took 3389 s, that of commit 277c4aa 3127 s, and that of commit 558f8b4, with the two-gear arbiter, 3102 s beside short Icarus, Yosys and OpenSTA runs of the arbiter. The CI run of commit 9fd2eb1, with three corners and sweeps alongside at nice 15, had taken 5163 s. On the slower machine of the CI run of commit cace151 the run kept 13.5 minutes of the 90, so the slow-corner step has no room for a longer window in CI. The select change testbench adds five runs of about a minute to signoff/power_core.toml. Both configurations ended SIGNOFF PASS, where every earlier run had ended SIGNOFF OPEN with the rows that missed on the pending list. The clean-clone run of commit c682b0f, whose changes after 8176215 are the model records' block figures and documents, took 2805 s (46.7 minutes) with nothing else on the machine and gave the same figures, its whole-circuit runs taking 309 core-minutes against 282 and its three planted faults 157 s, so two runs of the same testbenches on this machine differed by 14%. The clean-clone run of commit 4738067, whose changes after c682b0f are a pending row's text, the switch table's alignment in the layout script and documents, took 2514 s (41.9 minutes) and ended SIGNOFF PASS for both configurations.
+The longest run, the mean testbench at ss_cold with VANA at 0.8 mA, sample 1, took 23.9 minutes. The CI run of commit 8176215, whose testbenches are those of this run, took 2470 s, its whole-circuit runs 282 core-minutes and its longest run 11.9 minutes, so each testbench took 1.9 to 2.5 times as long in this run. This run kept 3.6 minutes of the 90 that CI is held to. The CI run of commit 9ff061d, before the drive channel and the switches changed, took 2476 s. The CI run of commit cace151 ran the same whole-circuit testbenches with the same windows and took 4592 s, its mean runs 324.5 core-minutes against 163.9 in that of commit 9ff061d and its longest run 21.2 minutes, and that of commit 5d38413 took 2112 s, so the machine's own speed moves a run by about a factor of two. The CI run of commit faf2b91 took 3389 s, that of commit 277c4aa 3127 s, and that of commit 558f8b4, with the two-gear arbiter, 3102 s beside short Icarus, Yosys and OpenSTA runs of the arbiter. The CI run of commit 9fd2eb1, with three corners and sweeps alongside at nice 15, had taken 5163 s. On the slower machine of the CI run of commit cace151 the run kept 13.5 minutes of the 90, so the slow-corner step has no room for a longer window in CI. The select change testbench adds five runs of about a minute to signoff/power_core.toml. Both configurations ended SIGNOFF PASS, where every earlier run had ended SIGNOFF OPEN with the rows that missed on the pending list. The clean-clone run of commit c682b0f, whose changes after 8176215 are the model records' block figures and documents, took 2805 s (46.7 minutes) with nothing else on the machine and gave the same figures, its whole-circuit runs taking 309 core-minutes against 282 and its three planted faults 157 s, so two runs of the same testbenches on this machine differed by 14%. The clean-clone run of commit 4738067, whose changes after c682b0f are a pending row's text, the switch table's alignment in the layout script and documents, took 2514 s (41.9 minutes) and ended SIGNOFF PASS for both configurations. The last clean-clone run, of commit 2f1e22a, whose changes after ba2c61c are documents and the step and start-up plots, took 5015 s (83.6 minutes) with nothing else on the machine, gave the same figures and ended SIGNOFF PASS for both configurations.
 
 The first planted circuit fault, the VDIG comparator with its inputs swapped, aims at idle_current. With it the idle testbench at tt drew 429.4 µA against at most 200 µA, with 25 pulses in its window (signoff sim of the idle testbench at tt on a copy of the tree of commit 277c4aa with the patch applied), and the CI run caught it at 380.5 µA. The second, comparator_clock_crowbar, gives the nmos of the comparator's second clock inverter its gate from CLK instead of CLKB, so that it conducts against the inverter's pmos while CLK is high, and aims at idle_current as well. On a copy of the tree with the patch applied, the idle testbench at tt drew 215.6 µA with no pulse in its window, and the efficiency testbench at tt gave a quiescent power of 259.9 µW from its block runs, against 46.1 µW in the CI run of commit cace151, which took the model's efficiency from 61.47 to 56.52% while the transistors gave 54.57%, so the model followed the fault within 1.96 points (signoff sim of the idle and efficiency testbenches at tt, VIN 2.4 V for the latter). The CI run caught it at 215.4 µA, and the planted logic fault of section 7 with 28 failures of the logic testbench, the three in 238 s. The comparator is the only block of the project's own in the model's block runs that is simulated from its schematic. A fault drawn into the core's layout does not reach the block runs, because the extraction that they simulate stops at the LVS mismatch.
 
