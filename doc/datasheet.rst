@@ -260,11 +260,11 @@ plots). In the CI run both outputs are within 5% of 1.0 V at most
 The power core, with both cells, the demultiplexing switches and the
 gate drive, is drawn as one cell of 749.2 by 331.5 µm, 248,362 µm², with
 no error in the kit's DRC deck, no place closer than the kit's wide-line
-space rules in the project's own check of them, and an LVS match. The
-four TopMetal2 rails are 5 µm wide and 3 µm apart. The output
-capacitors lie outside it. The arbiter through the stock OpenROAD flow
-takes 4126 µm² of cells in a 100 µm core, and the comparators are not
-drawn yet.
+space rules in the project's own check of them, and an LVS match in the
+CI run of commit ba2c61c. The four TopMetal2 rails are 5 µm wide and
+3 µm apart. The output capacitors lie outside it. The arbiter through
+the stock OpenROAD flow takes 4126 µm² of cells in a 100 µm core, and
+the comparators are not drawn yet.
 
 .. image:: power_core.png
 

@@ -807,5 +807,6 @@ edge, which lies on the line's edge, shields the space beside it. The
 decoupling units now sit 0.2 µm lower, and the rails are 5 µm wide and
 3 µm apart, which keeps the core's size. layout/wide_space.py runs the
 wide-line space rules of Metal1 to Metal5 and TopMetal2 without
-shielding, found the same six places on the former layout and none on
-this one, and runs in `make test` as `make spacing`.
+shielding, found the same six places on the layout of commit 6445390
+and none on that of commit ba2c61c (`make spacing` on each, and in the
+CI run of commit ba2c61c), and runs in `make test`.
